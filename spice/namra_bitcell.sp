@@ -1,0 +1,22 @@
+* namra_bitcell: single-bit-line simultaneous read-and-write 6T cell
+
+.subckt namra_bitcell WWL RWL WBL RBL VDD VSS
+
+* write port
+* MN1 long for low Vt, wide for the n1 ceiling: fs write 1 in 5.8 ns (cell sweep)
+XMN1 n1 WWL WBL VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* MN3 source on WWL; long for ratio current (25 uA at tt)
+XMN3 n1 n2 WWL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* MP1 weak so MN1 wins a write 0
+XMP1 n1 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* n2 inverter
+* MN4 wide: trip 488 mV at fs, its near-threshold current sets the write-1 time
+XMN4 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* MP2 long and narrow pulls the trip down
+XMP2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* read port
+XMN2 RBL RWL n2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends namra_bitcell
