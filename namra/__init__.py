@@ -1,0 +1,1 @@
+"""Measurements and generators for the NAMRA benches."""
