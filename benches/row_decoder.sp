@@ -41,10 +41,10 @@ XLRE re_pin ck re re_b vdd 0 namra_latch
 
 * enables, CLK AND latched RE, each driving 16 NAND3 inputs and 10 fF of wire
 XENRN clk re en_read_b vdd 0 namra_nand2 wn=1.26 wp=1.26
-XENR en_read_b en_read vdd 0 namra_inv wn=3 wp=6
+XENR en_read_b en_read vdd 0 namra_inv wn=4 wp=8
 Cen_read en_read 0 10f
 XENWN clk re en_write_b vdd 0 namra_nand2 wn=1.26 wp=1.26
-XENW en_write_b en_write vdd 0 namra_inv wn=3 wp=6
+XENW en_write_b en_write vdd 0 namra_inv wn=4 wp=8
 Cen_write en_write 0 10f
 
 * decoders
@@ -393,7 +393,7 @@ XR10C15 0 rwl10_mid 0 vdd vdd 0 namra_bitcell
 
 .control
 set num_threads=1
-save clk en_read en_write
+save vdd clk ck en_read en_write
 save rwl0_far rwl1_far rwl2_far rwl3_far rwl4_far rwl5_far rwl6_far rwl7_far
 save rwl8_far rwl9_far rwl10_far rwl11_far rwl12_far rwl13_far rwl14_far rwl15_far
 save wwl0_far wwl1_far wwl2_far wwl3_far wwl4_far wwl5_far wwl6_far wwl7_far
@@ -402,6 +402,7 @@ save xw5c0.n1 xw5c1.n1 xw5c2.n1 xw5c3.n1 xw5c4.n1 xw5c5.n1 xw5c6.n1 xw5c7.n1
 save xw5c8.n1 xw5c9.n1 xw5c10.n1 xw5c11.n1 xw5c12.n1 xw5c13.n1 xw5c14.n1 xw5c15.n1
 save xw10c0.n1 xw10c1.n1 xw10c2.n1 xw10c3.n1 xw10c4.n1 xw10c5.n1 xw10c6.n1 xw10c7.n1
 save xw10c8.n1 xw10c9.n1 xw10c10.n1 xw10c11.n1 xw10c12.n1 xw10c13.n1 xw10c14.n1 xw10c15.n1
+save vwbl5_1#branch vwbl5_3#branch vwbl5_5#branch vwbl5_7#branch vwbl5_9#branch vwbl5_11#branch vwbl5_13#branch vwbl5_15#branch
 tran 20p 130n
 
 * clock to far-end word line, every selected cycle
@@ -429,6 +430,10 @@ meas tran f_wwl_10 trig v(wwl10_far) val=$&high fall=1 targ v(wwl10_far) val=$&l
 * far-end droop late in the write, 8 and 15 cells writing 0
 meas tran low_8 min v(wwl5_far) from=9n to=15n
 meas tran low_15 min v(wwl10_far) from=29n to=35n
+
+* ratio current of row 5 into its WBL drivers
+let ratio = vwbl5_1#branch + vwbl5_3#branch + vwbl5_5#branch + vwbl5_7#branch + vwbl5_9#branch + vwbl5_11#branch + vwbl5_13#branch + vwbl5_15#branch
+meas tran ratio_8 avg ratio from=9n to=15n
 
 * highest unaddressed word line, both ports
 meas tran g_rwl0_0 max v(rwl0_far) from=0.5n to=64n
@@ -589,6 +594,7 @@ let glitch = max(glitch, g_wwl15_1)
 let glitch_max_mv = 1000*glitch
 let droop_8_mv = 1000*(vdd_t - low_8)
 let droop_15_mv = 1000*(vdd_t - low_15)
+let ratio_8_ua = 1e6*ratio_8
 echo "clk_to_wl_ns = $&clk_to_wl_ns"
 echo "clk_to_wwl_ns = $&clk_to_wwl_ns"
 echo "rwl_fall_ns = $&rwl_fall_ns"
@@ -596,6 +602,7 @@ echo "wl_fall_ns = $&wl_fall_ns"
 echo "glitch_max_mv = $&glitch_max_mv"
 echo "droop_8_mv = $&droop_8_mv"
 echo "droop_15_mv = $&droop_15_mv"
+echo "ratio_8_ua = $&ratio_8_ua"
 echo "cells_written = $&written"
 .endc
 .end

@@ -45,52 +45,52 @@ XG15 EN lo3 hi3 sel_n15 VDD VSS namra_nand3
 * word-line drivers, sized for WWL (170 fF and 16 ratio currents)
 * the PMOS sets the droop and the NMOS the fall; each stage has a fanout near 3
 XD0A sel_n0 drv0a VDD VSS namra_inv wn=1 wp=2
-XD0B drv0a drv0b VDD VSS namra_inv wn=3 wp=6
-XD0C drv0b WL0 VDD VSS namra_inv wn=8 wp=24
+XD0B drv0a drv0b VDD VSS namra_inv wn=4 wp=8
+XD0C drv0b WL0 VDD VSS namra_inv wn=8 wp=36
 XD1A sel_n1 drv1a VDD VSS namra_inv wn=1 wp=2
-XD1B drv1a drv1b VDD VSS namra_inv wn=3 wp=6
-XD1C drv1b WL1 VDD VSS namra_inv wn=8 wp=24
+XD1B drv1a drv1b VDD VSS namra_inv wn=4 wp=8
+XD1C drv1b WL1 VDD VSS namra_inv wn=8 wp=36
 XD2A sel_n2 drv2a VDD VSS namra_inv wn=1 wp=2
-XD2B drv2a drv2b VDD VSS namra_inv wn=3 wp=6
-XD2C drv2b WL2 VDD VSS namra_inv wn=8 wp=24
+XD2B drv2a drv2b VDD VSS namra_inv wn=4 wp=8
+XD2C drv2b WL2 VDD VSS namra_inv wn=8 wp=36
 XD3A sel_n3 drv3a VDD VSS namra_inv wn=1 wp=2
-XD3B drv3a drv3b VDD VSS namra_inv wn=3 wp=6
-XD3C drv3b WL3 VDD VSS namra_inv wn=8 wp=24
+XD3B drv3a drv3b VDD VSS namra_inv wn=4 wp=8
+XD3C drv3b WL3 VDD VSS namra_inv wn=8 wp=36
 XD4A sel_n4 drv4a VDD VSS namra_inv wn=1 wp=2
-XD4B drv4a drv4b VDD VSS namra_inv wn=3 wp=6
-XD4C drv4b WL4 VDD VSS namra_inv wn=8 wp=24
+XD4B drv4a drv4b VDD VSS namra_inv wn=4 wp=8
+XD4C drv4b WL4 VDD VSS namra_inv wn=8 wp=36
 XD5A sel_n5 drv5a VDD VSS namra_inv wn=1 wp=2
-XD5B drv5a drv5b VDD VSS namra_inv wn=3 wp=6
-XD5C drv5b WL5 VDD VSS namra_inv wn=8 wp=24
+XD5B drv5a drv5b VDD VSS namra_inv wn=4 wp=8
+XD5C drv5b WL5 VDD VSS namra_inv wn=8 wp=36
 XD6A sel_n6 drv6a VDD VSS namra_inv wn=1 wp=2
-XD6B drv6a drv6b VDD VSS namra_inv wn=3 wp=6
-XD6C drv6b WL6 VDD VSS namra_inv wn=8 wp=24
+XD6B drv6a drv6b VDD VSS namra_inv wn=4 wp=8
+XD6C drv6b WL6 VDD VSS namra_inv wn=8 wp=36
 XD7A sel_n7 drv7a VDD VSS namra_inv wn=1 wp=2
-XD7B drv7a drv7b VDD VSS namra_inv wn=3 wp=6
-XD7C drv7b WL7 VDD VSS namra_inv wn=8 wp=24
+XD7B drv7a drv7b VDD VSS namra_inv wn=4 wp=8
+XD7C drv7b WL7 VDD VSS namra_inv wn=8 wp=36
 XD8A sel_n8 drv8a VDD VSS namra_inv wn=1 wp=2
-XD8B drv8a drv8b VDD VSS namra_inv wn=3 wp=6
-XD8C drv8b WL8 VDD VSS namra_inv wn=8 wp=24
+XD8B drv8a drv8b VDD VSS namra_inv wn=4 wp=8
+XD8C drv8b WL8 VDD VSS namra_inv wn=8 wp=36
 XD9A sel_n9 drv9a VDD VSS namra_inv wn=1 wp=2
-XD9B drv9a drv9b VDD VSS namra_inv wn=3 wp=6
-XD9C drv9b WL9 VDD VSS namra_inv wn=8 wp=24
+XD9B drv9a drv9b VDD VSS namra_inv wn=4 wp=8
+XD9C drv9b WL9 VDD VSS namra_inv wn=8 wp=36
 XD10A sel_n10 drv10a VDD VSS namra_inv wn=1 wp=2
-XD10B drv10a drv10b VDD VSS namra_inv wn=3 wp=6
-XD10C drv10b WL10 VDD VSS namra_inv wn=8 wp=24
+XD10B drv10a drv10b VDD VSS namra_inv wn=4 wp=8
+XD10C drv10b WL10 VDD VSS namra_inv wn=8 wp=36
 XD11A sel_n11 drv11a VDD VSS namra_inv wn=1 wp=2
-XD11B drv11a drv11b VDD VSS namra_inv wn=3 wp=6
-XD11C drv11b WL11 VDD VSS namra_inv wn=8 wp=24
+XD11B drv11a drv11b VDD VSS namra_inv wn=4 wp=8
+XD11C drv11b WL11 VDD VSS namra_inv wn=8 wp=36
 XD12A sel_n12 drv12a VDD VSS namra_inv wn=1 wp=2
-XD12B drv12a drv12b VDD VSS namra_inv wn=3 wp=6
-XD12C drv12b WL12 VDD VSS namra_inv wn=8 wp=24
+XD12B drv12a drv12b VDD VSS namra_inv wn=4 wp=8
+XD12C drv12b WL12 VDD VSS namra_inv wn=8 wp=36
 XD13A sel_n13 drv13a VDD VSS namra_inv wn=1 wp=2
-XD13B drv13a drv13b VDD VSS namra_inv wn=3 wp=6
-XD13C drv13b WL13 VDD VSS namra_inv wn=8 wp=24
+XD13B drv13a drv13b VDD VSS namra_inv wn=4 wp=8
+XD13C drv13b WL13 VDD VSS namra_inv wn=8 wp=36
 XD14A sel_n14 drv14a VDD VSS namra_inv wn=1 wp=2
-XD14B drv14a drv14b VDD VSS namra_inv wn=3 wp=6
-XD14C drv14b WL14 VDD VSS namra_inv wn=8 wp=24
+XD14B drv14a drv14b VDD VSS namra_inv wn=4 wp=8
+XD14C drv14b WL14 VDD VSS namra_inv wn=8 wp=36
 XD15A sel_n15 drv15a VDD VSS namra_inv wn=1 wp=2
-XD15B drv15a drv15b VDD VSS namra_inv wn=3 wp=6
-XD15C drv15b WL15 VDD VSS namra_inv wn=8 wp=24
+XD15B drv15a drv15b VDD VSS namra_inv wn=4 wp=8
+XD15C drv15b WL15 VDD VSS namra_inv wn=8 wp=36
 
 .ends namra_row_decoder
