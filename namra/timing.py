@@ -1,0 +1,82 @@
+"""Edge times, read-access windows, pulse widths and a bracketing bisection."""
+
+
+def crossings(times, values, level, edge):
+    """Times where values cross level, rising (edge='rise') or falling ('fall'), by linear interpolation."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("trace is empty or its columns differ in length")
+    out = []
+    for i in range(1, len(times)):
+        a, b = values[i - 1], values[i]
+        if (edge == "rise" and a < level <= b) or (edge == "fall" and a > level >= b):
+            out.append(times[i - 1] + (times[i] - times[i - 1]) * (level - a) / (b - a))
+        elif edge not in ("rise", "fall"):
+            raise ValueError(f"unknown edge {edge}")
+    return out
+
+
+def _within(events, start, end):
+    return [t for t in events if start <= t < end]
+
+
+def access_times(times, wordline, sense, windows, vdd):
+    """Word line 50% rise to sense output 50% rise for each read of 1, each in its own window.
+
+    windows: [(start, end, bit)]. A read of 0 gives no time; its sense output must stay below
+    50% through its window. Returns (times of the reads of 1, number of reads of 0 that held).
+    """
+    half = vdd / 2
+    wl_rise = crossings(times, wordline, half, "rise")
+    so_rise = crossings(times, sense, half, "rise")
+    results, held = [], 0
+    for start, end, bit in windows:
+        if bit:
+            edges = _within(wl_rise, start, end)
+            if len(edges) != 1:
+                raise ValueError(f"window {start:g}-{end:g}: {len(edges)} word-line edges")
+            senses = _within(so_rise, edges[0], end)
+            if not senses:
+                raise ValueError(f"window {start:g}-{end:g}: the read of 1 never sensed")
+            results.append(senses[0] - edges[0])
+        else:
+            inside = [v for t, v in zip(times, sense) if start <= t < end]
+            if not inside:
+                raise ValueError(f"window {start:g}-{end:g}: no samples")
+            if max(inside) >= half:
+                raise ValueError(f"window {start:g}-{end:g}: the read of 0 raised the sense output")
+            held += 1
+    if not results:
+        raise ValueError("no read of 1 to time")
+    return results, held
+
+
+def pulse_width(times, values, level, after=0.0):
+    """Width of the first pulse above level that starts after the given time."""
+    rises = [t for t in crossings(times, values, level, "rise") if t >= after]
+    if not rises:
+        raise ValueError("no pulse")
+    falls = [t for t in crossings(times, values, level, "fall") if t > rises[0]]
+    if not falls:
+        raise ValueError("the pulse never ends")
+    return falls[0] - rises[0]
+
+
+def bisect(passes, low, high, tolerance):
+    """Smallest passing value between a failing low and a passing high, to within tolerance.
+
+    Refuses to answer unless low fails and high passes, so a search that never brackets a
+    pass and a fail cannot report its bound.
+    """
+    if not low < high:
+        raise ValueError("empty interval")
+    if passes(low):
+        raise ValueError(f"no failing bound: {low:g} passes")
+    if not passes(high):
+        raise ValueError(f"no passing bound: {high:g} fails")
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
