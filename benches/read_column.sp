@@ -189,6 +189,8 @@ tran 20p 50n
 meas tran t_rwl when v(rwl15)=$half rise=1 from=10n to=21n
 meas tran t_sense when v(xrc.sense)=$half rise=1 from=10n to=21n
 meas tran t_clk_fall when v(clk)=$half fall=1 from=19n to=25n
+* Hold margin runs from the master clock at 10% VDD, where its pass gate is off, to the sense
+* output leaving 90% VDD as the precharge lifts RBL.
 meas tran t_master_shut when v(xrc.cki)=$low fall=1 from=19n to=25n
 meas tran t_sense_drop when v(xrc.sense)=$high fall=1 from=19n to=29n
 meas tran t_rbl_pre when v(rbl)=$pre rise=1 from=19n to=29n
@@ -226,6 +228,7 @@ set ratio_ua = "$&ratio_ua"
 alterparam fill=1
 reset
 tran 20p 50n
+* alterparam must reach the .ic lines, so the new contents are printed
 meas tran fill_check find v(xc7.n1) at=1n
 meas tran rbl_min min v(rbl) from=30n to=41n
 meas tran q0 find v(q) at=49.5n

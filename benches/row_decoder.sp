@@ -40,6 +40,7 @@ XLA3 a3_pin ck a3 a3b vdd 0 namra_latch
 XLRE re_pin ck re re_b vdd 0 namra_latch
 
 * enables, CLK AND latched RE, each driving 16 NAND3 inputs and 10 fF of wire
+* the write decoder takes the same 10 ns enable in place of the write pulse
 XENRN clk re en_read_b vdd 0 namra_nand2 wn=1.26 wp=1.26
 XENR en_read_b en_read vdd 0 namra_inv wn=4 wp=8
 Cen_read en_read 0 10f
@@ -374,6 +375,7 @@ XR10C13 0 rwl10_mid 0 vdd vdd 0 namra_bitcell
 XR10C14 0 rwl10_mid 0 vdd vdd 0 namra_bitcell
 XR10C15 0 rwl10_mid 0 vdd vdd 0 namra_bitcell
 
+* write-row cells start at the inverse of their data, so every write flips one
 .ic v(xw5c0.n1)=0 v(xw5c0.n2)={vdd} v(xw5c1.n1)={vdd} v(xw5c1.n2)=0 v(xw5c2.n1)=0 v(xw5c2.n2)={vdd} v(xw5c3.n1)={vdd} v(xw5c3.n2)=0
 .ic v(xw5c4.n1)=0 v(xw5c4.n2)={vdd} v(xw5c5.n1)={vdd} v(xw5c5.n2)=0 v(xw5c6.n1)=0 v(xw5c6.n2)={vdd} v(xw5c7.n1)={vdd} v(xw5c7.n2)=0
 .ic v(xw5c8.n1)=0 v(xw5c8.n2)={vdd} v(xw5c9.n1)={vdd} v(xw5c9.n2)=0 v(xw5c10.n1)=0 v(xw5c10.n2)={vdd} v(xw5c11.n1)={vdd} v(xw5c11.n2)=0

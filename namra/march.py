@@ -49,8 +49,8 @@ def content_errors(contents, cells, vdd, width=16):
 
 
 def parse_levels(text):
-    """Lines 'q CYCLE BIT VOLTS', 'n1 ROW BIT VOLTS' and 'vdd VOLTS', as the march deck writes them."""
-    samples, cells, vdd = {}, {}, None
+    """Lines 'q CYCLE BIT VOLTS', 'n1 ROW BIT VOLTS', 'vdd VOLTS' and 'glitch MV', as a march deck writes them."""
+    samples, cells, vdd, glitch = {}, {}, None, None
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -63,15 +63,19 @@ def parse_levels(text):
                 cells[(int(fields[1]), int(fields[2]))] = float(fields[3])
             elif fields[0] == "vdd" and len(fields) == 2:
                 vdd = float(fields[1])
+            elif fields[0] == "glitch" and len(fields) == 2:
+                glitch = float(fields[1])
             else:
                 raise ValueError
         except ValueError:
             raise ValueError(f"line {number}: cannot read {line!r}") from None
-    if vdd is None:
+    if vdd is None or not math.isfinite(vdd):
         raise ValueError("no supply level")
+    if glitch is None or not math.isfinite(glitch):
+        raise ValueError("no word-line glitch level")
     words = {}
     for cycle, bits in samples.items():
         if sorted(bits) != list(range(len(bits))):
             raise ValueError(f"cycle {cycle}: bits missing")
         words[cycle] = [bits[b] for b in range(len(bits))]
-    return words, cells, vdd
+    return words, cells, vdd, glitch

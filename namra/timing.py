@@ -25,29 +25,35 @@ def access_times(times, wordline, sense, windows, vdd):
     windows: [(start, end, bit)]. A read of 0 gives no time; its sense output must stay below
     50% through its window. Returns (times of the reads of 1, number of reads of 0 that held).
     """
-    half = vdd / 2
-    wl_rise = crossings(times, wordline, half, "rise")
-    so_rise = crossings(times, sense, half, "rise")
     results, held = [], 0
-    for start, end, bit in windows:
-        if bit:
-            edges = _within(wl_rise, start, end)
-            if len(edges) != 1:
-                raise ValueError(f"window {start:g}-{end:g}: {len(edges)} word-line edges")
-            senses = _within(so_rise, edges[0], end)
-            if not senses:
-                raise ValueError(f"window {start:g}-{end:g}: the read of 1 never sensed")
-            results.append(senses[0] - edges[0])
-        else:
-            inside = [v for t, v in zip(times, sense) if start <= t < end]
-            if not inside:
-                raise ValueError(f"window {start:g}-{end:g}: no samples")
-            if max(inside) >= half:
-                raise ValueError(f"window {start:g}-{end:g}: the read of 0 raised the sense output")
-            held += 1
+    for window in windows:
+        found, zero = access_time(times, wordline, sense, window, vdd)
+        held += zero
+        if found is not None:
+            results.append(found)
     if not results:
         raise ValueError("no read of 1 to time")
     return results, held
+
+
+def access_time(times, wordline, sense, window, vdd):
+    """One window: (access time, 0) for a read of 1, (None, 1) for a read of 0 that held."""
+    start, end, bit = window
+    half = vdd / 2
+    if bit:
+        edges = _within(crossings(times, wordline, half, "rise"), start, end)
+        if len(edges) != 1:
+            raise ValueError(f"window {start:g}-{end:g}: {len(edges)} word-line edges")
+        senses = _within(crossings(times, sense, half, "rise"), edges[0], end)
+        if not senses:
+            raise ValueError(f"window {start:g}-{end:g}: the read of 1 never sensed")
+        return senses[0] - edges[0], 0
+    inside = [v for t, v in zip(times, sense) if start <= t < end]
+    if not inside:
+        raise ValueError(f"window {start:g}-{end:g}: no samples")
+    if max(inside) >= half:
+        raise ValueError(f"window {start:g}-{end:g}: the read of 0 raised the sense output")
+    return None, 1
 
 
 def pulse_width(times, values, level, after=0.0):

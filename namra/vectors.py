@@ -42,9 +42,9 @@ def full_pattern():
     return check(cycles)
 
 
-def check(cycles):
-    """Refuses a table that reads the row it writes, or that reads a row never written."""
-    written = set()
+def check(cycles, preset=()):
+    """Refuses a table that reads the row it writes, or that reads a row never written or preset."""
+    written = set(preset)
     for number, cycle in enumerate(cycles):
         if cycle.write_row is not None:
             if not 0 <= cycle.write_row < ROWS or cycle.write_data is None or not 0 <= cycle.write_data <= MASK:
@@ -61,11 +61,11 @@ def check(cycles):
     return cycles
 
 
-def expected(cycles):
+def expected(cycles, contents=None):
     """Read data per cycle (None where nothing is read) and the contents after the last cycle."""
-    contents = {}
+    contents = dict(contents or {})
     reads = []
-    for cycle in check(cycles):
+    for cycle in check(cycles, contents):
         reads.append(contents[cycle.read_row] if cycle.read_row is not None else None)
         if cycle.write_row is not None:
             contents[cycle.write_row] = cycle.write_data

@@ -2,6 +2,8 @@
 
 .subckt namra_latch D CK Q QB VDD VSS
 
+* minimum gates but the outputs: capture boundary 0.08 ns after CLK at ss in the latch_timing run
+
 * local clock complement
 XCKB CK ckb VDD VSS namra_inv
 

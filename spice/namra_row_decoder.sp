@@ -4,7 +4,7 @@
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSS
 
-* predecoder A1:A0
+* predecoder A1:A0, each line drives 4 NAND3 inputs
 XLN0 A0B A1B lo_n0 VDD VSS namra_nand2
 XLI0 lo_n0 lo0 VDD VSS namra_inv wn=0.84 wp=1.68
 XLN1 A0 A1B lo_n1 VDD VSS namra_nand2
@@ -14,7 +14,7 @@ XLI2 lo_n2 lo2 VDD VSS namra_inv wn=0.84 wp=1.68
 XLN3 A0 A1 lo_n3 VDD VSS namra_nand2
 XLI3 lo_n3 lo3 VDD VSS namra_inv wn=0.84 wp=1.68
 
-* predecoder A3:A2
+* predecoder A3:A2, each line drives 4 NAND3 inputs
 XHN0 A2B A3B hi_n0 VDD VSS namra_nand2
 XHI0 hi_n0 hi0 VDD VSS namra_inv wn=0.84 wp=1.68
 XHN1 A2 A3B hi_n1 VDD VSS namra_nand2
@@ -24,7 +24,7 @@ XHI2 hi_n2 hi2 VDD VSS namra_inv wn=0.84 wp=1.68
 XHN3 A2 A3 hi_n3 VDD VSS namra_nand2
 XHI3 hi_n3 hi3 VDD VSS namra_inv wn=0.84 wp=1.68
 
-* final gates, EN on the input nearest the output since it arrives last
+* final gates, EN nearest the output because it arrives last
 XG0 EN lo0 hi0 sel_n0 VDD VSS namra_nand3
 XG1 EN lo1 hi0 sel_n1 VDD VSS namra_nand3
 XG2 EN lo2 hi0 sel_n2 VDD VSS namra_nand3
@@ -42,8 +42,10 @@ XG13 EN lo1 hi3 sel_n13 VDD VSS namra_nand3
 XG14 EN lo2 hi3 sel_n14 VDD VSS namra_nand3
 XG15 EN lo3 hi3 sel_n15 VDD VSS namra_nand3
 
-* word-line drivers, sized for WWL (170 fF and 16 ratio currents)
-* the PMOS sets the droop and the NMOS the fall; each stage has a fanout near 3
+* word-line drivers, sized for WWL (170 fF and up to 16 ratio currents)
+* predrivers at a fanout near 4
+* output PMOS 36 um: 8-cell droop 23.5 mV at fs in the row_decoder run, 24 um gave 32.8 mV
+* output NMOS 8 um: far-end fall 0.13 ns at ss in the same run
 XD0A sel_n0 drv0a VDD VSS namra_inv wn=1 wp=2
 XD0B drv0a drv0b VDD VSS namra_inv wn=4 wp=8
 XD0C drv0b WL0 VDD VSS namra_inv wn=8 wp=36

@@ -11,7 +11,7 @@ XLOOP store store_b VDD VSS namra_inv
 XFB store_b feedback VDD VSS namra_inv
 XHOLD feedback store CK ckn VDD VSS namra_tgate
 
-* WBL driver, sinks the write-0 ratio current
+* WBL driver, 29 mV while sinking 32 uA of ratio current at ff (read_column bench)
 XDRV store_b WBL VDD VSS namra_inv wn=1 wp=2
 
 .ends namra_write_driver

@@ -68,6 +68,8 @@ def test_garbled_levels_fail():
 
 
 def test_parse_levels_round_trip():
-    text = "vdd 1.35\nq 2 1 1.3\nq 2 0 0.01\nn1 4 15 1.34\n"
-    words, cells, vdd = march.parse_levels(text)
-    assert vdd == 1.35 and words == {2: [0.01, 1.3]} and cells == {(4, 15): 1.34}
+    text = "vdd 1.35\nq 2 1 1.3\nq 2 0 0.01\nn1 4 15 1.34\nglitch 12.5\n"
+    words, cells, vdd, glitch = march.parse_levels(text)
+    assert vdd == 1.35 and words == {2: [0.01, 1.3]} and cells == {(4, 15): 1.34} and glitch == 12.5
+    with pytest.raises(ValueError, match="glitch"):
+        march.parse_levels("vdd 1.35\nq 2 0 0.01\n")

@@ -1,13 +1,13 @@
-* trim_sweep: write pulse law over TRIM 0 to 7 at the WWL far end, checkerboard row
+* write_pulse_idle: code 3 pulses on a 1 us clock, two writes, an idle cycle, then a write with a late enable
 
-.param code=0
+.param code=3
 
 Vdd vdd 0 {vdd}
 
 * clock and enable, 300 ohm drivers with 100 ps edges
-Vclk clk_s 0 pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0)
+Vclk clk_s 0 pwl(0 0 2n 0 2.1n {vdd} 502n {vdd} 502.1n 0 1002n 0 1002.1n {vdd} 1502n {vdd} 1502.1n 0 2002n 0 2002.1n {vdd} 2502n {vdd} 2502.1n 0 3002n 0 3002.1n {vdd} 3502n {vdd} 3502.1n 0)
 Rclk clk_s clk 300
-Vwe we_s 0 dc {vdd}
+Vwe we_s 0 pwl(0 {vdd} 1503n {vdd} 1503.1n 0 3001n 0 3001.1n {vdd})
 Rwe we_s we 300
 
 * static trim code through 1 kohm
@@ -93,82 +93,34 @@ Xc15 wwlf 0 wbl15 vdd vdd 0 namra_bitcell
 .ic v(xc8.n1)=0 v(xc8.n2)={vdd} v(xc9.n1)={vdd} v(xc9.n2)=0 v(xc10.n1)=0 v(xc10.n2)={vdd} v(xc11.n1)={vdd} v(xc11.n2)=0
 .ic v(xc12.n1)=0 v(xc12.n2)={vdd} v(xc13.n1)={vdd} v(xc13.n2)=0 v(xc14.n1)=0 v(xc14.n2)={vdd} v(xc15.n1)={vdd} v(xc15.n2)=0
 
-.save v(vdd) v(clk) v(wpulse) v(wwlf) v(xdut.vrep)
-.save v(xc0.n1) v(xc1.n1) v(xc2.n1) v(xc3.n1) v(xc4.n1) v(xc5.n1) v(xc6.n1) v(xc7.n1)
-.save v(xc8.n1) v(xc9.n1) v(xc10.n1) v(xc11.n1) v(xc12.n1) v(xc13.n1) v(xc14.n1) v(xc15.n1)
+.save v(vdd) v(clk) v(wwlf) v(xdut.vrep) vdd#branch
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-set first = 8
+tran 1n 3600n
+meas tran vdd_t find v(vdd) at=1n
+meas tran pw_a trig v(wwlf) val=0.5*vdd_t rise=1 targ v(wwlf) val=0.5*vdd_t fall=1
+meas tran pw_b trig v(wwlf) val=0.5*vdd_t rise=2 targ v(wwlf) val=0.5*vdd_t fall=2
+meas tran pw_c trig v(wwlf) val=0.5*vdd_t rise=3 targ v(wwlf) val=0.5*vdd_t fall=3
 
-* one pulse a code
-foreach code 0 1 2 3 4 5 6 7
-  alterparam code = $code
-  reset
-  tran 5p 14n
-  meas tran vdd_t find v(vdd) at=1n
-  meas tran pw trig v(wwlf) val=0.5*vdd_t rise=1 targ v(wwlf) val=0.5*vdd_t fall=1
-  let pw_ns = 1e9*pw
-  set p$code = "$&pw_ns"
-  let ok = (v(xc0.n1) gt 0.5*vdd_t) + (v(xc1.n1) lt 0.5*vdd_t) + (v(xc2.n1) gt 0.5*vdd_t) + (v(xc3.n1) lt 0.5*vdd_t)
-  + (v(xc4.n1) gt 0.5*vdd_t) + (v(xc5.n1) lt 0.5*vdd_t) + (v(xc6.n1) gt 0.5*vdd_t) + (v(xc7.n1) lt 0.5*vdd_t)
-  + (v(xc8.n1) gt 0.5*vdd_t) + (v(xc9.n1) lt 0.5*vdd_t) + (v(xc10.n1) gt 0.5*vdd_t) + (v(xc11.n1) lt 0.5*vdd_t)
-  + (v(xc12.n1) gt 0.5*vdd_t) + (v(xc13.n1) lt 0.5*vdd_t) + (v(xc14.n1) gt 0.5*vdd_t) + (v(xc15.n1) lt 0.5*vdd_t)
-  let ok_end = ok[length(ok)-1]
-  set w$code = "$&ok_end"
-  if ok_end eq 16
-    if $first eq 8
-      set first = $code
-    end
-  end
-end
+* the idle cycle must leave WWL low
+meas tran wwl_idle max v(wwlf) from=2000n to=2600n
+meas tran vrep_first find v(xdut.vrep) at=2n
+meas tran vrep_late find v(xdut.vrep) at=3002n
+meas tran i_low avg i(vdd) from=2600n to=2990n
 
-* droop and bias on the code 7 pulse, which is the last plot
-meas tran t_rise when v(wwlf)=0.5*vdd_t rise=1
-meas tran t_fall when v(wwlf)=0.5*vdd_t fall=1
-meas tran t_clk when v(clk)=0.5*vdd_t fall=1
-let t_from = t_rise + 1n
-let t_to = t_fall - 0.3n
-meas tran wwl_low min v(wwlf) from=$&t_from to=$&t_to
-meas tran vrep_start find v(xdut.vrep) at=2n
-meas tran vrep_low min v(xdut.vrep) from=2n to=$&t_fall
-let droop_mv = 1000*(vdd_t - wwl_low)
-let vrep_mv = 1000*vrep_start
-let vrep_dip_mv = 1000*(vrep_start - vrep_low)
-let code7_end_before_clk_ns = 1e9*(t_clk - t_fall)
-
-* law
-let ratio = vector(6)
-let ratio[0] = $p2/$p0
-let ratio[1] = $p3/$p1
-let ratio[2] = $p4/$p2
-let ratio[3] = $p5/$p3
-let ratio[4] = $p6/$p4
-let ratio[5] = $p7/$p5
-let min_step_ratio = vecmin(ratio)
-
-echo "p0_ns = $p0"
-echo "p1_ns = $p1"
-echo "p2_ns = $p2"
-echo "p3_ns = $p3"
-echo "p4_ns = $p4"
-echo "p5_ns = $p5"
-echo "p6_ns = $p6"
-echo "p7_ns = $p7"
-echo "written0 = $w0"
-echo "written1 = $w1"
-echo "written2 = $w2"
-echo "written3 = $w3"
-echo "written4 = $w4"
-echo "written5 = $w5"
-echo "written6 = $w6"
-echo "written7 = $w7"
-echo "first_full_write_code = $first"
-echo "min_step_ratio = $&min_step_ratio"
-echo "droop_mv = $&droop_mv"
-echo "vrep_mv = $&vrep_mv"
-echo "vrep_dip_mv = $&vrep_dip_mv"
-echo "code7_end_before_clk_ns = $&code7_end_before_clk_ns"
+let pw_first_ns = 1e9*pw_a
+let pw_long_period_ns = 1e9*pw_b
+let pw_after_idle_ns = 1e9*pw_c
+let idle_wwl_mv = 1000*wwl_idle
+let vrep_drift_mv = 1000*(vrep_late - vrep_first)
+let i_clk_low_ua = -1e6*i_low
+echo "pw_first_ns = $&pw_first_ns"
+echo "pw_long_period_ns = $&pw_long_period_ns"
+echo "pw_after_idle_ns = $&pw_after_idle_ns"
+echo "idle_wwl_mv = $&idle_wwl_mv"
+echo "vrep_drift_mv = $&vrep_drift_mv"
+echo "i_clk_low_ua = $&i_clk_low_ua"
 .endc
 .end

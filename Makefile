@@ -1,0 +1,36 @@
+# NAMRA: benches, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test pytest generated signoff march sizing netlists plots
+
+test: pytest generated signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# generated netlists and decks must match their generators
+generated:
+	@tmp=$$(mktemp -d) && \
+	$(PYTHON) spice/namra_array.py $$tmp/namra_array.sp && \
+	$(PYTHON) namra/decks.py $$tmp && \
+	diff -q $$tmp/namra_array.sp spice/namra_array.sp && \
+	diff -q $$tmp/read_access.sp benches/read_access.sp && \
+	diff -q $$tmp/energy.sp benches/energy.sp && \
+	rm -rf $$tmp && echo "generated files match their generators"
+
+signoff:
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+march:
+	signoff sim signoff/namra.toml march --corner tt
+
+netlists:
+	$(PYTHON) spice/namra_array.py
+	$(PYTHON) namra/decks.py
+
+sizing:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py

@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro benches (march, read_access, energy) from cycle tables in namra.vectors."""
+import random
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from namra import vectors  # noqa: E402
+
+PERIOD = 20.0        # ns
+LOW_FIRST = 10.0     # first rising edge
+INPUT_DELAY = 1.0    # inputs change 1 ns after each rising edge
+EDGE = 0.1
+TRIM_CODE = 5
+SEED = 7             # fixed stand-in for the unknown power-up contents
+
+
+def rise(cycle):
+    return LOW_FIRST + PERIOD * cycle
+
+
+def pwl(levels):
+    """levels[c] is the value during cycle c; it changes 1 ns after the edge before cycle c."""
+    points = [f"0 {levels[0]}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            t = rise(cycle - 1) + INPUT_DELAY
+            points.append(f"{t:g}n {levels[cycle - 1]}")
+            points.append(f"{t + EDGE:g}n {levels[cycle]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def held(values):
+    """Keeps the last value where a cycle leaves an input unused."""
+    out, last = [], 0
+    for value in values:
+        last = value if value is not None else last
+        out.append(last)
+    return out
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def random_contents(seed=SEED):
+    rng = random.Random(seed)
+    return {row: rng.getrandbits(vectors.WIDTH) for row in range(vectors.ROWS)}
+
+
+def stimulus(cycles, contents, trim=TRIM_CODE):
+    """Clock, inputs through kit buffers, the macro on its own supply, and .ic for the cells.
+
+    An idle cycle follows the table, so the last rising edge reads and writes nothing.
+    """
+    driven = list(cycles) + [vectors.Cycle(None, None, None)]
+    count = len(driven)
+    lines = [".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+             ".include spice/namra_macro.sp",
+             "",
+             "* bench buffers on vdd, the macro on its own vddm",
+             "Vdd vdd 0 {vdd}",
+             "Vddm vddm 0 {vdd}",
+             ""]
+
+    # clock and inputs through kit buffers
+    clock = ["0 0"]
+    for cycle in range(count):
+        t = rise(cycle)
+        clock += [f"{t:g}n 0", f"{t + EDGE:g}n {{vdd}}", f"{t + PERIOD / 2:g}n {{vdd}}", f"{t + PERIOD / 2 + EDGE:g}n 0"]
+    lines.append("* clock")
+    lines.append("Vclk clk_s 0 pwl(" + " ".join(clock) + ")")
+    lines.append("Xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_8")
+    lines.append("")
+
+    inputs = {}
+    inputs["we"] = [1 if c.write_row is not None else 0 for c in driven]
+    inputs["re"] = [1 if c.read_row is not None else 0 for c in driven]
+    write_rows = held([c.write_row for c in driven])
+    read_rows = held([c.read_row for c in driven])
+    write_data = held([c.write_data for c in driven])
+    for bit in range(4):
+        inputs[f"wa{bit}"] = [(row >> bit) & 1 for row in write_rows]
+        inputs[f"ra{bit}"] = [(row >> bit) & 1 for row in read_rows]
+    for bit in range(vectors.WIDTH):
+        inputs[f"wd{bit}"] = [(word >> bit) & 1 for word in write_data]
+    lines.append("* inputs, changed 1 ns after each rising edge")
+    for name, values in inputs.items():
+        lines.append(f"V{name} {name}_s 0 " + pwl([level(v) for v in values]))
+        lines.append(f"Xb{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    lines.append("")
+
+    lines.append(f"* trim code {trim}, static")
+    for bit in range(3):
+        lines.append(f"Vtrim{bit} trim{bit}_s 0 {level((trim >> bit) & 1)}")
+        lines.append(f"Rtrim{bit} trim{bit}_s trim{bit} 1k")
+    lines.append("")
+
+    q = " ".join(f"q{b}" for b in range(vectors.WIDTH))
+    wd = " ".join(f"wd{b}" for b in range(vectors.WIDTH))
+    lines.append("Xm clk we wa0 wa1 wa2 wa3 " + wd)
+    lines.append("+ re ra0 ra1 ra2 ra3 trim0 trim1 trim2")
+    lines.append(f"+ {q} vddm 0 namra_macro")
+    lines += [f"Cq{b} q{b} 0 5f" for b in range(vectors.WIDTH)]
+    lines.append("")
+
+    ic = []
+    for row in range(vectors.ROWS):
+        for bit in range(vectors.WIDTH):
+            one = (contents[row] >> bit) & 1
+            ic.append(f"v(xm.xarr.xr{row}c{bit}.n1)={level(one)} v(xm.xarr.xr{row}c{bit}.n2)={level(not one)}")
+    for start in range(0, len(ic), 4):
+        lines.append(".ic " + " ".join(ic[start:start + 4]))
+    lines.append("")
+    return lines, rise(count) - 1.0
+
+
+PARTS = [(0, 16), (16, 32), (32, 48), (48, 65)]
+
+
+def contents_before(cycles, first):
+    """Expected contents at the start of cycle first; the power-up pattern before any write."""
+    contents = random_contents()
+    for cycle in cycles[:first]:
+        if cycle.write_row is not None:
+            contents[cycle.write_row] = cycle.write_data
+    return contents
+
+
+def march_part(cycles, first, last, trim=TRIM_CODE):
+    """One deck of the march: cycles first..last-1, started from the expected contents by .ic.
+
+    It samples Q of every read and, at its end, n1 of every cell, so a write or a disturb that
+    fails late in the deck is caught here and not hidden by the next deck's .ic.
+    """
+    reads, _ = vectors.expected(cycles)
+    part = cycles[first:last]
+    head = [f"* march cycles {first} to {last - 1}: whole macro, simultaneous read and write",
+            "* generated by namra/decks.py from the cycle table in namra/vectors.py", ""]
+    body, stop = stimulus(part, contents_before(cycles, first), trim)
+    lines = head + body
+    q = " ".join(f"q{b}" for b in range(vectors.WIDTH))
+    lines += [".control", "set num_threads=1", "option method=gear reltol=2e-3",
+              "save vdd clk " + q + " " + " ".join(f"xm.wwl{r} xm.rwl{r}" for r in range(vectors.ROWS))
+              + " " + " ".join(f"xm.xarr.xr{r}c{b}.n1" for r in range(vectors.ROWS) for b in range(vectors.WIDTH)),
+              f"tran 20p {stop:g}n", "rusage tranpoints trantime", ""]
+
+    # read data, sampled late in the next cycle's high phase; Q changes after the falling edge
+    lines.append("* read data")
+    lines.append("meas tran vdd_level find v(vdd) at=1n")
+    lines.append("echo \"vdd $&vdd_level\" > levels.txt")
+    for local, cycle in enumerate(range(first, last)):
+        if reads[cycle] is None:
+            continue
+        t = rise(local) + PERIOD * 1.4
+        for bit in range(vectors.WIDTH):
+            lines.append(f"meas tran q_{cycle}_{bit} find v(q{bit}) at={t:g}n")
+            lines.append(f"echo \"q {cycle} {bit} $&q_{cycle}_{bit}\" >> levels.txt")
+
+    lines.append("* contents at the end of the deck")
+    for row in range(vectors.ROWS):
+        for bit in range(vectors.WIDTH):
+            lines.append(f"meas tran c_{row}_{bit} find v(xm.xarr.xr{row}c{bit}.n1) at={stop - 0.5:g}n")
+            lines.append(f"echo \"n1 {row} {bit} $&c_{row}_{bit}\" >> levels.txt")
+
+    # highest level on a word line outside its own cycles
+    lines.append("* word-line glitch")
+    lines.append("let glitch = 0")
+    for port, key in (("wwl", "write_row"), ("rwl", "read_row")):
+        for row in range(vectors.ROWS):
+            busy = [c for c, cycle in enumerate(part) if getattr(cycle, key) == row]
+            start = 0.5
+            spans = []
+            for c in busy:
+                spans.append((start, rise(c) - 0.5))
+                start = rise(c) + PERIOD / 2 + 1.5
+            spans.append((start, stop))
+            for number, (a, b) in enumerate(spans):
+                if b - a < 1:
+                    continue
+                name = f"g_{port}{row}_{number}"
+                lines.append(f"meas tran {name} max v(xm.{port}{row}) from={a:g}n to={b:g}n")
+                lines.append(f"let glitch = max(glitch, {name})")
+    lines.append("let glitch_mv = 1000*glitch")
+    lines.append("echo \"glitch $&glitch_mv\" >> levels.txt")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+READ_ACCESS = [
+    vectors.Cycle(15, 0xFFFF, 0),
+    vectors.Cycle(0, 0x0000, 15),
+    vectors.Cycle(1, 0x5555, 0),
+    vectors.Cycle(None, None, 15),
+]
+
+
+def read_access_windows():
+    """(start, end, bit, cycle) of each read in the read_access deck, one window per high phase."""
+    reads, _ = vectors.expected(READ_ACCESS, read_access_contents())
+    windows = []
+    for cycle, word in enumerate(reads):
+        if word is not None:
+            windows.append((rise(cycle) - 0.5, rise(cycle) + PERIOD / 2 + 0.5, word, cycle))
+    return windows
+
+
+def read_access_contents():
+    # row 0 holds zeros under fifteen rows of ones, the keeper's worst case
+    return {row: 0x0000 if row == 0 else 0xFFFF for row in range(vectors.ROWS)}
+
+
+def read_access():
+    head = ["* read_access: whole macro, reads of 1 from the far row timed each in its own window",
+            "* generated by namra/decks.py, do not edit", ""]
+    body, stop = stimulus(READ_ACCESS, read_access_contents())
+    senses = " ".join(f"xm.xrc{c}.sense" for c in range(vectors.WIDTH))
+    lines = head + body + [".control", "set num_threads=1", "option method=gear",
+                           f"save xm.rwl0 xm.rwl15 {senses}", f"tran 10p {stop:g}n",
+                           f"wrdata access.txt xm.rwl0 xm.rwl15 {senses}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+ENERGY_WARMUP = 2
+ENERGY_CYCLES = 8
+
+
+def energy_cycles():
+    # inverse checkerboard over the checkerboard, so every written cell flips, read eight rows away
+    count = ENERGY_WARMUP + ENERGY_CYCLES
+    return [vectors.Cycle(k, vectors.checkerboard(k) ^ vectors.MASK, (k + 8) % vectors.ROWS) for k in range(count)]
+
+
+def energy():
+    head = ["* energy: whole macro, simultaneous read and write on the checkerboard, VDD energy over eight cycles",
+            "* generated by namra/decks.py, do not edit", ""]
+    contents = {row: vectors.checkerboard(row) for row in range(vectors.ROWS)}
+    body, stop = stimulus(energy_cycles(), contents)
+    start = rise(ENERGY_WARMUP) - 1.0
+    end = start + PERIOD * ENERGY_CYCLES
+    lines = head + body
+    lines += [".control", "set num_threads=1", "option method=gear",
+              "save i(vddm) vdd", f"tran 20p {end + 1:g}n",
+              f"meas tran charge integ i(vddm) from={start:g}n to={end:g}n",
+              "meas tran supply find v(vdd) at=1n",
+              f"let e_pj = -1e12*charge*supply/{ENERGY_CYCLES}",
+              "echo \"e_cycle_pj = $&e_pj\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    benches = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / "benches"
+    (benches / "read_access.sp").write_text(read_access())
+    (benches / "energy.sp").write_text(energy())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Prints t_access_ns, the slowest read of 1, from the traces that benches/read_access.sp leaves in $SIGNOFF_DIR."""
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from namra import decks, timing, vectors  # noqa: E402
+
+
+def read_traces(text, count):
+    """wrdata columns: time and value pairs for count vectors."""
+    times, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise ValueError(f"line {number}: {len(fields)} columns, expected {2 * count}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise ValueError(f"line {number}: cannot read {line!r}") from None
+        if any(not math.isfinite(v) for v in values):
+            raise ValueError(f"line {number}: not a number")
+        times.append(values[0] * 1e9)
+        for k in range(count):
+            columns[k].append(values[2 * k + 1])
+    if len(times) < 100:
+        raise ValueError("trace too short")
+    return times, columns
+
+
+def worst_access(times, columns, vdd):
+    """Slowest read of 1 over every column, each read timed in its own window from its own word line."""
+    wordlines = {0: columns[0], 15: columns[1]}
+    senses = columns[2:]
+    worst, held = 0.0, 0
+    for start, end, word, cycle in decks.read_access_windows():
+        row = decks.READ_ACCESS[cycle].read_row
+        for column in range(vectors.WIDTH):
+            bit = (word >> column) & 1
+            found, zeros = timing.access_time(times, wordlines[row], senses[column], (start, end, bit), vdd)
+            held += zeros
+            if found is not None:
+                worst = max(worst, found)
+    return worst, held
+
+
+def main(folder, vdd):
+    times, columns = read_traces((Path(folder) / "access.txt").read_text(), 2 + vectors.WIDTH)
+    worst, held = worst_access(times, columns, vdd)
+    print(f"reads_of_zero_held = {held}")
+    print(f"t_access_ns = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    main(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
