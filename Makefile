@@ -34,3 +34,6 @@ netlists:
 sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
+
+plots:
+	$(PYTHON) doc/plot_cycle.py

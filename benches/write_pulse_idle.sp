@@ -1,6 +1,6 @@
-* write_pulse_idle: code 3 pulses on a 1 us clock, two writes, an idle cycle, then a write with a late enable
+* write_pulse_idle: trimmed-code pulses on a 1 us clock, two writes, an idle cycle, then a write with a late enable
 
-.param code=3
+.param code=5
 
 Vdd vdd 0 {vdd}
 
@@ -122,5 +122,7 @@ echo "pw_after_idle_ns = $&pw_after_idle_ns"
 echo "idle_wwl_mv = $&idle_wwl_mv"
 echo "vrep_drift_mv = $&vrep_drift_mv"
 echo "i_clk_low_ua = $&i_clk_low_ua"
+let change_pct = 100*max(abs(pw_b - pw_a), abs(pw_c - pw_a))/pw_a
+echo "pulse_change_pct = $&change_pct"
 .endc
 .end

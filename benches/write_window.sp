@@ -46,7 +46,7 @@ meas tran n1_b find v(xc.n1) at=44.9n
 meas tran n1_c find v(xc.n1) at=64.9n
 meas tran n1_d find v(xc.n1) at=79.9n
 meas tran vdd_t find v(vdd) at=79.9n
-meas tran write1_ns trig v(wwl) val=0.5*vdd_t rise=1 targ v(xc.n2) val=0.5*vdd_t fall=1
+meas tran write1_time trig v(wwl) val=0.5*vdd_t rise=1 targ v(xc.n2) val=0.5*vdd_t fall=1
 let written = (n1_a gt 0.8*vdd_t) + (n1_b gt 0.8*vdd_t) + (n1_c lt 0.2*vdd_t) + (n1_d lt 0.2*vdd_t)
 
 * highest n1 in and after a write 0, over a stored 1 and a stored 0
@@ -66,7 +66,5 @@ echo "transitions_written = $&written"
 echo "write0_peak_mv = $&write0_peak_mv"
 echo "write0_margin_mv = $&write0_margin_mv"
 echo "ratio_ua = $&ratio_ua"
-let write1_time_ns = 1e9*write1_ns
-echo "write1_time_ns = $&write1_time_ns"
 .endc
 .end

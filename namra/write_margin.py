@@ -45,7 +45,10 @@ def deck(source, trim=decks.TRIM_CODE, width=None):
              "Vdd vdd 0 {vdd}",
              "Vclk clk_s 0 pwl(" + " ".join(clock) + ")",
              "Xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4",
-             "Xcd1 clk cd1 vdd 0 namra_inv", "Xcd2 cd1 ckd vdd 0 namra_inv wn=2 wp=4"]
+             "Xcd1 clk cd1 vdd 0 namra_inv", "Xcd2 cd1 ckd vdd 0 namra_inv wn=2 wp=4",
+             # data latches wait for the enable to end, as in the macro
+             "Xwpd1 en wpd1 vdd 0 namra_inv", "Xwpd2 wpd1 wpd vdd 0 namra_inv",
+             "Xckw1 ckd wpd ckw_b vdd 0 namra_nor2", "Xckw2 ckw_b ckw vdd 0 namra_inv wn=3 wp=6"]
 
     if source == "generator":
         lines += ["Vwe we 0 {vdd}"]
@@ -74,7 +77,7 @@ def deck(source, trim=decks.TRIM_CODE, width=None):
                 points += [f"{t + 1:g}n {'{vdd}' if (before >> column) & 1 else 0}", f"{t + 1.1:g}n {'{vdd}' if (after >> column) & 1 else 0}"]
         lines.append(f"Vwd{column} wd{column}_s 0 pwl(" + " ".join(points) + ")")
         lines.append(f"Xbwd{column} wd{column}_s 0 0 vdd vdd wd{column} sky130_fd_sc_hd__buf_2")
-        lines.append(f"Xwd{column} wd{column} ckd wbl{column} vdd 0 namra_write_driver")
+        lines.append(f"Xwd{column} wd{column} ckw wbl{column} vdd 0 namra_write_driver")
         lines.append(f"Cwbl{column} wbl{column} 0 {15 + 15 * IDLE_CELL_FF:g}f")
         lines.append(f"Xc{column} wwl 0 wbl{column} vdd vdd 0 namra_bitcell")
     ic = []
@@ -149,16 +152,8 @@ def mismatch():
     print(f"lowest_one_over_vdd = {lowest_one:.4f}")
 
 
-def main():
-    if sys.argv[1:] == ["mismatch"]:
-        mismatch()
-        return
-    out = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    wwl, cells = simulate(out / "trimmed", deck("generator"))
-    trimmed = min(widths(wwl, vdd))
-    trimmed_writes = written(cells)
-
+def shortest_write(out, vdd):
+    """Far-end WWL width of the shortest bench pulse that writes the row, by bracketing bisection."""
     runs = {}
 
     def passes(width):
@@ -170,8 +165,49 @@ def main():
         runs[width] = min(widths(wwl_text, vdd))
         return True
 
-    shortest = timing.bisect(passes, 0.05, 9.0, 0.02)
-    minimum = runs[shortest]
+    return runs[timing.bisect(passes, 0.05, 9.0, 0.02)]
+
+
+def sweep():
+    """Pulse law: P(k) at the far-end WWL for every code, and the shortest write beside it."""
+    out = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    from concurrent.futures import ThreadPoolExecutor
+
+    def code_run(code):
+        wwl, cells = simulate(out / f"code{code}", deck("generator", trim=code))
+        return min(widths(wwl, vdd)), written(cells)
+
+    with ThreadPoolExecutor(4) as pool:
+        results = list(pool.map(code_run, range(8)))
+    pulses = [p for p, _ in results]
+    minimum = shortest_write(out, vdd)
+    for code, pulse in enumerate(pulses):
+        print(f"p{code}_ns = {pulse:.4f}")
+    print(f"min_step_ratio = {min(pulses[k + 2] / pulses[k] for k in range(6)):.4f}")
+    print(f"monotonic = {int(all(b > a for a, b in zip(pulses, pulses[1:])))}")
+    print(f"minimum_pulse_ns = {minimum:.4f}")
+    print(f"code0_over_minimum = {pulses[0] / minimum:.4f}")
+    writing = [code for code, (_, ok) in enumerate(results) if ok]
+    if not writing:
+        raise RuntimeError("no code writes the row")
+    print(f"first_writing_code = {writing[0]}")
+
+
+def main():
+    if sys.argv[1:] == ["mismatch"]:
+        mismatch()
+        return
+    if sys.argv[1:] == ["sweep"]:
+        sweep()
+        return
+    out = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wwl, cells = simulate(out / "trimmed", deck("generator"))
+    trimmed = min(widths(wwl, vdd))
+    trimmed_writes = written(cells)
+
+    minimum = shortest_write(out, vdd)
     print(f"trim_code = {decks.TRIM_CODE}")
     print(f"trimmed_pulse_ns = {trimmed:.4f}")
     print(f"trimmed_pulse_writes = {int(trimmed_writes)}")

@@ -22,11 +22,11 @@ def header(corner):
     return f"* sizing run at {corner}\n.lib {LIBRARY} {process}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
-def run(deck, outputs):
+def run(deck, outputs, limit=600):
     """Runs one ngspice deck in a fresh folder and returns the text of each output file."""
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "deck.sp").write_text(deck)
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=limit)
         texts = {}
         for name in outputs:
             path = Path(folder) / name
