@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, march, vectors  # noqa: E402
+from namra import decks, march, slots, vectors  # noqa: E402
 
 LIMIT_S = 40 * 60
 
@@ -35,7 +35,8 @@ def write_deck(folder, body):
 
 
 def run(folder):
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
+    with slots.slot():
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
     if done.returncode != 0 or errors:

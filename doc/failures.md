@@ -25,3 +25,31 @@ With a 24 um output PMOS the WWL far end drooped 32.8 mV at fs with 8 cells writ
 ## Sense inverter trip below 0.7 VDD
 
 The first sense inverter (2/0.15 over 0.42/0.15) tripped at 0.51 VDD. Even an 8 um PMOS over a 4 um long NMOS reached only 0.60 VDD at ss, because a trip at 0.7 VDD needs the PMOS in weak inversion at 1.35 V. We kept 4/0.15 over 0.42/2, which trips at 0.56 VDD at ss, to limit the gate load on RBL. Reads of 0 keep RBL above 1.32 V at every corner run, so the lower trip costs no margin there.
+
+## Replica bias collapsed at fs, cold
+
+A follower load that was switched from VDD pulled the replica output down to 0.53 V at fs, 0 C, so the starving current fell about 78 times where the cell's write slows 4.3 times. A diode load (two 0.42/10 nfets in series) replaced it, and the follower stays on.
+
+## Starved stages tracked the wrong corner
+
+Starving devices at L = 0.15 ran 4 times faster at sf than at tt, while the write is only 1.6 times faster there. They are now 0.5 um long.
+
+## Pulse law too flat
+
+With the clock switch at the top of the starved stage, its output shared charge with the starving channels, and the pulse spanned only 0.45 to 1.09 ns over all codes. The switch moved to the foot. The foot node then floated up to 0.58 V between pulses and its fall kicked the replica output down by a code-dependent 13 to 37 mV, so a small leaker on that node and a 0.5 pF MOS capacitor on the replica output were added. An unstarved start stage cancels the fixed delays, which had held P(2)/P(0) near 1.2.
+
+## Code 7 outlasted the clock
+
+With a 1 um reset PMOS the code-7 pulse ran 1.6 ns past the falling clock. The gated clock is now the third input of the output NAND3, so the falling clock always ends the pulse.
+
+## Long single device failed its operating point
+
+A single nfet of L = 20 um gave a singular matrix at ss. It is now two L = 10 um devices in series.
+
+## Write data changed under a high word line
+
+A write pulse cut by the falling clock keeps WWL high about 1.3 ns past the edge at fs, while the write data latches opened four gates after the edge. The next cycle's data then reached WBL with the old row still selected. The write address and data latches now take their clock from the latch clock ORed with the write pulse delayed two gates, so they open only after the pulse has ended. The write_margin bench builds its data clock the same way.
+
+## Row not written at fs with the trimmed pulse
+
+At fs, 1.35 V, 0 C the trimmed pulse is cut by the clock at 9.4 ns, and with 16 cells on the word line 5 of 16 cells are still not written when the next cycle starts (0-to-1 cells at 0.76 V, and the single 1 of 0x8000 at 0.51 V). A lone cell writes a 1 there in 5.8 ns, but the far end of a loaded word line droops and rises more slowly. This is open: the cell or the clock budget must change for the write corner.

@@ -1,0 +1,97 @@
+# NAMRA
+
+NAMRA is a 16-word by 16-bit two-port SRAM hard macro on SKY130 for a wearable biosignal chip. In every cycle it writes one row through its write port while it reads another row through its read port, from 1.35 to 1.65 V (1.5 V nominal) and 0 to 70 C. The array uses the single-bit-line simultaneous read-and-write 6T cell: the source of the write-side pull-down MN3 sits on the write word line, so one write bit line (WBL) and one read bit line (RBL) per column replace the three bit lines of a two-port 8T cell. Everything else is plain static CMOS on nfet_01v8 and pfet_01v8.
+
+```
+        WE WA[3:0]                               RE RA[3:0]
+            |                                        |
+      input latches                            input latches
+            |                                        |
+   write predecoder, row decoder          read predecoder, row decoder
+   and WWL drivers                        and RWL drivers
+            | WWL[15:0]                              | RWL[15:0]
+CLK --+--> write pulse generator <-- TRIM[2:0]       |
+      |     (clock gate, starved delay, replica bias)|
+      |   +------------------------------------------+----+
+WD ---+-> | WBL drivers -> 16 x 16 SBLSRWA array -> RBL   | -> precharge, sense, keeper -> output flip-flops -> Q[15:0]
+          +-----------------------------------------------+
+```
+
+## Results
+
+Every figure is from the schematic (transistors with junction areas and estimated wire loads), with the fixed TRIM code 5, since the array is not drawn yet and the trim procedure is not built. The runs are `signoff sim signoff/namra.toml BENCH --corner CORNER` from the project root, on this revision. Rows that are not met, and parts not built, are listed in `signoff/pending`.
+
+| Figure | Limit | Corner | Value | View | Run |
+|---|---|---|---|---|---|
+| Bit errors on the full pattern, 1,024 bits | 0 | tt | 0 | schematic | march, tt |
+| Highest unaddressed word line during the march | 200 mV (own) | tt | 1.1 mV | schematic | march, tt |
+| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.58 ns | schematic | read_access, ss |
+| Write pulse at code 5 over the shortest writing pulse | 1.2 | tt | 2.14 | schematic | write_margin, tt (2.19 ns over 1.02 ns) |
+| Energy per simultaneous read-and-write cycle | 8 pJ (stretch 4 pJ) | tt | 5.56 pJ | schematic | energy, tt |
+| Read noise margin, worst of 100 mismatch samples | 80 mV | sf | 356 mV | schematic | rnm, sf |
+| Array standby leakage | 1.5 uA | ff | 0.010 uA | schematic | leakage, ff |
+| Write-1 window, n1 ceiling minus MN4/MP2 trip | 60 mV (own) | fs | 153 mV | schematic | write_window, fs |
+| Model read access error | 15% | every | not built | | |
+
+The specification asks for read access, write pulse ratio, energy and the march on the extracted array, so none of those rows is signed off yet. The full corner table is left by `signoff run` in `spec/table.md` of its output folder.
+
+### Write window
+
+At the write corner (fs, 1.35 V, 0 C) n1 rises to a ceiling of 641 mV during a write 1 and the MN4/MP2 inverter trips at 488 mV, a window of 153 mV (write_window, fs). At tt the window is 332 mV. Near threshold, MN4 carries only 35 nA/um at fs with its gate at 0.6 V, so one cell needs 5.8 ns to write a 1 there against 0.77 ns at tt. With 16 cells on a drooping word line the trimmed pulse, cut by the falling clock at 9.4 ns, still leaves 5 of 16 cells of a row unwritten at fs (write_mismatch, fs, nominal devices). That row is open in `signoff/pending`.
+
+### Pulse law
+
+The trim sweep at tt, 1.5 V, 27 C gives these far-end WWL widths (trim_sweep, tt):
+
+| TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| P (ns) | 0.54 | 0.65 | 0.82 | 1.02 | 1.55 | 2.19 | 4.00 | 9.59 |
+
+The least P(k+2)/P(k) is 1.51, the shortest pulse that writes the row (0x0F0F over 0x00FF, then the single 1 of 0x8000 at the far end) is 1.02 ns, and the first code that writes the row is 3, so the benches use code 5.
+
+### Cost of the march
+
+The full pattern is 65 cycles of 20 ns. At tt it took 72,198 time points and 3,347 s of CPU in ngspice (march, tt). That is over the budget of 20 minutes of one core, so the march runs as four decks in parallel, each started from the expected contents by .ic and each comparing all 256 cells with the expected contents at its end. A whole CI run (`.ci/run`) took WALLTIME on 8 cores.
+
+A simultaneous cycle at tt, writing 0x5555 into row 1 while row 0 (all ones) is read:
+
+![Simultaneous read and write at tt](doc/cycle_tt.png)
+
+## Use
+
+The project needs the sign-off tool `signoff`, ngspice, Python 3 with pytest and matplotlib, and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+| Command | What it does |
+|---|---|
+| `make march` | the whole macro's march at tt through `signoff sim` |
+| `make test` | every test, the check of generated files, and `signoff run` on each configuration, then prints `signoff/pending` |
+
+`make sizing` regenerates the gm/ID and gate-delay tables in `sizing/tables/` (outside CI), and `make plots` redraws the cycle plot.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | input | 1 | Inputs are captured at the rising edge, Q changes after the falling edge |
+| WE | input | 1 | Write enable |
+| WA | input | 4 | Write row address |
+| WD | input | 16 | Write data |
+| RE | input | 1 | Read enable |
+| RA | input | 4 | Read row address |
+| TRIM | input | 3 | Write-pulse code, 0 gives the shortest pulse |
+| Q | output | 16 | Read data, held for a whole cycle |
+| VDD, VSS | supply | | 1.5 V nominal |
+
+Reading and writing the same row in one cycle is outside the specification.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block; `namra_array.sp` is typed out by `namra_array.py` |
+| `benches/` | ngspice decks; `read_access.sp` and `energy.sp` are typed out by `namra/decks.py` |
+| `namra/` | the cycle table, deck writers and every measurement in Python |
+| `sizing/` | gm/ID and delay table generators and the tables they wrote |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | known-answer tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, plot script |
