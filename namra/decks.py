@@ -143,8 +143,7 @@ def march_part(cycles, first, last, trim=TRIM_CODE):
     lines += [".control", "set num_threads=1", "option method=gear reltol=2e-3",
               "save vdd clk " + q + " " + " ".join(f"xm.wwl{r} xm.rwl{r}" for r in range(vectors.ROWS))
               + " " + " ".join(f"xm.xarr.xr{r}c{b}.n1" for r in range(vectors.ROWS) for b in range(vectors.WIDTH)),
-              # uic: the operating point of the whole macro takes minutes of gmin stepping
-              f"tran 200p {stop:g}n uic", "rusage tranpoints trantime", ""]
+              f"tran 200p {stop:g}n", "rusage tranpoints trantime", ""]
 
     # read data, sampled late in the next cycle's high phase; Q changes after the falling edge
     lines.append("* read data")
@@ -217,7 +216,7 @@ def read_access():
     body, stop = stimulus(READ_ACCESS, read_access_contents())
     senses = " ".join(f"xm.xrc{c}.sense" for c in range(vectors.WIDTH))
     lines = head + body + [".control", "set num_threads=1", "option method=gear",
-                           f"save xm.rwl0 xm.rwl15 {senses}", f"tran 20p {stop:g}n uic",
+                           f"save xm.rwl0 xm.rwl15 {senses}", f"tran 20p {stop:g}n",
                            f"wrdata access.txt xm.rwl0 xm.rwl15 {senses}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -241,7 +240,7 @@ def energy():
     end = start + PERIOD * ENERGY_CYCLES
     lines = head + body
     lines += [".control", "set num_threads=1", "option method=gear",
-              "save i(vddm) vdd", f"tran 100p {end + 1:g}n uic",
+              "save i(vddm) vdd", f"tran 100p {end + 1:g}n",
               f"meas tran charge integ i(vddm) from={start:g}n to={end:g}n",
               "meas tran supply find v(vdd) at=1n",
               f"let e_pj = -1e12*charge*supply/{ENERGY_CYCLES}",
