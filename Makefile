@@ -21,7 +21,7 @@ generated:
 	rm -rf $$tmp && echo "generated files match their generators"
 
 signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 4 $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 march:

@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - medium
      - Measure it; split the passes into decks started from .ic
      - march time points and CPU in the README
-     - march at tt: four decks, 3,008 s of CPU in all
+     - march at tt, in two decks
    * - 12
      - A word with a single 1 (0x0001 or 0x8000) droops WWL with 15 cells writing 0, and the checkerboard patterns never show it
      - high

@@ -115,7 +115,7 @@ def stimulus(cycles, contents, trim=TRIM_CODE):
     return lines, rise(count) - 1.0
 
 
-PARTS = [(0, 16), (16, 32), (32, 48), (48, 65)]
+PARTS = [(0, 32), (32, 65)]
 
 
 def contents_before(cycles, first):

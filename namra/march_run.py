@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The march bench: runs the four decks of the full pattern in parallel and prints bit_errors.
+"""The march bench: runs the decks of the full pattern in parallel and prints bit_errors.
 
 Each deck starts from the expected contents by .ic and compares every cell at its end, so the
 errors of all decks add up to what one unbroken run would find.

@@ -10,7 +10,7 @@ import tempfile
 import time
 from pathlib import Path
 
-SLOTS = 3
+SLOTS = 4
 
 
 @contextlib.contextmanager

@@ -16,7 +16,11 @@ Counting sign changes of the distance between the curves missed the two stable p
 
 ## March over its CPU budget
 
-Four cycles of the whole macro took 194 s of one core at tt, so the 65 cycles would take about 45 minutes against a budget of 20. The march now runs as four decks in parallel, each started from the expected contents by .ic and each comparing all 256 cells at its end, so a failed write or a disturb late in a deck still counts.
+Four cycles of the whole macro took 194 s of one core at tt, so the 65 cycles would take about 45 minutes against a budget of 20. Most of that came from the 20 ps print step of the deck, which ngspice also takes as the largest time step. With a 200 ps step the four decks of the first split took about 3,600 time points each instead of 18,000. The march now runs as two decks in parallel, each started from the expected contents by .ic and each comparing all 256 cells at its end, so a failed write or a disturb late in a deck still counts.
+
+## Sign-off runs killed for memory
+
+The kit's models copy their binned model cards into every transistor instance, so a whole-macro deck takes about 3 GB before it simulates. Five corners of the march started together ran the machine out of memory and ngspice was killed. The macro decks of a run now share four machine-wide slots, and the sign-off runs six benches at a time.
 
 ## WWL droop over budget at fs
 
