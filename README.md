@@ -19,21 +19,27 @@ WD ---+-> | WBL drivers -> 16 x 16 SBLSRWA array -> RBL   | -> precharge, sense,
 
 ## Results
 
-Every figure is from the schematic (transistors with junction areas and estimated wire loads), with the fixed TRIM code 5, since the array is not drawn yet and the trim procedure is not built. The runs are `signoff sim signoff/namra.toml BENCH --corner CORNER` from the project root, on this revision. Rows that are not met, and parts not built, are listed in `signoff/pending`.
+Every figure is from the schematic (transistors with junction areas and estimated wire loads), with the fixed TRIM code 5, since the array is not drawn yet and the trim procedure is not built. "CI" marks a figure of the last `signoff run` in CI; the others come from `signoff sim signoff/namra.toml BENCH --corner CORNER` from the project root. Rows that are not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Corner | Value | View | Run |
 |---|---|---|---|---|---|
-| Bit errors on the full pattern, 1,024 bits | 0 | tt | 0 | schematic | march, tt |
-| Highest unaddressed word line during the march | 200 mV (own) | tt | 1.1 mV | schematic | march, tt |
-| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.58 ns | schematic | read_access, ss |
-| Write pulse at code 5 over the shortest writing pulse | 1.2 | tt | 2.14 | schematic | write_margin, tt (2.19 ns over 1.02 ns) |
-| Energy per simultaneous read-and-write cycle | 8 pJ (stretch 4 pJ) | tt | 5.56 pJ | schematic | energy, tt |
-| Read noise margin, worst of 100 mismatch samples | 80 mV | sf | 356 mV | schematic | rnm, sf |
-| Array standby leakage | 1.5 uA | ff | 0.010 uA | schematic | leakage, ff |
-| Write-1 window, n1 ceiling minus MN4/MP2 trip | 60 mV (own) | fs | 153 mV | schematic | write_window, fs |
+| Bit errors on the full pattern, 1,024 bits | 0 | tt | 0 | schematic | march, tt, CI |
+| Bit errors on the full pattern | 0 | ff, fs, sf | 0 | schematic | march, CI |
+| Bit errors on the full pattern | 0 | ss | 664 (open) | schematic | march, ss, CI |
+| Highest unaddressed word line during the march | 200 mV (own) | tt | 0.9 mV | schematic | march, tt, CI |
+| Highest word line outside its cycles | 200 mV (own) | fs | 959 mV, the own pulse's tail (open) | schematic | march, fs, CI |
+| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.58 ns; not measured in CI (open) | schematic | read_access, ss |
+| Write pulse at code 5 over the shortest writing pulse | 1.2 | tt | 2.14 | schematic | write_margin, tt, CI (2.19 ns over 1.02 ns) |
+| Same | 1.2 | ss, ff, sf | 2.23, 1.52, 2.41 | schematic | write_margin, CI |
+| Same | 1.2 | fs | no writing pulse below 9 ns (open) | schematic | write_margin, fs, CI |
+| Energy per simultaneous read-and-write cycle | 8 pJ (stretch 4 pJ) | tt | 5.52 pJ | schematic | energy, tt, CI |
+| Read noise margin, worst of 100 mismatch samples at every corner | 80 mV | sf | 356 mV | schematic | rnm, CI |
+| Array standby leakage | 1.5 uA | ff | 0.010 uA | schematic | leakage, ff, CI |
+| Write-1 window, n1 ceiling minus MN4/MP2 trip | 60 mV (own) | fs | 153 mV | schematic | write_window, fs, CI |
+| Cells of a 16-cell row left unwritten, 16 mismatch samples | 0 (own) | fs | 1 to 5 (open) | schematic | write_mismatch, fs, CI |
 | Model read access error | 15% | every | not built | | |
 
-The specification asks for read access, write pulse ratio, energy and the march on the extracted array, so none of those rows is signed off yet. The full corner table is left by `signoff run` in `spec/table.md` of its output folder.
+The specification asks for read access, write pulse ratio, energy and the march on the extracted array, so none of those rows is signed off yet. At ss the whole macro reads and writes its first cycles and then stops, in the march and in read_access alike, and the cause is not found yet. The full corner table is left by `signoff run` in `spec/table.md` of its output folder.
 
 ### Write window
 
@@ -51,7 +57,7 @@ The least P(k+2)/P(k) is 1.51, the shortest pulse that writes the row (0x0F0F ov
 
 ### Cost of the march
 
-The full pattern is 65 cycles of 20 ns. At tt it took 72,198 time points and 3,347 s of CPU in ngspice (march, tt). That is over the budget of 20 minutes of one core, so the march runs as four decks in parallel, each started from the expected contents by .ic and each comparing all 256 cells with the expected contents at its end. A whole CI run (`.ci/run`) took WALLTIME on 8 cores.
+The full pattern is 65 cycles of 20 ns. With a largest time step of 20 ps it took 72,198 time points and 3,347 s of CPU at tt in ngspice, over the budget of 20 minutes of one core. With a 200 ps step it takes 14,212 time points and 890 s of CPU (march, tt, in CI). The march runs as two decks in parallel, each started from the expected contents by .ic and each comparing all 256 cells with the expected contents at its end, so a failed write or a disturb late in a deck still counts. Every whole-macro deck also needs about 3 GB and 2 to 3 minutes to expand the kit's binned models, so the decks of a run share four machine-wide slots. The last whole CI run (`.ci/run` in a fresh clone) took 49 minutes on 8 cores, of which the specification rows took 2,738 s; that run found the failures at ss and fs listed below, and `signoff/pending` was completed from it.
 
 A simultaneous cycle at tt, writing 0x5555 into row 1 while row 0 (all ones) is read:
 
