@@ -18,19 +18,19 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - fs (1.35 V, 0 C) is the write corner and sf (1.35 V, 70 C) the read-disturb corner
      - write_window and write_mismatch at fs, rnm at sf
-     - write_window at all five corners, rnm with 100 samples at sf
+     - write_window at all five corners; rnm with 100 samples at every corner in CI (worst 356 mV)
    * - 2
      - The 0-to-1 write window nearly closes at fs, 1.35 V, 0 C, and a short MN1 has no window at all
      - high
      - Long MN1 and MN3, wide MN4, long narrow MP2; window of 60 mV or more with nominal devices; every mismatch sample writes at fs
      - write_window (ceiling, trip, four transitions); write_mismatch (16 samples of a 16-cell row at fs)
-     - write_window at five corners (153 mV at fs); write_mismatch not yet run
+     - write_window at five corners (153 mV at fs); write_mismatch at fs in CI leaves 1 to 5 of 16 cells unwritten (open)
    * - 3
      - A starved delay with its gates at VDD does not track the write-1 path, so the guard collapses at slow corners
      - high
      - Starving gates on a replica follower of MN1's size
      - write_margin at every corner with the code trimmed at the same process, 1.5 V, 27 C
-     - trim sweeps at tt, ss and fs; tracking at fs is 0.62 against 0.9 (open, see below)
+     - trim sweeps at tt, ss and fs; tracking at fs is 0.62 against 0.9 (open); write_margin in CI gives 2.14 at tt, 2.23 at ss, 1.52 at ff, 2.41 at sf and no writing pulse below 9 ns at fs
    * - 4
      - A trim fitted at the judged corner passes by construction
      - high
@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - Latch clock is CLK delayed four gates; the write-side latches also wait for the write pulse to end
      - march prints the highest unaddressed word line (own row wl_glitch, 200 mV)
-     - march at tt
+     - march at every corner in CI: 0.9 to 1.8 mV, except fs, where the figure (959 mV) is the addressed row's own pulse tail that the window does not yet exclude
    * - 7
      - Pass 3 and pass 4 met on row 0, reading the row being written
      - medium
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - medium
      - Trip point 100 mV above the highest n1 in and after the pulse; sharp WWL fall
      - write_window (own row write0_margin at sf and ff)
-     - all five corners (246 mV at sf)
+     - all five corners; 246 mV at sf in CI
    * - 9
      - A strong MN3 draws about 100 uA per cell in a write 0 and droops WWL
      - medium
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - medium
      - Measure it; split the passes into decks started from .ic
      - march time points and CPU in the README
-     - march at tt, in two decks
+     - march at tt in two decks: 14,212 time points, 890 s of CPU
    * - 12
      - A word with a single 1 (0x0001 or 0x8000) droops WWL with 15 cells writing 0, and the checkerboard patterns never show it
      - high
@@ -90,16 +90,16 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - A bench that writes a row with the trimmed pulse at fs in each mismatch sample
      - write_mismatch (own row write_mismatch_fs, 16 samples of 16 cells)
-     - not yet run
+     - CI: 1 to 5 of 16 cells unwritten in every sample at fs (open)
    * - 14
      - The replica has no DC load, so the pulse depends on how long it was enabled, and a line without reset has not recovered after an idle cycle
      - high
      - Replica always on with a diode load; starved stages reset through unstarved devices while CLK is low
      - write_pulse_idle (1 us period, write, idle, write with WE late; own row pulse_after_idle)
-     - tt (0.3%)
+     - every corner in CI, at most 5.6%
    * - 15
      - A march split into decks started from the expected contents hides a failed write or disturb late in a deck
      - high
      - Each deck compares all 256 cells with the expected contents at its end and adds every difference
      - march (final_content_errors); known-answer test of the checker
-     - march at tt
+     - march at every corner in CI

@@ -57,3 +57,11 @@ A write pulse cut by the falling clock keeps WWL high about 1.3 ns past the edge
 ## Row not written at fs with the trimmed pulse
 
 At fs, 1.35 V, 0 C the trimmed pulse is cut by the clock at 9.4 ns, and with 16 cells on the word line 5 of 16 cells are still not written when the next cycle starts (0-to-1 cells at 0.76 V, and the single 1 of 0x8000 at 0.51 V). A lone cell writes a 1 there in 5.8 ns, but the far end of a loaded word line droops and rises more slowly. This is open: the cell or the clock budget must change for the write corner.
+
+## Macro stops after its first cycles at ss
+
+In CI the march at ss read and wrote correctly in its first cycles and then stopped: from cycle 2 every read returned 0x0000, and 240 of 256 cells ended wrong. read_access at ss failed the same way in its second cycle, although an earlier run of the same netlist at ss with a 10 ps step had read correctly in 0.58 ns. The cause is not found yet. Both decks needed true gmin stepping for their operating point, as tt does, where the macro works.
+
+## Glitch window shorter than a cut write pulse
+
+The march excludes each addressed word line from the glitch figure until 1.5 ns after the falling clock. At fs the trimmed pulse is cut by the clock and the addressed WWL is still at 0.6 to 0.96 V at that moment, so the figure (959 mV) is the row's own pulse, not a glitch. The window must follow the row's own pulse.
