@@ -60,7 +60,7 @@ At fs, 1.35 V, 0 C the trimmed pulse is cut by the clock at 9.4 ns, and with 16 
 
 ## Macro stops after its first cycles at ss
 
-In CI the march at ss read and wrote correctly in its first cycles and then stopped: from cycle 2 every read returned 0x0000, and 240 of 256 cells ended wrong. read_access at ss failed the same way in its second cycle, although an earlier run of the same netlist at ss with a 10 ps step had read correctly in 0.58 ns. The cause is not found yet. Both decks needed true gmin stepping for their operating point, as tt does, where the macro works.
+In CI the march at ss read and wrote correctly in its first cycles and then stopped: from cycle 2 every read returned 0x0000, and 240 of 256 cells ended wrong. read_access at ss failed the same way in its second cycle, although an earlier run of the same netlist at ss with a 10 ps step had read correctly in 0.58 ns. The cause is not found yet. Both decks needed true gmin stepping for their operating point, as tt does, where the macro works. A probe of the read_access deck at ss shows the write side working (row 15 written and holding its ones, the address and data latches opening only after the pulse) and RWL15 rising, while the sense output of the read never rises, so the search continues in the read column and RBL at ss.
 
 ## Glitch window shorter than a cut write pulse
 
