@@ -57,7 +57,7 @@ The least P(k+2)/P(k) is 1.51, the shortest pulse that writes the row (0x0F0F ov
 
 ### Cost of the march
 
-The full pattern is 65 cycles of 20 ns. With a largest time step of 20 ps it took 72,198 time points and 3,347 s of CPU at tt in ngspice, over the budget of 20 minutes of one core. With a 200 ps step it takes 14,212 time points and 890 s of CPU (march, tt, in CI). The march runs as two decks in parallel, each started from the expected contents by .ic and each comparing all 256 cells with the expected contents at its end, so a failed write or a disturb late in a deck still counts. Every whole-macro deck also needs about 3 GB and 2 to 3 minutes to expand the kit's binned models, so the decks of a run share four machine-wide slots. The last whole CI run (`.ci/run` in a fresh clone) took 49 minutes on 8 cores, of which the specification rows took 2,738 s; that run found the failures at ss and fs listed below, and `signoff/pending` was completed from it.
+The full pattern is 65 cycles of 20 ns. With a largest time step of 20 ps it took 72,198 time points and 3,347 s of CPU at tt in ngspice, over the budget of 20 minutes of one core. With a 200 ps step it takes 14,212 time points and 890 s of CPU (march, tt, in CI). The march runs as two decks in parallel, each started from the expected contents by .ic and each comparing all 256 cells with the expected contents at its end, so a failed write or a disturb late in a deck still counts. Every whole-macro deck also needs about 3 GB and 2 to 3 minutes to expand the kit's binned models, so the decks of a run share four machine-wide slots. The last whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 2,947 s on 8 cores and ended `SIGNOFF OPEN`, with every failing row on `signoff/pending`.
 
 A simultaneous cycle at tt, writing 0x5555 into row 1 while row 0 (all ones) is read:
 
