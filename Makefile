@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march sizing netlists plots
+.PHONY: test pytest generated signoff march sizing netlists plots crossings
 
 test: pytest generated signoff
 
@@ -18,6 +18,7 @@ generated:
 	diff -q $$tmp/namra_array.sp spice/namra_array.sp && \
 	diff -q $$tmp/read_access.sp benches/read_access.sp && \
 	diff -q $$tmp/energy.sp benches/energy.sp && \
+	diff -q $$tmp/same_row.sp benches/same_row.sp && \
 	rm -rf $$tmp && echo "generated files match their generators"
 
 signoff:
@@ -37,3 +38,7 @@ sizing:
 
 plots:
 	$(PYTHON) doc/plot_cycle.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) namra/crossings.py

@@ -116,6 +116,24 @@ def stimulus(cycles, contents, trim=TRIM_CODE):
 
 
 PARTS = [(0, 32), (32, 65)]
+MARCH_STEP = "500p"     # largest time step; edges are resolved by the step control
+WORDLINES = [f"wwl{r}" for r in range(vectors.ROWS)] + [f"rwl{r}" for r in range(vectors.ROWS)]
+
+
+def wordline_busy(part):
+    """Local cycles that address each word line of a deck."""
+    busy = {name: [] for name in WORDLINES}
+    for local, cycle in enumerate(part):
+        if cycle.write_row is not None:
+            busy[f"wwl{cycle.write_row}"].append(local)
+        if cycle.read_row is not None:
+            busy[f"rwl{cycle.read_row}"].append(local)
+    return busy
+
+
+def edges(part):
+    """Rising CLK edges of a deck's cycles and of the idle cycle after them."""
+    return [rise(local) for local in range(len(part) + 1)]
 
 
 def contents_before(cycles, first):
@@ -143,7 +161,7 @@ def march_part(cycles, first, last, trim=TRIM_CODE):
     lines += [".control", "set num_threads=1", "option method=gear reltol=2e-3",
               "save vdd clk " + q + " " + " ".join(f"xm.wwl{r} xm.rwl{r}" for r in range(vectors.ROWS))
               + " " + " ".join(f"xm.xarr.xr{r}c{b}.n1" for r in range(vectors.ROWS) for b in range(vectors.WIDTH)),
-              f"tran 200p {stop:g}n", "rusage tranpoints trantime", ""]
+              f"tran {MARCH_STEP} {stop:g}n", "rusage tranpoints trantime", ""]
 
     # read data, sampled late in the next cycle's high phase; Q changes after the falling edge
     lines.append("* read data")
@@ -163,26 +181,8 @@ def march_part(cycles, first, last, trim=TRIM_CODE):
             lines.append(f"meas tran c_{row}_{bit} find v(xm.xarr.xr{row}c{bit}.n1) at={stop - 0.5:g}n")
             lines.append(f"echo \"n1 {row} {bit} $&c_{row}_{bit}\" >> levels.txt")
 
-    # highest level on a word line outside its own cycles
-    lines.append("* word-line glitch")
-    lines.append("let glitch = 0")
-    for port, key in (("wwl", "write_row"), ("rwl", "read_row")):
-        for row in range(vectors.ROWS):
-            busy = [c for c, cycle in enumerate(part) if getattr(cycle, key) == row]
-            start = 0.5
-            spans = []
-            for c in busy:
-                spans.append((start, rise(c) - 0.5))
-                start = rise(c) + PERIOD / 2 + 1.5
-            spans.append((start, stop))
-            for number, (a, b) in enumerate(spans):
-                if b - a < 1:
-                    continue
-                name = f"g_{port}{row}_{number}"
-                lines.append(f"meas tran {name} max v(xm.{port}{row}) from={a:g}n to={b:g}n")
-                lines.append(f"let glitch = max(glitch, {name})")
-    lines.append("let glitch_mv = 1000*glitch")
-    lines.append("echo \"glitch $&glitch_mv\" >> levels.txt")
+    # word lines for the glitch measure, which follows each line's own pulse
+    lines.append("wrdata wordlines.txt " + " ".join(f"xm.{name}" for name in WORDLINES))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -216,7 +216,7 @@ def read_access():
     body, stop = stimulus(READ_ACCESS, read_access_contents())
     senses = " ".join(f"xm.xrc{c}.sense" for c in range(vectors.WIDTH))
     lines = head + body + [".control", "set num_threads=1", "option method=gear",
-                           f"save xm.rwl0 xm.rwl15 {senses}", f"tran 20p {stop:g}n",
+                           f"save xm.rwl0 xm.rwl15 {senses}", f"tran 20p {stop:g}n", "rusage tranpoints trantime",
                            f"wrdata access.txt xm.rwl0 xm.rwl15 {senses}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -240,11 +240,63 @@ def energy():
     end = start + PERIOD * ENERGY_CYCLES
     lines = head + body
     lines += [".control", "set num_threads=1", "option method=gear",
-              "save i(vddm) vdd", f"tran 100p {end + 1:g}n",
+              "save i(vddm) vdd", f"tran 100p {end + 1:g}n", "rusage tranpoints trantime",
               f"meas tran charge integ i(vddm) from={start:g}n to={end:g}n",
               "meas tran supply find v(vdd) at=1n",
               f"let e_pj = -1e12*charge*supply/{ENERGY_CYCLES}",
-              "echo \"e_cycle_pj = $&e_pj\"", ".endc", ".end", ""]
+              "echo \"figure e_cycle_pj = $&e_pj\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+SAME_ROW = [
+    vectors.Cycle(5, 0xAAAA, 5),
+    vectors.Cycle(6, 0x8000, 6),
+    vectors.Cycle(None, None, 5),
+    vectors.Cycle(None, None, 6),
+]
+
+
+def same_row_contents():
+    # row 5 flips every cell, row 6 takes a single 1 over zeros, the slowest word to write
+    contents = {row: vectors.checkerboard(row) for row in range(vectors.ROWS)}
+    contents[6] = 0x0000
+    return contents
+
+
+def same_row():
+    """Whole macro: two cycles that read the row they write, then reads of both rows and every cell checked.
+
+    The read data of a same-row cycle is undefined, so only the later reads and the contents count.
+    """
+    head = ["* same_row: whole macro, writes into the row being read, then every cell checked",
+            "* generated by namra/decks.py, do not edit", ""]
+    reads, contents = vectors.expected(SAME_ROW, same_row_contents(), same_row=True)
+    body, stop = stimulus(SAME_ROW, same_row_contents())
+    q = " ".join(f"q{b}" for b in range(vectors.WIDTH))
+    lines = head + body + [".control", "set num_threads=1", "option method=gear reltol=2e-3",
+                           "save vdd " + q + " " + " ".join(f"xm.xarr.xr{r}c{b}.n1" for r in range(vectors.ROWS) for b in range(vectors.WIDTH)),
+                           f"tran 100p {stop:g}n", "rusage tranpoints trantime",
+                           "meas tran vdd_level find v(vdd) at=1n",
+                           "let read_errors = 0", "let cell_errors = 0"]
+
+    # reads after the same-row cycles
+    for cycle, word in enumerate(reads):
+        if word is None:
+            continue
+        t = rise(cycle) + PERIOD * 1.4
+        for bit in range(vectors.WIDTH):
+            name = f"q_{cycle}_{bit}"
+            lines.append(f"meas tran {name} find v(q{bit}) at={t:g}n")
+            lines.append(f"let read_errors = read_errors + ({name} {'lt 0.7' if (word >> bit) & 1 else 'gt 0.3'}*vdd_level)")
+
+    # every cell at the end
+    for row in range(vectors.ROWS):
+        for bit in range(vectors.WIDTH):
+            name = f"c_{row}_{bit}"
+            lines.append(f"meas tran {name} find v(xm.xarr.xr{row}c{bit}.n1) at={stop - 0.5:g}n")
+            lines.append(f"let cell_errors = cell_errors + ({name} {'lt 0.7' if (contents[row] >> bit) & 1 else 'gt 0.3'}*vdd_level)")
+    lines += ["echo \"figure read_errors = $&read_errors\"", "echo \"figure cell_errors = $&cell_errors\"",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -252,6 +304,7 @@ def main():
     benches = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / "benches"
     (benches / "read_access.sp").write_text(read_access())
     (benches / "energy.sp").write_text(energy())
+    (benches / "same_row.sp").write_text(same_row())
 
 
 if __name__ == "__main__":

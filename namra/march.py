@@ -1,6 +1,8 @@
 """Bit errors of a march run from sampled read data and the final cell contents."""
 import math
 
+from namra.timing import crossings
+
 
 def bit_value(volts, vdd):
     """1 or 0 where the level is within 30% of a rail, None where it is not."""
@@ -49,8 +51,8 @@ def content_errors(contents, cells, vdd, width=16):
 
 
 def parse_levels(text):
-    """Lines 'q CYCLE BIT VOLTS', 'n1 ROW BIT VOLTS', 'vdd VOLTS' and 'glitch MV', as a march deck writes them."""
-    samples, cells, vdd, glitch = {}, {}, None, None
+    """Lines 'q CYCLE BIT VOLTS', 'n1 ROW BIT VOLTS' and 'vdd VOLTS', as a march deck writes them."""
+    samples, cells, vdd = {}, {}, None
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -63,19 +65,57 @@ def parse_levels(text):
                 cells[(int(fields[1]), int(fields[2]))] = float(fields[3])
             elif fields[0] == "vdd" and len(fields) == 2:
                 vdd = float(fields[1])
-            elif fields[0] == "glitch" and len(fields) == 2:
-                glitch = float(fields[1])
             else:
                 raise ValueError
         except ValueError:
             raise ValueError(f"line {number}: cannot read {line!r}") from None
     if vdd is None or not math.isfinite(vdd):
         raise ValueError("no supply level")
-    if glitch is None or not math.isfinite(glitch):
-        raise ValueError("no word-line glitch level")
     words = {}
     for cycle, bits in samples.items():
         if sorted(bits) != list(range(len(bits))):
             raise ValueError(f"cycle {cycle}: bits missing")
         words[cycle] = [bits[b] for b in range(len(bits))]
-    return words, cells, vdd, glitch
+    return words, cells, vdd
+
+
+def own_pulse_end(times, trace, start, cap, vdd):
+    """End of a line's own pulse: below 5% of VDD after its last 50% fall in [start, cap], at most cap."""
+    falls = [t for t in crossings(times, trace, vdd / 2, "fall") if start <= t <= cap]
+    after = falls[-1] if falls else start
+    for t, v in zip(times, trace):
+        if t >= after and v < 0.05 * vdd:
+            return min(t, cap)
+    return cap
+
+
+def glitch_max(times, lines, busy, edges, vdd, settle=0.5):
+    """Highest level in mV on any word line outside its own pulses.
+
+    lines: {name: values on times (ns)}; busy: {name: local cycles that address the line};
+    edges: rising CLK edge of every local cycle and of the one after the last. A line's own
+    window opens 0.5 ns before the edge of its cycle and closes when its pulse has fallen below
+    5% of VDD, and at the latest 0.5 ns before the next edge, so a pulse that runs into the next
+    cycle is counted there.
+    """
+    if not lines:
+        raise ValueError("no word-line trace")
+    highest = None
+    for name, trace in lines.items():
+        if len(trace) != len(times):
+            raise ValueError(f"{name}: trace and time differ in length")
+        windows = []
+        for cycle in busy.get(name, []):
+            if cycle + 1 >= len(edges):
+                raise ValueError(f"{name}: cycle {cycle} has no next edge")
+            start, cap = edges[cycle] - 0.5, edges[cycle + 1] - 0.5
+            windows.append((start, own_pulse_end(times, trace, start, cap, vdd)))
+        for t, v in zip(times, trace):
+            if t < settle or any(a <= t < b for a, b in windows):
+                continue
+            if not math.isfinite(v):
+                raise ValueError(f"{name}: not a number at {t:g} ns")
+            highest = v if highest is None else max(highest, v)
+    if highest is None:
+        raise ValueError("no sample outside the own pulses")
+    return 1000 * highest

@@ -5,47 +5,14 @@ Each deck starts from the expected contents by .ic and compares every cell at it
 errors of all decks add up to what one unbroken run would find.
 """
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, march, slots, vectors  # noqa: E402
-
-LIMIT_S = 40 * 60
-
-
-def netlist_text():
-    """The macro and the array with their project .include lines resolved; the leaf cells come from signoff."""
-    macro = (ROOT / "spice" / "namra_macro.sp").read_text()
-    macro = macro.replace(".include spice/namra_array.sp", f".include {ROOT}/spice/namra_array.sp")
-    return macro
-
-
-def write_deck(folder, body):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    text = body.replace(".include spice/namra_macro.sp", netlist_text()).replace("$PDK_ROOT", pdk)
-    lines = text.splitlines()
-    deck = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-
-
-def run(folder):
-    with slots.slot():
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"{folder.name}: ngspice failed ({done.returncode}): {errors[:3]}")
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", done.stdout)
-    seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", done.stdout)
-    if not points or not seconds:
-        raise RuntimeError(f"{folder.name}: no time points or CPU time in the log")
-    return int(points.group(1)), float(seconds.group(1))
+from namra import decks, march, timing, vectors  # noqa: E402
+from namra.macro_run import run, write_deck  # noqa: E402
 
 
 def main():
@@ -58,12 +25,16 @@ def main():
         write_deck(folder, decks.march_part(cycles, first, last))
         folders.append(folder)
     with ThreadPoolExecutor(len(folders)) as pool:
-        costs = list(pool.map(run, folders))
+        costs = [(points, seconds) for _, points, seconds in pool.map(run, folders)]
 
     read_errors = content_errors = expected = 0
     glitch = 0.0
     for folder, (first, last) in zip(folders, decks.PARTS):
-        words, cells, vdd, part_glitch = march.parse_levels((folder / "levels.txt").read_text())
+        words, cells, vdd = march.parse_levels((folder / "levels.txt").read_text())
+        part = cycles[first:last]
+        times, traces = timing.read_traces((folder / "wordlines.txt").read_text(), len(decks.WORDLINES))
+        part_glitch = march.glitch_max(times, dict(zip(decks.WORDLINES, traces)), decks.wordline_busy(part),
+                                       decks.edges(part), vdd)
         part_reads = [reads[c] if first <= c < last else None for c in range(len(cycles))]
         errors, bits = march.read_errors(part_reads, words, vdd)
         read_errors += errors

@@ -1,35 +1,12 @@
 #!/usr/bin/env python3
 """Prints t_access_ns, the slowest read of 1, from the traces that benches/read_access.sp leaves in $SIGNOFF_DIR."""
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from namra import decks, timing, vectors  # noqa: E402
-
-
-def read_traces(text, count):
-    """wrdata columns: time and value pairs for count vectors."""
-    times, columns = [], [[] for _ in range(count)]
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * count:
-            raise ValueError(f"line {number}: {len(fields)} columns, expected {2 * count}")
-        try:
-            values = [float(f) for f in fields]
-        except ValueError:
-            raise ValueError(f"line {number}: cannot read {line!r}") from None
-        if any(not math.isfinite(v) for v in values):
-            raise ValueError(f"line {number}: not a number")
-        times.append(values[0] * 1e9)
-        for k in range(count):
-            columns[k].append(values[2 * k + 1])
-    if len(times) < 100:
-        raise ValueError("trace too short")
-    return times, columns
+from namra.timing import read_traces  # noqa: E402
 
 
 def worst_access(times, columns, vdd):

@@ -1,4 +1,28 @@
-"""Edge times, read-access windows, pulse widths and a bracketing bisection."""
+"""Traces, edge times, read-access windows, pulse widths and a bracketing bisection."""
+import math
+
+
+def read_traces(text, count, shortest=100):
+    """wrdata columns, a time and value pair for each of count vectors; times in ns."""
+    times, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * count:
+            raise ValueError(f"line {number}: {len(fields)} columns, expected {2 * count}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise ValueError(f"line {number}: cannot read {line!r}") from None
+        if any(not math.isfinite(v) for v in values):
+            raise ValueError(f"line {number}: not a number")
+        times.append(values[0] * 1e9)
+        for k in range(count):
+            columns[k].append(values[2 * k + 1])
+    if len(times) < shortest:
+        raise ValueError("trace too short")
+    return times, columns
 
 
 def crossings(times, values, level, edge):

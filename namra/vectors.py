@@ -42,8 +42,8 @@ def full_pattern():
     return check(cycles)
 
 
-def check(cycles, preset=()):
-    """Refuses a table that reads the row it writes, or that reads a row never written or preset."""
+def check(cycles, preset=(), same_row=False):
+    """Refuses a table that reads the row it writes (unless same_row), or that reads a row never written or preset."""
     written = set(preset)
     for number, cycle in enumerate(cycles):
         if cycle.write_row is not None:
@@ -52,7 +52,7 @@ def check(cycles, preset=()):
         if cycle.read_row is not None:
             if not 0 <= cycle.read_row < ROWS:
                 raise ValueError(f"cycle {number}: bad read row {cycle.read_row}")
-            if cycle.read_row == cycle.write_row:
+            if cycle.read_row == cycle.write_row and not same_row:
                 raise ValueError(f"cycle {number}: reads row {cycle.read_row}, which it writes")
             if cycle.read_row not in written:
                 raise ValueError(f"cycle {number}: reads row {cycle.read_row} before it was written")
@@ -61,12 +61,16 @@ def check(cycles, preset=()):
     return cycles
 
 
-def expected(cycles, contents=None):
-    """Read data per cycle (None where nothing is read) and the contents after the last cycle."""
+def expected(cycles, contents=None, same_row=False):
+    """Read data per cycle (None where nothing is read, or undefined) and the contents after the last cycle.
+
+    A cycle that reads the row it writes returns undefined data, so it gives None.
+    """
     contents = dict(contents or {})
     reads = []
-    for cycle in check(cycles, contents):
-        reads.append(contents[cycle.read_row] if cycle.read_row is not None else None)
+    for cycle in check(cycles, contents, same_row):
+        defined = cycle.read_row is not None and cycle.read_row != cycle.write_row
+        reads.append(contents[cycle.read_row] if defined else None)
         if cycle.write_row is not None:
             contents[cycle.write_row] = cycle.write_data
     return reads, contents

@@ -68,8 +68,62 @@ def test_garbled_levels_fail():
 
 
 def test_parse_levels_round_trip():
-    text = "vdd 1.35\nq 2 1 1.3\nq 2 0 0.01\nn1 4 15 1.34\nglitch 12.5\n"
-    words, cells, vdd, glitch = march.parse_levels(text)
-    assert vdd == 1.35 and words == {2: [0.01, 1.3]} and cells == {(4, 15): 1.34} and glitch == 12.5
-    with pytest.raises(ValueError, match="glitch"):
-        march.parse_levels("vdd 1.35\nq 2 0 0.01\n")
+    text = "vdd 1.35\nq 2 1 1.3\nq 2 0 0.01\nn1 4 15 1.34\n"
+    words, cells, vdd = march.parse_levels(text)
+    assert vdd == 1.35 and words == {2: [0.01, 1.3]} and cells == {(4, 15): 1.34}
+    with pytest.raises(ValueError, match="supply"):
+        march.parse_levels("q 2 0 0.01\n")
+
+
+# word lines over three 20 ns cycles, edges at 10, 30, 50 and 70 ns
+EDGES = [10.0, 30.0, 50.0, 70.0]
+TIMES = [0.01 * i for i in range(7000)]
+
+
+def pulse(start, end, level=VDD, tail=0.0):
+    """A pulse from start to end, then a linear tail down to zero over tail ns."""
+    values = []
+    for t in TIMES:
+        if start <= t < end:
+            values.append(level)
+        elif end <= t < end + tail:
+            values.append(level * (1 - (t - end) / tail))
+        else:
+            values.append(0.0)
+    return values
+
+
+def test_late_falling_own_pulse_is_not_a_glitch():
+    # addressed in cycle 0, falls 2.5 ns after the falling clock with a 1 ns tail
+    lines = {"wwl0": pulse(10.5, 22.5, tail=1.0), "wwl1": pulse(0, 0)}
+    assert march.glitch_max(TIMES, lines, {"wwl0": [0]}, EDGES, VDD) < 0.05 * 1000 * VDD
+
+
+def test_glitch_on_another_line_counts():
+    lines = {"wwl0": pulse(10.5, 22.5, tail=1.0), "wwl1": pulse(21.0, 21.3, level=0.3)}
+    assert march.glitch_max(TIMES, lines, {"wwl0": [0]}, EDGES, VDD) == pytest.approx(300, abs=1)
+
+
+def test_glitch_on_the_addressed_line_in_another_cycle_counts():
+    lines = {"wwl0": [a + b for a, b in zip(pulse(10.5, 20.5), pulse(35.0, 35.4, level=0.25))]}
+    assert march.glitch_max(TIMES, lines, {"wwl0": [0]}, EDGES, VDD) == pytest.approx(250, abs=1)
+
+
+def test_pulse_that_runs_into_the_next_cycle_counts():
+    lines = {"wwl0": pulse(10.5, 31.0)}
+    assert march.glitch_max(TIMES, lines, {"wwl0": [0]}, EDGES, VDD) == pytest.approx(1000 * VDD, abs=1)
+
+
+def test_worst_line_is_taken_in_both_orders():
+    small, large = pulse(40.0, 40.5, level=0.05), pulse(40.0, 40.5, level=0.15)
+    assert march.glitch_max(TIMES, {"a": small, "b": large}, {}, EDGES, VDD) == pytest.approx(150, abs=1)
+    assert march.glitch_max(TIMES, {"a": large, "b": small}, {}, EDGES, VDD) == pytest.approx(150, abs=1)
+
+
+def test_missing_or_short_trace_fails():
+    with pytest.raises(ValueError):
+        march.glitch_max(TIMES, {}, {}, EDGES, VDD)
+    with pytest.raises(ValueError):
+        march.glitch_max(TIMES, {"wwl0": [0.0] * 10}, {}, EDGES, VDD)
+    with pytest.raises(ValueError, match="next edge"):
+        march.glitch_max(TIMES, {"wwl0": pulse(10.5, 20.5)}, {"wwl0": [3]}, EDGES, VDD)

@@ -47,3 +47,11 @@ def test_read_before_write_is_refused():
 def test_bad_data_is_refused():
     with pytest.raises(ValueError):
         vectors.check([vectors.Cycle(0, 0x1FFFF, None)])
+
+
+def test_same_row_read_is_undefined_where_allowed():
+    cycles = [vectors.Cycle(0, 0x1234, 0), vectors.Cycle(None, None, 0)]
+    reads, contents = vectors.expected(cycles, {0: 0x00FF}, same_row=True)
+    assert reads == [None, 0x1234] and contents == {0: 0x1234}
+    with pytest.raises(ValueError, match="which it writes"):
+        vectors.expected(cycles, {0: 0x00FF})

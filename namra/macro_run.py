@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Runs a whole-macro deck in one of the machine-wide slots and prints its figures.
+
+usage: macro_run.py DECK [POST]
+
+The deck's figures are the lines 'figure NAME = NUMBER' that it echoes. POST names a module of namra
+whose main(folder, vdd) prints more figures from the files that the deck left.
+"""
+import importlib
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from namra import slots  # noqa: E402
+
+LIMIT_S = 40 * 60
+FIGURE = re.compile(r"^figure\s+(\S+)\s*=\s*(\S+)\s*$")
+
+
+def netlist_text():
+    """The macro with its project .include lines resolved; the leaf cells come from signoff."""
+    macro = (ROOT / "spice" / "namra_macro.sp").read_text()
+    return macro.replace(".include spice/", f".include {ROOT}/spice/")
+
+
+def write_deck(folder, body):
+    """The deck with signoff's header and leaf cells after its title line and the macro typed in."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = body.replace(".include spice/namra_macro.sp", netlist_text()).replace("$PDK_ROOT", pdk)
+    lines = text.splitlines()
+    deck = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+
+
+def run(folder):
+    """ngspice on folder/deck.sp inside a slot; returns its output, time points and CPU seconds."""
+    with slots.slot():
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
+    output = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
+    if done.returncode != 0 or errors:
+        raise RuntimeError(f"{folder.name}: ngspice failed ({done.returncode}): {errors[:3]}")
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", done.stdout)
+    seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", done.stdout)
+    if not points or not seconds:
+        raise RuntimeError(f"{folder.name}: no time points or CPU time in the log")
+    return done.stdout, int(points.group(1)), float(seconds.group(1))
+
+
+def figures(output):
+    """'figure NAME = NUMBER' lines of a deck's output; a figure printed twice or not a number fails."""
+    found = {}
+    for line in output.splitlines():
+        if not line.startswith("figure"):
+            continue
+        match = FIGURE.match(line)
+        if not match or not re.fullmatch(r"[A-Za-z_]\w*", match.group(1)):
+            raise ValueError(f"cannot read {line!r}")
+        name = match.group(1)
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"cannot read {line!r}") from None
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        if value != value or value in (float("inf"), float("-inf")):
+            raise ValueError(f"{name} is not a number")
+        found[name] = value
+    return found
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        raise SystemExit("usage: macro_run.py DECK [POST]")
+    deck = ROOT / argv[0]
+    folder = Path(os.environ["SIGNOFF_DIR"]) / deck.stem
+    write_deck(folder, deck.read_text())
+    output, points, seconds = run(folder)
+    found = figures(output)
+    for name, value in found.items():
+        print(f"{name} = {value:g}")
+    if len(argv) == 2:
+        importlib.import_module(f"namra.{argv[1]}").main(folder, float(os.environ["SIGNOFF_VDD"]))
+    elif not found:
+        raise RuntimeError(f"{deck.name} printed no figure")
+    print(f"time_points = {points}")
+    print(f"cpu_s = {seconds:.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
