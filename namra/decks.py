@@ -116,7 +116,7 @@ def stimulus(cycles, contents, trim=TRIM_CODE):
 
 
 PARTS = [(0, 32), (32, 65)]
-MARCH_STEP = "500p"     # largest time step; edges are resolved by the step control
+MARCH_STEP = "200p"     # largest time step; 500p took fewer points but more CPU at tt
 WORDLINES = [f"wwl{r}" for r in range(vectors.ROWS)] + [f"rwl{r}" for r in range(vectors.ROWS)]
 
 

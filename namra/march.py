@@ -80,12 +80,16 @@ def parse_levels(text):
 
 
 def own_pulse_end(times, trace, start, cap, vdd):
-    """End of a line's own pulse: below 5% of VDD after its last 50% fall in [start, cap], at most cap."""
+    """End of a line's own pulse, at most cap.
+
+    That is the first sample after the last 50% fall in [start, cap] where the line is below 5%
+    of VDD and no longer falling, so neither the tail of the pulse nor the threshold sets the figure.
+    """
     falls = [t for t in crossings(times, trace, vdd / 2, "fall") if start <= t <= cap]
     after = falls[-1] if falls else start
-    for t, v in zip(times, trace):
-        if t >= after and v < 0.05 * vdd:
-            return min(t, cap)
+    for i in range(len(times) - 1):
+        if times[i] >= after and trace[i] < 0.05 * vdd and trace[i + 1] >= trace[i]:
+            return min(times[i], cap)
     return cap
 
 
@@ -94,8 +98,8 @@ def glitch_max(times, lines, busy, edges, vdd, settle=0.5):
 
     lines: {name: values on times (ns)}; busy: {name: local cycles that address the line};
     edges: rising CLK edge of every local cycle and of the one after the last. A line's own
-    window opens 0.5 ns before the edge of its cycle and closes when its pulse has fallen below
-    5% of VDD, and at the latest 0.5 ns before the next edge, so a pulse that runs into the next
+    window opens 0.5 ns before the edge of its cycle and closes when its pulse has fallen and
+    settled, and at the latest 0.5 ns before the next edge, so a pulse that runs into the next
     cycle is counted there.
     """
     if not lines:

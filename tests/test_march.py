@@ -96,7 +96,7 @@ def pulse(start, end, level=VDD, tail=0.0):
 def test_late_falling_own_pulse_is_not_a_glitch():
     # addressed in cycle 0, falls 2.5 ns after the falling clock with a 1 ns tail
     lines = {"wwl0": pulse(10.5, 22.5, tail=1.0), "wwl1": pulse(0, 0)}
-    assert march.glitch_max(TIMES, lines, {"wwl0": [0]}, EDGES, VDD) < 0.05 * 1000 * VDD
+    assert march.glitch_max(TIMES, lines, {"wwl0": [0]}, EDGES, VDD) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_glitch_on_another_line_counts():
@@ -107,6 +107,11 @@ def test_glitch_on_another_line_counts():
 def test_glitch_on_the_addressed_line_in_another_cycle_counts():
     lines = {"wwl0": [a + b for a, b in zip(pulse(10.5, 20.5), pulse(35.0, 35.4, level=0.25))]}
     assert march.glitch_max(TIMES, lines, {"wwl0": [0]}, EDGES, VDD) == pytest.approx(250, abs=1)
+
+
+def test_glitch_right_after_the_own_pulse_counts():
+    lines = {"wwl0": [a + b for a, b in zip(pulse(10.5, 20.5, tail=0.5), pulse(22.0, 22.3, level=0.2))]}
+    assert march.glitch_max(TIMES, lines, {"wwl0": [0]}, EDGES, VDD) == pytest.approx(200, abs=1)
 
 
 def test_pulse_that_runs_into_the_next_cycle_counts():
