@@ -65,3 +65,7 @@ In CI the march at ss read and wrote correctly in its first cycles and then stop
 ## Glitch window shorter than a cut write pulse
 
 The march excluded each addressed word line from the glitch figure until 1.5 ns after the falling clock. At fs the trimmed pulse is cut by the clock and the addressed WWL was still at 0.6 to 0.96 V at that moment, so the figure (959 mV) was the row's own pulse, not a glitch. The measure now runs in Python on the word-line traces. Each line's own window opens 0.5 ns before the edge of a cycle that addresses it and closes once its pulse has fallen below 5% of VDD and stopped falling, and at the latest 0.5 ns before the next edge, so a pulse that runs into the next cycle still counts there.
+
+## Operating point of the whole macro at sf
+
+The first same_row deck at sf spent its whole 30 minutes in ngspice's dynamic gmin stepping and never reached the transient. The direct Newton iteration fails on the whole macro with its cells set by .ic at some corners, and gmin stepping then crawls over about 3,000 transistors. Every whole-macro deck now skips gmin stepping (option gminsteps=0) and takes source stepping, which found the operating point at sf in seconds; the same deck then ran in 88 s of transient.
