@@ -3,7 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march sizing netlists plots
+.PHONY: test pytest generated signoff march sizing netlists plots gds
+
+GDS := build/gds/namra_array.gds
 
 test: pytest generated signoff
 
@@ -20,9 +22,14 @@ generated:
 	diff -q $$tmp/energy.sp benches/energy.sp && \
 	rm -rf $$tmp && echo "generated files match their generators"
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
+
+gds: $(GDS)
+
+$(GDS): layout/namra_array.py
+	$(PYTHON) layout/namra_array.py $@
 
 march:
 	signoff sim signoff/namra.toml march --corner tt
@@ -35,5 +42,6 @@ sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
-plots:
+plots: gds
 	$(PYTHON) doc/plot_cycle.py
+	$(PYTHON) doc/plot_array.py $(GDS) doc/array.png
