@@ -114,14 +114,13 @@ def mcon(canvas, x, y):
     canvas.rect("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
 
 
-def stack(canvas, x, y, top):
-    """mcon, via and via2 stacked at (x, y) from li up to met2 or met3."""
+def stack(canvas, x, y):
+    """mcon, via and via2 stacked at (x, y) from li up to met3."""
     canvas.square("mcon", x, y, CONTACT)
     canvas.square("met1", x, y, 0.32)
     canvas.square("via", x, y, VIA)
-    canvas.square("met2", x, y, 0.37 if top == "met3" else 0.32)
-    if top == "met3":
-        canvas.square("via2", x, y, VIA2)
+    canvas.square("met2", x, y, 0.37)
+    canvas.square("via2", x, y, VIA2)
 
 
 class Geometry:
@@ -133,6 +132,8 @@ class Geometry:
         self.finger_width = finger_width
 
         # rows of diffusion, bottom up
+        # The gaps hold the poly contacts. 0.75 fits MN1's WWL pad under the end of MN3's gate, and
+        # 0.6 and 0.65 keep the RWL and n2 contacts 0.235 from p diffusion (licon.9 with psdm.5a).
         self.y2 = TAP_HALF + DIFF_SPACE
         self.y2_top = self.y2 + max(MN1_W, finger_width)
         self.y3 = self.y2_top + 0.75
@@ -152,7 +153,6 @@ class Geometry:
                          self.mn1_x + CONTACT + CONTACT_TO_GATE + MN1_L)
         self.mn1_drain = self.mn1_gate[1] + CONTACT_TO_GATE
         self.mn3_drain = CONTACT / 2 + 2 * CONTACT_TO_GATE + MN3_L
-        self.mp1_drain = CONTACT / 2 + 2 * CONTACT_TO_GATE + MP1_L
         self.x_wwl = min(self.mn1_gate[1] - POLY_PAD, self.mn3_drain - 0.17 - POLY_PAD - 0.06)
         self.x_wbl = self.mn1_x + CONTACT / 2
 
@@ -167,6 +167,8 @@ class Geometry:
         self.mp2_x = self.width - CONTACT / 2 - CONTACT - 2 * CONTACT_TO_GATE - MP2_L
         self.mn2_x = max(self.mn3_drain + CONTACT + DIFF_END + DIFF_SPACE, self.x_wwl + 0.6) + DIFF_END
         self.x_rbl = self.mn2_x + CONTACT / 2
+
+        # RWL stack clear of the RBL line in met2
         self.x_rwl = self.x_rbl + 0.13 + 0.14 + 0.185 + 0.1
 
 
@@ -219,7 +221,7 @@ def draw_bitcell(library):
     poly_contact(canvas, g.x_wwl, g.y_wwl)
     canvas.rect("li", -CONTACT / 2, g.y_wwl - CONTACT / 2, g.x_wwl, g.y_wwl + CONTACT / 2)
     canvas.rect("li", -CONTACT / 2, g.y_wwl - CONTACT / 2, CONTACT / 2, mn3_rows[-1] + CONTACT)
-    stack(canvas, g.x_wwl, g.y_wwl, "met3")
+    stack(canvas, g.x_wwl, g.y_wwl)
 
     # n1: drains of MN1, MN3 and MP1 in li, gates of MN4 and MP2 in poly
     n1_left = mn3_cols[1]
@@ -263,7 +265,7 @@ def draw_bitcell(library):
     mn2_gate_middle = (mn2_gates[0][0] + mn2_gates[0][1]) / 2
     canvas.rect("poly", mn2_gates[0][0], g.y3_top - MN2_W - POLY_END, mn2_gates[0][1], g.y_rwl)
     poly_contact(canvas, mn2_gate_middle, g.y_rwl, li_right=g.x_rwl + CONTACT / 2)
-    stack(canvas, g.x_rwl, g.y_rwl, "met3")
+    stack(canvas, g.x_rwl, g.y_rwl)
 
     # sources to the rails
     for column, net in zip(mn4_cols, mn4_nets):
