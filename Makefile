@@ -3,7 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march sizing netlists plots crossings
+.PHONY: test pytest generated signoff march sizing netlists plots gds crossings
+
+GDS := build/gds/namra_array.gds
+# sign-off jobs follow the machine, at most six
+JOBS := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
 test: pytest generated signoff
 
@@ -21,9 +25,14 @@ generated:
 	diff -q $$tmp/same_row.sp benches/same_row.sp && \
 	rm -rf $$tmp && echo "generated files match their generators"
 
-signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j 6 $$config || exit 1; done
+signoff: gds
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
+
+gds: $(GDS)
+
+$(GDS): layout/namra_array.py
+	$(PYTHON) layout/namra_array.py $@
 
 march:
 	signoff sim signoff/namra.toml march --corner tt
@@ -36,8 +45,9 @@ sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
-plots:
+plots: gds
 	$(PYTHON) doc/plot_cycle.py
+	$(PYTHON) doc/plot_array.py $(GDS) doc/array.png
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
