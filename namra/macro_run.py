@@ -21,17 +21,34 @@ LIMIT_S = 40 * 60
 FIGURE = re.compile(r"^figure\s+(\S+)\s*=\s*(\S+)\s*$")
 
 
+CELL_NODE = re.compile(r"\bxarr\.(xr\d+c\d+)\.(n[12])\b")
+
+
 def netlist_text():
-    """The macro with its project .include lines resolved; the leaf cells come from signoff."""
+    """The macro with its .include lines dropped; namra_array and the leaf cells come from signoff."""
     macro = (ROOT / "spice" / "namra_macro.sp").read_text()
-    return macro.replace(".include spice/", f".include {ROOT}/spice/")
+    return "\n".join(line for line in macro.splitlines() if not line.lower().startswith(".include"))
+
+
+def extracted_array(cells):
+    """True when the namra_array that signoff supplies is Magic's flat extraction."""
+    match = re.search(r"^\.subckt\s+namra_array\b(.*?)^\.ends", cells, re.I | re.M | re.S)
+    if not match:
+        raise ValueError("signoff's netlist has no namra_array")
+    return re.search(r"\bxr0c0_n1\b", match.group(1)) is not None
+
+
+def cell_nodes(text, flat):
+    """Cell nodes as the array names them: xarr.xr0c0.n1, or xarr.xr0c0_n1 in the flat extraction."""
+    return CELL_NODE.sub(r"xarr.\1_\2", text) if flat else text
 
 
 def write_deck(folder, body):
     """The deck with signoff's header and leaf cells after its title line and the macro typed in."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    flat = extracted_array(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     text = body.replace(".include spice/namra_macro.sp", netlist_text()).replace("$PDK_ROOT", pdk)
-    lines = text.splitlines()
+    lines = cell_nodes(text, flat).splitlines()
     deck = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
