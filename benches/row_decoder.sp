@@ -51,6 +51,7 @@ Cen_write en_write 0 10f
 * decoders
 XRD a0 a0b a1 a1b a2 a2b a3 a3b en_read
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 vdd 0 namra_row_decoder
++ wpo=4 wno=2 wpm=1.68 wnm=0.84 wpi=0.84 wni=0.42
 XWD a0 a0b a1 a1b a2 a2b a3 a3b en_write
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 namra_row_decoder
 
@@ -184,61 +185,61 @@ Rwwl15b wwl15_mid wwl15_far 25
 Cwwl15m wwl15_mid 0 5f
 Cwwl15f wwl15_far 0 5f
 
-* rows without cells: 16 MN1 gates and MN3 sources on WWL (168 fF), 16 MN2 gates on RWL (12 fF)
-Cwwl0cm wwl0_mid 0 84f
-Cwwl0cf wwl0_far 0 84f
+* rows without cells: 16 MN1 gates and MN3 sources on WWL (340 fF), 16 MN2 gates on RWL (12 fF)
+Cwwl0cm wwl0_mid 0 170f
+Cwwl0cf wwl0_far 0 170f
 Crwl0cm rwl0_mid 0 6f
 Crwl0cf rwl0_far 0 6f
-Cwwl1cm wwl1_mid 0 84f
-Cwwl1cf wwl1_far 0 84f
+Cwwl1cm wwl1_mid 0 170f
+Cwwl1cf wwl1_far 0 170f
 Crwl1cm rwl1_mid 0 6f
 Crwl1cf rwl1_far 0 6f
-Cwwl2cm wwl2_mid 0 84f
-Cwwl2cf wwl2_far 0 84f
+Cwwl2cm wwl2_mid 0 170f
+Cwwl2cf wwl2_far 0 170f
 Crwl2cm rwl2_mid 0 6f
 Crwl2cf rwl2_far 0 6f
-Cwwl3cm wwl3_mid 0 84f
-Cwwl3cf wwl3_far 0 84f
+Cwwl3cm wwl3_mid 0 170f
+Cwwl3cf wwl3_far 0 170f
 Crwl3cm rwl3_mid 0 6f
 Crwl3cf rwl3_far 0 6f
-Cwwl4cm wwl4_mid 0 84f
-Cwwl4cf wwl4_far 0 84f
+Cwwl4cm wwl4_mid 0 170f
+Cwwl4cf wwl4_far 0 170f
 Crwl4cm rwl4_mid 0 6f
 Crwl4cf rwl4_far 0 6f
-Cwwl6cm wwl6_mid 0 84f
-Cwwl6cf wwl6_far 0 84f
+Cwwl6cm wwl6_mid 0 170f
+Cwwl6cf wwl6_far 0 170f
 Crwl6cm rwl6_mid 0 6f
 Crwl6cf rwl6_far 0 6f
-Cwwl7cm wwl7_mid 0 84f
-Cwwl7cf wwl7_far 0 84f
+Cwwl7cm wwl7_mid 0 170f
+Cwwl7cf wwl7_far 0 170f
 Crwl7cm rwl7_mid 0 6f
 Crwl7cf rwl7_far 0 6f
-Cwwl8cm wwl8_mid 0 84f
-Cwwl8cf wwl8_far 0 84f
+Cwwl8cm wwl8_mid 0 170f
+Cwwl8cf wwl8_far 0 170f
 Crwl8cm rwl8_mid 0 6f
 Crwl8cf rwl8_far 0 6f
-Cwwl9cm wwl9_mid 0 84f
-Cwwl9cf wwl9_far 0 84f
+Cwwl9cm wwl9_mid 0 170f
+Cwwl9cf wwl9_far 0 170f
 Crwl9cm rwl9_mid 0 6f
 Crwl9cf rwl9_far 0 6f
-Cwwl11cm wwl11_mid 0 84f
-Cwwl11cf wwl11_far 0 84f
+Cwwl11cm wwl11_mid 0 170f
+Cwwl11cf wwl11_far 0 170f
 Crwl11cm rwl11_mid 0 6f
 Crwl11cf rwl11_far 0 6f
-Cwwl12cm wwl12_mid 0 84f
-Cwwl12cf wwl12_far 0 84f
+Cwwl12cm wwl12_mid 0 170f
+Cwwl12cf wwl12_far 0 170f
 Crwl12cm rwl12_mid 0 6f
 Crwl12cf rwl12_far 0 6f
-Cwwl13cm wwl13_mid 0 84f
-Cwwl13cf wwl13_far 0 84f
+Cwwl13cm wwl13_mid 0 170f
+Cwwl13cf wwl13_far 0 170f
 Crwl13cm rwl13_mid 0 6f
 Crwl13cf rwl13_far 0 6f
-Cwwl14cm wwl14_mid 0 84f
-Cwwl14cf wwl14_far 0 84f
+Cwwl14cm wwl14_mid 0 170f
+Cwwl14cf wwl14_far 0 170f
 Crwl14cm rwl14_mid 0 6f
 Crwl14cf rwl14_far 0 6f
-Cwwl15cm wwl15_mid 0 84f
-Cwwl15cf wwl15_far 0 84f
+Cwwl15cm wwl15_mid 0 170f
+Cwwl15cf wwl15_far 0 170f
 Crwl15cm rwl15_mid 0 6f
 Crwl15cf rwl15_far 0 6f
 

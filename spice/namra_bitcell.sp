@@ -3,8 +3,9 @@
 .subckt namra_bitcell WWL RWL WBL RBL VDD VSS
 
 * write port
-* MN1 long for low Vt, wide for the n1 ceiling (641 mV at fs, write_window)
-XMN1 n1 WWL WBL VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* MN1 long for low Vt. 2.4 um wide because the write 1 at fs is set by how fast n1 nears its
+* ceiling: a lone cell writes in 5.3 ns against 6.5 ns at 1.2 um (bench pulses on one row, fs).
+XMN1 n1 WWL WBL VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * MN3 source on WWL; L=1 trades ratio current (25 uA at tt) against gate coupling onto n2
 XMN3 n1 n2 WWL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * MP1 weak so MN1 wins a write 0

@@ -56,7 +56,7 @@ XWDEC wa0_q wa0_qb wa1_q wa1_qb wa2_q wa2_qb wa3_q wa3_qb wpulse
 + VDD VSS namra_row_decoder
 XRDEC ra0_q ra0_qb ra1_q ra1_qb ra2_q ra2_qb ra3_q ra3_qb ren
 + rwl_d0 rwl_d1 rwl_d2 rwl_d3 rwl_d4 rwl_d5 rwl_d6 rwl_d7 rwl_d8 rwl_d9 rwl_d10 rwl_d11 rwl_d12 rwl_d13 rwl_d14 rwl_d15
-+ VDD VSS namra_row_decoder
++ VDD VSS namra_row_decoder wpo=4 wno=2 wpm=1.68 wnm=0.84 wpi=0.84 wni=0.42
 
 * word-line wires, 50 um of metal 1 as two segments
 Rwwla0 wwl_d0 wwl_m0 25

@@ -13,7 +13,7 @@ Xen1 TRIM1 en1 VDD VSS namra_inv wn=0.42 wp=0.84
 Xen2 TRIM2 en2 VDD VSS namra_inv wn=0.42 wp=0.84
 
 * replica bias, always on
-* follower of MN1's size, drain and gate at VDD like WBL and WWL
+* follower of MN1's length at half its width, drain and gate at VDD like WBL and WWL
 XMF VDD VDD vrep VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * diode load, 0.14 uA at tt (replica_bias); a sink gated by VDD pulled vrep down to 0.53 V at fs
 * two l=10 devices in series because l=20 fails its operating point at ss

@@ -33,6 +33,27 @@ def test_weak_one_is_not_a_one():
     assert failed == 16 and lowest == pytest.approx(0.6)
 
 
+def test_loaded_word_far_end_one():
+    start, words = write_margin.LOADED
+    assert start == 0 and words == [0x8000]
+    assert write_margin.written(cells_text(words), words)
+    # the far-end 1 left at 0 fails, and so does a 0 written as a 1 beside it
+    assert write_margin.cell_failures(cells_text(words, flip=(0, 15)), words) == (1, 0.0)
+    assert write_margin.cell_failures(cells_text(words, flip=(0, 3)), words)[0] == 1
+
+
+def test_lone_word_differs_only_at_far_end():
+    start, words = write_margin.LONE
+    assert start ^ words[0] == 0x8000
+    assert write_margin.LOADED[0] ^ write_margin.LOADED[1][0] == 0x8000
+
+
+def test_loaded_levels_against_the_long_sequence_fail():
+    # levels of the one-word loaded run read against the five-word sequence
+    with pytest.raises(ValueError):
+        write_margin.cell_failures(cells_text(write_margin.LOADED[1]))
+
+
 def test_missing_cell_level_fails():
     text = "\n".join(cells_text(write_margin.WORDS).splitlines()[:-1]) + "\n"
     with pytest.raises(ValueError):
@@ -42,12 +63,13 @@ def test_missing_cell_level_fails():
 def test_widths_taken_per_write():
     times = write_margin.write_times()
     lines = []
-    for i in range(12000):
+    pulses = [1.0, 1.2, 1.4, 1.6, 1.8]
+    for i in range(13000):
         t = i * 0.01
-        high = any(start + 1.5 <= t < start + 1.5 + width for start, width in zip(times, [1.0, 1.2, 1.4, 1.6]))
+        high = any(start + 1.5 <= t < start + 1.5 + width for start, width in zip(times, pulses))
         lines.append(f"{t * 1e-9:.6e} {VDD if high else 0.0}")
     got = write_margin.widths("\n".join(lines), VDD)
-    assert got == [pytest.approx(w, abs=0.02) for w in [1.0, 1.2, 1.4, 1.6]]
+    assert got == [pytest.approx(w, abs=0.02) for w in pulses]
 
 
 def traces(access_ns, zero_rises=False):
