@@ -8,6 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from namra import vectors  # noqa: E402
 
 PERIOD = 20.0        # ns
+# A 15 ns high phase, because the write pulse ends with the falling clock and a loaded row
+# (0x8000 over 0s) needs 7.3 ns at fs, 1.35 V, 0 C, times the trim's guard and extraction.
+HIGH = 15.0
 LOW_FIRST = 10.0     # first rising edge
 INPUT_DELAY = 1.0    # inputs change 1 ns after each rising edge
 EDGE = 0.1
@@ -72,7 +75,7 @@ def stimulus(cycles, contents, trim=TRIM_CODE):
     clock = ["0 0"]
     for cycle in range(count):
         t = rise(cycle)
-        clock += [f"{t:g}n 0", f"{t + EDGE:g}n {{vdd}}", f"{t + PERIOD / 2:g}n {{vdd}}", f"{t + PERIOD / 2 + EDGE:g}n 0"]
+        clock += [f"{t:g}n 0", f"{t + EDGE:g}n {{vdd}}", f"{t + HIGH:g}n {{vdd}}", f"{t + HIGH + EDGE:g}n 0"]
     lines.append("* clock")
     lines.append("Vclk clk_s 0 pwl(" + " ".join(clock) + ")")
     lines.append("Xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_8")
@@ -206,7 +209,7 @@ def read_access_windows():
     windows = []
     for cycle, word in enumerate(reads):
         if word is not None:
-            windows.append((rise(cycle) - 0.5, rise(cycle) + PERIOD / 2 + 0.5, word, cycle))
+            windows.append((rise(cycle) - 0.5, rise(cycle) + HIGH + 0.5, word, cycle))
     return windows
 
 
