@@ -48,7 +48,9 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS):
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
              "Vdd vdd 0 {vdd}",
-             "Vclk clk_s 0 pwl(" + " ".join(clock) + ")",
+             "Vclk clk_v 0 pwl(" + " ".join(clock) + ")",
+             # 200 ohm sources: a bare source on a gate stalled the time step at a data edge
+             "Rclk clk_v clk_s 200",
              "Xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4",
              "Xcd1 clk cd1 vdd 0 namra_inv", "Xcd2 cd1 ckd vdd 0 namra_inv wn=2 wp=4",
              # data latches wait for the enable to end, as in the macro
@@ -66,7 +68,7 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS):
         for t in write_times(words):
             begin = t + 0.3
             points += [f"{begin:g}n 0", f"{begin + 0.05:g}n {{vdd}}", f"{begin + width:g}n {{vdd}}", f"{begin + width + 0.05:g}n 0"]
-        lines += ["Ven en_s 0 pwl(" + " ".join(points) + ")", "Xen1 en_s en_b vdd 0 namra_inv wn=1 wp=2",
+        lines += ["Ven en_v 0 pwl(" + " ".join(points) + ")", "Ren en_v en_s 200", "Xen1 en_s en_b vdd 0 namra_inv wn=1 wp=2",
                   "Xen2 en_b en vdd 0 namra_inv wn=2 wp=4"]
     lines.append("Cen en 0 60f")
 
@@ -80,7 +82,8 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS):
         for before, after, t in zip(words, words[1:], write_times(words)):
             if (before >> column) & 1 != (after >> column) & 1:
                 points += [f"{t + 1:g}n {'{vdd}' if (before >> column) & 1 else 0}", f"{t + 1.1:g}n {'{vdd}' if (after >> column) & 1 else 0}"]
-        lines.append(f"Vwd{column} wd{column}_s 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"Vwd{column} wd{column}_v 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"Rwd{column} wd{column}_v wd{column}_s 200")
         lines.append(f"Xbwd{column} wd{column}_s 0 0 vdd vdd wd{column} sky130_fd_sc_hd__buf_2")
         lines.append(f"Xwd{column} wd{column} ckw wbl{column} vdd 0 namra_write_driver")
         lines.append(f"Cwbl{column} wbl{column} 0 {15 + 15 * IDLE_CELL_FF:g}f")
