@@ -8,43 +8,14 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + VDD VSS
 
-* clock input buffer
-XCB1 CLK clkn VDD VSS namra_inv wn=1 wp=2
-XCB2 clkn clki VDD VSS namra_inv wn=4 wp=8
+* clock input, latch clocks, input latches and read enable
+XCLK CLK WE WA0 WA1 WA2 WA3 RE RA0 RA1 RA2 RA3 wpulse
++ clki ckwd we_q wa0_q wa0_qb wa1_q wa1_qb wa2_q wa2_qb wa3_q wa3_qb
++ ra0_q ra0_qb ra1_q ra1_qb ra2_q ra2_qb ra3_q ra3_qb ren resel VDD VSS namra_clock
 Cclki clki VSS 20f
-
-* latch clock, four gates behind clki so every enable falls before a latch opens
-XCD1 clki cd1 VDD VSS namra_inv
-XCD2 cd1 cd2 VDD VSS namra_inv
-XCD3 cd2 cd3 VDD VSS namra_inv wn=1 wp=2
-XCD4 cd3 ckd VDD VSS namra_inv wn=3 wp=6
-Cckd ckd VSS 20f
-
-* write-side latch clock, held closed until the write pulse has ended
-* A pulse cut by CLK falling keeps WWL high about 1.3 ns past the edge at fs, longer than ckd's
-* delay, so the write address and data latches also wait for WPULSE.
-XWPD1 wpulse wpd1 VDD VSS namra_inv
-XWPD2 wpd1 wpd VDD VSS namra_inv
-XCKW1 ckd wpd ckw_b VDD VSS namra_nor2
-XCKW2 ckw_b ckw VDD VSS namra_inv wn=3 wp=6
-Cckw ckw VSS 20f
-
-* input latches
-XLWE WE ckw we_q we_qb VDD VSS namra_latch
-XLRE RE ckd re_q re_qb VDD VSS namra_latch
-XLWA0 WA0 ckw wa0_q wa0_qb VDD VSS namra_latch
-XLWA1 WA1 ckw wa1_q wa1_qb VDD VSS namra_latch
-XLWA2 WA2 ckw wa2_q wa2_qb VDD VSS namra_latch
-XLWA3 WA3 ckw wa3_q wa3_qb VDD VSS namra_latch
-XLRA0 RA0 ckd ra0_q ra0_qb VDD VSS namra_latch
-XLRA1 RA1 ckd ra1_q ra1_qb VDD VSS namra_latch
-XLRA2 RA2 ckd ra2_q ra2_qb VDD VSS namra_latch
-XLRA3 RA3 ckd ra3_q ra3_qb VDD VSS namra_latch
-
-* read enable, CLK and latched RE
-XREN1 clki re_q ren_b VDD VSS namra_nand2
-XREN2 ren_b ren VDD VSS namra_inv wn=2 wp=4
+Cckwd ckwd VSS 20f
 Cren ren VSS 20f
+Cresel resel VSS 20f
 
 * write pulse
 XWP clki we_q TRIM0 TRIM1 TRIM2 wpulse VDD VSS namra_write_pulse
@@ -196,71 +167,71 @@ XARR wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 + VDD VSS namra_array
 
 * write drivers and bit-line wires
-XWD0 WD0 ckw wbl0 VDD VSS namra_write_driver
+XWD0 WD0 ckwd wbl0 VDD VSS namra_write_driver
 Cwbl0 wbl0 VSS 15f
-XWD1 WD1 ckw wbl1 VDD VSS namra_write_driver
+XWD1 WD1 ckwd wbl1 VDD VSS namra_write_driver
 Cwbl1 wbl1 VSS 15f
-XWD2 WD2 ckw wbl2 VDD VSS namra_write_driver
+XWD2 WD2 ckwd wbl2 VDD VSS namra_write_driver
 Cwbl2 wbl2 VSS 15f
-XWD3 WD3 ckw wbl3 VDD VSS namra_write_driver
+XWD3 WD3 ckwd wbl3 VDD VSS namra_write_driver
 Cwbl3 wbl3 VSS 15f
-XWD4 WD4 ckw wbl4 VDD VSS namra_write_driver
+XWD4 WD4 ckwd wbl4 VDD VSS namra_write_driver
 Cwbl4 wbl4 VSS 15f
-XWD5 WD5 ckw wbl5 VDD VSS namra_write_driver
+XWD5 WD5 ckwd wbl5 VDD VSS namra_write_driver
 Cwbl5 wbl5 VSS 15f
-XWD6 WD6 ckw wbl6 VDD VSS namra_write_driver
+XWD6 WD6 ckwd wbl6 VDD VSS namra_write_driver
 Cwbl6 wbl6 VSS 15f
-XWD7 WD7 ckw wbl7 VDD VSS namra_write_driver
+XWD7 WD7 ckwd wbl7 VDD VSS namra_write_driver
 Cwbl7 wbl7 VSS 15f
-XWD8 WD8 ckw wbl8 VDD VSS namra_write_driver
+XWD8 WD8 ckwd wbl8 VDD VSS namra_write_driver
 Cwbl8 wbl8 VSS 15f
-XWD9 WD9 ckw wbl9 VDD VSS namra_write_driver
+XWD9 WD9 ckwd wbl9 VDD VSS namra_write_driver
 Cwbl9 wbl9 VSS 15f
-XWD10 WD10 ckw wbl10 VDD VSS namra_write_driver
+XWD10 WD10 ckwd wbl10 VDD VSS namra_write_driver
 Cwbl10 wbl10 VSS 15f
-XWD11 WD11 ckw wbl11 VDD VSS namra_write_driver
+XWD11 WD11 ckwd wbl11 VDD VSS namra_write_driver
 Cwbl11 wbl11 VSS 15f
-XWD12 WD12 ckw wbl12 VDD VSS namra_write_driver
+XWD12 WD12 ckwd wbl12 VDD VSS namra_write_driver
 Cwbl12 wbl12 VSS 15f
-XWD13 WD13 ckw wbl13 VDD VSS namra_write_driver
+XWD13 WD13 ckwd wbl13 VDD VSS namra_write_driver
 Cwbl13 wbl13 VSS 15f
-XWD14 WD14 ckw wbl14 VDD VSS namra_write_driver
+XWD14 WD14 ckwd wbl14 VDD VSS namra_write_driver
 Cwbl14 wbl14 VSS 15f
-XWD15 WD15 ckw wbl15 VDD VSS namra_write_driver
+XWD15 WD15 ckwd wbl15 VDD VSS namra_write_driver
 Cwbl15 wbl15 VSS 15f
 
 * read columns and bit-line wires
-XRC0 rbl0 clki Q0 VDD VSS namra_read_column
+XRC0 rbl0 clki resel Q0 VDD VSS namra_read_column
 Crbl0 rbl0 VSS 10f
-XRC1 rbl1 clki Q1 VDD VSS namra_read_column
+XRC1 rbl1 clki resel Q1 VDD VSS namra_read_column
 Crbl1 rbl1 VSS 10f
-XRC2 rbl2 clki Q2 VDD VSS namra_read_column
+XRC2 rbl2 clki resel Q2 VDD VSS namra_read_column
 Crbl2 rbl2 VSS 10f
-XRC3 rbl3 clki Q3 VDD VSS namra_read_column
+XRC3 rbl3 clki resel Q3 VDD VSS namra_read_column
 Crbl3 rbl3 VSS 10f
-XRC4 rbl4 clki Q4 VDD VSS namra_read_column
+XRC4 rbl4 clki resel Q4 VDD VSS namra_read_column
 Crbl4 rbl4 VSS 10f
-XRC5 rbl5 clki Q5 VDD VSS namra_read_column
+XRC5 rbl5 clki resel Q5 VDD VSS namra_read_column
 Crbl5 rbl5 VSS 10f
-XRC6 rbl6 clki Q6 VDD VSS namra_read_column
+XRC6 rbl6 clki resel Q6 VDD VSS namra_read_column
 Crbl6 rbl6 VSS 10f
-XRC7 rbl7 clki Q7 VDD VSS namra_read_column
+XRC7 rbl7 clki resel Q7 VDD VSS namra_read_column
 Crbl7 rbl7 VSS 10f
-XRC8 rbl8 clki Q8 VDD VSS namra_read_column
+XRC8 rbl8 clki resel Q8 VDD VSS namra_read_column
 Crbl8 rbl8 VSS 10f
-XRC9 rbl9 clki Q9 VDD VSS namra_read_column
+XRC9 rbl9 clki resel Q9 VDD VSS namra_read_column
 Crbl9 rbl9 VSS 10f
-XRC10 rbl10 clki Q10 VDD VSS namra_read_column
+XRC10 rbl10 clki resel Q10 VDD VSS namra_read_column
 Crbl10 rbl10 VSS 10f
-XRC11 rbl11 clki Q11 VDD VSS namra_read_column
+XRC11 rbl11 clki resel Q11 VDD VSS namra_read_column
 Crbl11 rbl11 VSS 10f
-XRC12 rbl12 clki Q12 VDD VSS namra_read_column
+XRC12 rbl12 clki resel Q12 VDD VSS namra_read_column
 Crbl12 rbl12 VSS 10f
-XRC13 rbl13 clki Q13 VDD VSS namra_read_column
+XRC13 rbl13 clki resel Q13 VDD VSS namra_read_column
 Crbl13 rbl13 VSS 10f
-XRC14 rbl14 clki Q14 VDD VSS namra_read_column
+XRC14 rbl14 clki resel Q14 VDD VSS namra_read_column
 Crbl14 rbl14 VSS 10f
-XRC15 rbl15 clki Q15 VDD VSS namra_read_column
+XRC15 rbl15 clki resel Q15 VDD VSS namra_read_column
 Crbl15 rbl15 VSS 10f
 
 .ends namra_macro

@@ -1,6 +1,6 @@
 * namra_read_column: precharge, keeper, skewed sense and falling-edge output flip-flop of one RBL
 
-.subckt namra_read_column RBL CLK Q VDD VSS
+.subckt namra_read_column RBL CLK RE Q VDD VSS
 
 * flip-flop clocks
 XCKB CLK ckb VDD VSS namra_inv
@@ -24,8 +24,15 @@ XMPK RBL sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1
 XMPS sense RBL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNS sense RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* read select
+* In a cycle without a read the master takes the slave's output back, so Q holds the last data
+* read. RE is the latched read enable, steady from the closing of its latch to after the falling edge.
+XREB RE reb VDD VSS namra_inv
+XSELS sense capture RE reb VDD VSS namra_tgate
+XSELQ slave_b capture reb RE VDD VSS namra_tgate
+
 * master, open while CLK is high
-XMPASS sense master cki ckb VDD VSS namra_tgate
+XMPASS capture master cki ckb VDD VSS namra_tgate
 XMLOOP master master_b VDD VSS namra_inv
 XMFB master_b master_f VDD VSS namra_inv
 XMHOLD master_f master ckb cki VDD VSS namra_tgate
