@@ -2,7 +2,7 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* clock source edges at 3 ns and 23 ns; each input moves once near each edge, by its own offset
+* clock source edges at 3 ns and 23 ns, and an offset for each input at each edge
 .param edge1=3.05e-9 edge2=23.05e-9
 .param o1_we=0 o1_re=0 o1_wa0=0 o1_wa1=0 o1_wa2=0 o1_wa3=0 o1_ra0=0 o1_ra1=0 o1_ra2=0
 .param o1_ra3=0 o1_wd0=0 o1_wd1=0 o1_wd2=0 o1_wd3=0 o1_wd4=0 o1_wd5=0 o1_wd6=0 o1_wd7=0
@@ -17,7 +17,7 @@ Vdd vdd 0 {vdd}
 Vclk clk_s 0 pwl(0 0 3n 0 3.1n {vdd} 13n {vdd} 13.1n 0 23n 0 23.1n {vdd} 33n {vdd} 33.1n 0)
 Xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_8
 
-* inputs through kit buffers; even bits start low, odd bits high
+* inputs through kit buffers, even bits starting low and odd bits high
 Vwe we_s 0 pwl(0 0 {edge1+o1_we-0.05e-9} 0 {edge1+o1_we+0.05e-9} {vdd} {edge2+o2_we-0.05e-9} {vdd} {edge2+o2_we+0.05e-9} 0)
 Xbwe we_s 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
 Vre re_s 0 pwl(0 0 {edge1+o1_re-0.05e-9} 0 {edge1+o1_re+0.05e-9} {vdd} {edge2+o2_re-0.05e-9} {vdd} {edge2+o2_re+0.05e-9} 0)
@@ -328,8 +328,8 @@ while run lt 15
       end
     end
 
-    * pin 50% against CLK 50%; the hold ends at the first move not captured, the setup starts at
-    * the last move captured
+    * pin 50% against CLK 50%
+    * The hold ends at the first move not captured and the setup starts at the last move captured.
     if run eq 14
       setplot $tplot
       meas tran t_pin1 when v($pin)=$half cross=1 from=0.5n to=12n

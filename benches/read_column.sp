@@ -97,8 +97,10 @@ Xc15 wwl15 rwl15 wbl rbl vdd 0 namra_bitcell
 Crbl rbl 0 10f
 Cwbl wbl 0 15f
 
-* read column, Q into a kit buffer
-Xrc rbl clk q vdd 0 namra_read_column
+* read column, reading in every cycle, Q into a kit buffer
+Vre re_s 0 {vdd}
+Rre re_s re 300
+Xrc rbl clk re q vdd 0 namra_read_column
 Xbq q 0 0 vdd vdd q_out sky130_fd_sc_hd__buf_2
 Cq q_out 0 5f
 
@@ -118,7 +120,7 @@ Cwbl0 wbl0 0 15f
 * sense trip and keeper current, RBL forced, precharge off
 Vrt rbl_t 0 {vdd}
 Rclkt vdd clk_t 300
-Xtrip rbl_t clk_t q_t vdd 0 namra_read_column
+Xtrip rbl_t clk_t re q_t vdd 0 namra_read_column
 
 * read current and leakage of one cell storing 1
 Vrr rbl_r 0 {vdd}

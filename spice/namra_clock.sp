@@ -5,15 +5,17 @@
 + RA0_Q RA0_QB RA1_Q RA1_QB RA2_Q RA2_QB RA3_Q RA3_QB REN RESEL VDD VSS
 
 * clock input
-* clkn drives XCB2 and the three latch clock gates, 36 um of gate
+* clkn drives XCB2 and the three latch clock gates, 39 um of gate
 XCB1 CLK clkn VDD VSS namra_inv wn=4 wp=8
 XCB2 clkn CLKI VDD VSS namra_inv wn=4 wp=8
 
 * delayed clock, inverted
-* Three gates behind CLKI, so a latch clock falls two gates after REN.
+* Five gates behind CLKI, so the read latch clock falls four gates after REN.
 XCD1 CLKI cd1 VDD VSS namra_inv
-XCD2 cd1 cd2 VDD VSS namra_inv wn=0.84 wp=1.68
-XCD3 cd2 cdn VDD VSS namra_inv wn=2 wp=4
+XCD2 cd1 cd2 VDD VSS namra_inv
+XCD3 cd2 cd3 VDD VSS namra_inv
+XCD4 cd3 cd4 VDD VSS namra_inv wn=0.84 wp=1.68
+XCD5 cd4 cdn VDD VSS namra_inv wn=2 wp=4
 
 * write pulse, delayed and inverted
 * A pulse cut by CLK falling keeps WWL high about 1.3 ns past the edge at fs, longer than the
