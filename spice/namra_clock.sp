@@ -10,7 +10,8 @@ XCB1 CLK clkn VDD VSS namra_inv wn=4 wp=8
 XCB2 clkn CLKI VDD VSS namra_inv wn=4 wp=8
 
 * delayed clock, inverted
-* Five gates behind CLKI, so the read latch clock falls four gates after REN.
+* Five gates behind CLKI, so the read latch clock falls four gates after REN, 0.12 ns at ff
+* where one gate takes 0.034 ns (latch_timing).
 XCD1 CLKI cd1 VDD VSS namra_inv
 XCD2 cd1 cd2 VDD VSS namra_inv
 XCD3 cd2 cd3 VDD VSS namra_inv
@@ -19,7 +20,7 @@ XCD5 cd4 cdn VDD VSS namra_inv wn=2 wp=4
 
 * write pulse, delayed and inverted
 * A pulse cut by CLK falling keeps WWL high about 1.3 ns past the edge at fs, longer than the
-* delayed clock, so the write latches also wait three gates past WPULSE.
+* delayed clock, so the write latches also wait for WPULSE, four gates past its fall.
 XWPD1 WPULSE wpd1 VDD VSS namra_inv
 XWPD2 wpd1 wpd2 VDD VSS namra_inv
 XWPD3 wpd2 wpn VDD VSS namra_inv wn=1 wp=2
@@ -27,11 +28,13 @@ XWPD3 wpd2 wpn VDD VSS namra_inv wn=1 wp=2
 * latch clock gates
 * Each closes its latches one gate after clkn falls and opens them only when the delayed copies
 * have fallen too. clkn sits next to the output, so the closing edge does not charge the stack.
+* read latches close 0.23 ns after CLK at ss (latch_timing)
 XCKR clkn cdn ckr VDD VSS namra_nand2 wn=2 wp=3
 Cckr ckr VSS 10f
 XCKWA clkn cdn wpn ckwa VDD VSS namra_nand3 wn=3 wp=3
 Cckwa ckwa VSS 10f
-* 16 data latches in the write drivers, 40 um of gate and the wire in the macro
+* 16 data latches in the write drivers, 40 um of gate and the wire in the macro, closed 0.24 ns
+* after CLK at ss (latch_timing)
 XCKWD clkn cdn wpn CKWD VDD VSS namra_nand3 wn=8 wp=8
 
 * input latches

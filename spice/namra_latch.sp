@@ -2,7 +2,7 @@
 
 .subckt namra_latch D CK Q QB VDD VSS
 
-* minimum gates but the outputs: capture boundary 0.08 ns after CLK at ss in the latch_timing run
+* minimum gates but the outputs, read hold 0.15 ns after CLK at ss behind the clock tree (latch_timing)
 
 * local clock complement
 XCKB CK ckb VDD VSS namra_inv
