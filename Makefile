@@ -23,6 +23,8 @@ generated:
 	diff -q $$tmp/read_access.sp benches/read_access.sp && \
 	diff -q $$tmp/energy.sp benches/energy.sp && \
 	diff -q $$tmp/same_row.sp benches/same_row.sp && \
+	$(PYTHON) benches/q_hold.py $$tmp/q_hold.sp && \
+	diff -q $$tmp/q_hold.sp benches/q_hold.sp && \
 	rm -rf $$tmp && echo "generated files match their generators"
 
 signoff: gds
@@ -40,6 +42,7 @@ march:
 netlists:
 	$(PYTHON) spice/namra_array.py
 	$(PYTHON) namra/decks.py
+	$(PYTHON) benches/q_hold.py
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -20,14 +20,13 @@ LABELS = ["CLK", "WWL row 1", "n1, row 1 bit 0 (written 1)", "RWL row 0", "RBL b
 def deck():
     body, stop = decks.stimulus(CYCLES, CONTENTS)
     text = "\n".join(body)
-    macro = (ROOT / "spice" / "namra_macro.sp").read_text().replace(
-        ".include spice/namra_array.sp", f".include {ROOT}/spice/namra_array.sp")
+    macro = (ROOT / "spice" / "namra_macro.sp").read_text()
     text = text.replace(".include spice/namra_macro.sp", macro).replace("$PDK_ROOT", corners.PDK_ROOT)
     cells = "\n".join(f".include {ROOT}/spice/{name}.sp" for name in
-                      ["namra_gates", "namra_bitcell", "namra_row_decoder", "namra_write_pulse",
-                       "namra_write_driver", "namra_read_column", "namra_latch"])
+                      ["namra_gates", "namra_bitcell", "namra_array", "namra_row_decoder", "namra_write_pulse",
+                       "namra_write_driver", "namra_read_column", "namra_clock", "namra_latch"])
     return (corners.header("tt") + cells + "\n" + text
-            + f"\n.control\nset num_threads=1\noption method=gear\nsave {' '.join(NODES)}\n"
+            + f"\n.control\nset num_threads=1\noption method=gear\noption gminsteps=0\nsave {' '.join(NODES)}\n"
             + f"tran 10p {stop:g}n\nwrdata cycle.txt {' '.join(NODES)}\n.endc\n.end\n")
 
 
