@@ -1,16 +1,29 @@
-"""Machine-wide slots for the whole-macro decks, which take about 3 GB each.
+"""Machine-wide slots for the whole-macro decks, which take about 3.6 GB each.
 
 The kit's models copy their binned model cards into every transistor instance, so a macro
-deck needs about 3 GB before it simulates. Decks of every corner that run at once share these
-slots, which bounds the memory of a sign-off run.
+deck with the extracted array needs about 3.6 GB before it simulates. Decks of every corner
+that run at once share these slots, which bounds the memory of a sign-off run.
 """
 import contextlib
 import fcntl
+import os
 import tempfile
 import time
 from pathlib import Path
 
-SLOTS = 4
+DECK_GB = 3.6
+SPARE_GB = 5.0
+
+
+def count(memory_gb=None, cores=None):
+    """One slot per core, as long as the decks leave SPARE_GB of the machine's memory."""
+    if memory_gb is None:
+        memory_gb = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2**30
+    cores = cores or os.cpu_count() or 1
+    return max(1, min(cores, int((memory_gb - SPARE_GB) / DECK_GB)))
+
+
+SLOTS = count()
 
 
 @contextlib.contextmanager
