@@ -103,3 +103,79 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - Each deck compares all 256 cells with the expected contents at its end and adds every difference
      - march (final_content_errors); known-answer test of the checker
      - march at every corner in CI
+
+Review of the first landing
+---------------------------
+
+The first landing was run again in a clean clone and with a seeded random sequence of simultaneous reads and writes at tt, ss, fs and sf (inputs through 200 ohm with 0.1 ns edges, changing 1 ns after the previous rising edge). Its findings, and those of a second reading of their fixes, are rows 16 to 25. The last column names the run of this landing that covers each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Ran here
+   * - 16
+     - The latch clock was a delayed copy of CLK, so at ss the write latches closed 1.19 ns after CLK while the inputs change 1.05 ns after it, and a write took the next cycle's address and data
+     - high
+     - Each latch group closes from the first clock stage (a gate on the inverted CLK) and opens only after the delayed clock, and on the write side the write pulse, has fallen
+     - latch_timing (own row input_hold, 0.5 ns at ss and ff); march and read_access at ss
+     - RAN16
+   * - 17
+     - At fs a row with 0x8000 over stored 0s was not written within the 9.4 ns that the falling clock left the pulse
+     - high
+     - MN1 2.4/1, a 144 um WWL output PMOS, and a clock high for 15 ns of its 20, stated in the README
+     - write_margin and write_mismatch at fs; write_loading (own row loaded_write_fs); march at fs
+     - RAN17
+   * - 18
+     - The glitch window ended 1.5 ns after the falling clock and counted the addressed row's own pulse tail
+     - medium
+     - Each line's window follows its own pulse until it has fallen and settled
+     - known-answer tests of the glitch measure; march at every corner
+     - RAN18
+   * - 19
+     - The read decoder reused the 36 um write word-line driver for 16 small MN2 gates
+     - low
+     - Read-side driver of 4/2 um with its own predrivers
+     - energy at tt; row_decoder (rwl_delay at ss)
+     - RAN19
+   * - 20
+     - CI took 2,947 s on 8 cores, and each macro deck needs about 3 GB
+     - medium
+     - Every whole-macro deck takes a machine-wide slot, and the slots follow memory and cores; CPU of each macro deck printed
+     - CI wall time and CPU in the README
+     - RAN20
+   * - 21
+     - A latch clock ORed after the delayed copy still passes two input stages, a NOR and a driver of 21 latches (0.51 ns at ss)
+     - high
+     - Own clock gates for the read address, write address and write data latches, each closing one gate after the clock input
+     - latch_timing at ss and ff
+     - RAN21
+   * - 22
+     - The replica follower models a lone cell and never sees the WWL droop of 15 cells writing 0
+     - high
+     - The droop was cut to 21 mV at fs by the wider driver; the replica still does not see it, so 0x8000 writes 1.29 times slower than a lone cell at fs
+     - write_loading (own row loaded_write_fs, 1.10 at most); write_margin and write_mismatch at fs on 0x8000
+     - RAN22
+   * - 23
+     - A high phase that passes exactly 1.2 times the loaded write leaves nothing for the trim's guard and for extraction
+     - medium
+     - The 15 ns high phase passes 0.9 P(k+2)/P(k-1) times the loaded write (about 11.4 ns at fs) with margin
+     - write_margin at fs
+     - RAN23
+   * - 24
+     - A replica enabled from the latched WE would run the first write after an idle stretch on a wrong bias
+     - medium
+     - Replica always on, as built
+     - write_pulse_idle
+     - RAN24
+   * - 25
+     - The output flip-flop loaded the precharged state in a cycle without a read, so Q showed 0x0000
+     - low
+     - The flip-flop clock is gated by the latched RE, so Q holds the last data read
+     - q_hold (own rows q_held and q_reads)
+     - RAN25
