@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 # device sizes in um, as in spice/namra_bitcell.sp
-MN1_W, MN1_L = 1.2, 1.0
+MN1_W, MN1_L = 2.4, 1.0
 MN3_W, MN3_L = 0.42, 1.0
 MP1_W, MP1_L = 0.42, 1.0
 MN4_W, MN4_L = 6.0, 0.15

@@ -20,7 +20,9 @@ SEED = 7             # fixed stand-in for the unknown power-up contents
 
 # The operating point of the whole macro goes straight to source stepping. Dynamic gmin stepping
 # had not finished after 30 minutes at sf, where source stepping took seconds.
-OP_OPTIONS = "option gminsteps=0"
+# KLU for the linear solves: on same_row at sf with the extracted array it took the operating
+# point from 378 s to 130 s and 5 ns of transient from 7.1 s to 2.7 s against Sparse 1.3.
+OP_OPTIONS = "option gminsteps=0 klu"
 
 
 def rise(cycle):

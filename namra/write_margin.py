@@ -97,7 +97,7 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS):
 
     # A 50 ps largest step: with the 10 ps print step as the largest, the time step collapsed
     # at the end of a 7.025 ns bench pulse at tt, whatever the integration method.
-    lines += [".control", "set num_threads=1", "option method=gear reltol=1e-4",
+    lines += [".control", "set num_threads=1", "option method=gear reltol=1e-4 klu",
               "save vdd wwl " + " ".join(f"xc{c}.n1" for c in range(16)),
               f"tran 10p {stop:g}n 0 50p", "wrdata wwl.txt wwl", "meas tran supply find v(vdd) at=1n",
               "echo \"vdd $&supply\" > cells.txt"]
