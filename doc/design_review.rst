@@ -1,7 +1,7 @@
 NAMRA design review
 ===================
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what of that ran for the first transistor-level cut of the macro (schematic, typical corner unless named).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what of that ran: rows 1 to 15 for the first transistor-level cut of the macro (schematic, typical corner unless named), rows 16 to 25 for the macro with its array drawn and extracted, each with its corner.
 
 .. list-table::
    :header-rows: 1
@@ -124,58 +124,58 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - high
      - Each latch group closes from the first clock stage (a gate on the inverted CLK) and opens only after the delayed clock, and on the write side the write pulse, has fallen
      - latch_timing (own row input_hold, 0.5 ns at ss and ff); march and read_access at ss
-     - RAN16
+     - latch_timing: hold 0.192 ns (write) and 0.148 ns (read) at ss, 0.094 ns at ff; march at ss 0 errors and read_access at ss 0.746 ns, extracted array
    * - 17
      - At fs a row with 0x8000 over stored 0s was not written within the 9.4 ns that the falling clock left the pulse
      - high
      - MN1 2.4/1, a 144 um WWL output PMOS, and a clock high for 15 ns of its 20, stated in the README
      - write_margin and write_mismatch at fs; write_loading (own row loaded_write_fs); march at fs
-     - RAN17
+     - write_margin at fs 1.98 (14.39 ns over 7.28 ns); write_mismatch at fs 0 of 256 cells unwritten; march at fs 0 errors, extracted array; write_loading at fs 1.30, open
    * - 18
      - The glitch window ended 1.5 ns after the falling clock and counted the addressed row's own pulse tail
      - medium
      - Each line's window follows its own pulse until it has fallen and settled
      - known-answer tests of the glitch measure; march at every corner
-     - RAN18
+     - seven known-answer tests of the glitch measure; march at every corner, worst 65.3 mV at ff, extracted array
    * - 19
      - The read decoder reused the 36 um write word-line driver for 16 small MN2 gates
      - low
      - Read-side driver of 4/2 um with its own predrivers
      - energy at tt; row_decoder (rwl_delay at ss)
-     - RAN19
+     - energy at tt 7.01 pJ, extracted array; rwl_delay 0.644 ns at ss
    * - 20
      - CI took 2,947 s on 8 cores, and each macro deck needs about 3 GB
      - medium
      - Every whole-macro deck takes a machine-wide slot, and the slots follow memory and cores; CPU of each macro deck printed
      - CI wall time and CPU in the README
-     - RAN20
+     - transient CPU of every macro bench in the README; three slots of 3.7 GB on this machine; the 2-core time is open
    * - 21
      - A latch clock ORed after the delayed copy still passes two input stages, a NOR and a driver of 21 latches (0.51 ns at ss)
      - high
      - Own clock gates for the read address, write address and write data latches, each closing one gate after the clock input
      - latch_timing at ss and ff
-     - RAN21
+     - latch_timing at ss and ff, and at the five crossings (0.09 to 0.22 ns)
    * - 22
      - The replica follower models a lone cell and never sees the WWL droop of 15 cells writing 0
      - high
-     - The droop was cut to 21 mV at fs by the wider driver; the replica still does not see it, so 0x8000 writes 1.29 times slower than a lone cell at fs
+     - The droop was cut to 21 mV at fs by the wider driver; the replica still does not see it, so 0x8000 writes 1.30 times slower than a lone cell at fs
      - write_loading (own row loaded_write_fs, 1.10 at most); write_margin and write_mismatch at fs on 0x8000
-     - RAN22
+     - row_decoder at fs, 21 mV with 15 cells writing 0; write_loading at fs 1.30 after three attempts, open; write_margin and write_mismatch at fs pass on 0x8000
    * - 23
      - A high phase that passes exactly 1.2 times the loaded write leaves nothing for the trim's guard and for extraction
      - medium
      - The 15 ns high phase passes 0.9 P(k+2)/P(k-1) times the loaded write (about 11.4 ns at fs) with margin
      - write_margin at fs
-     - RAN23
+     - write_margin at fs, schematic row; not yet on the extracted array (open)
    * - 24
      - A replica enabled from the latched WE would run the first write after an idle stretch on a wrong bias
      - medium
      - Replica always on, as built
      - write_pulse_idle
-     - RAN24
+     - write_pulse_idle 0.50% at tt, 5.56% at fs, at most 5.03% at the crossings
    * - 25
      - The output flip-flop loaded the precharged state in a cycle without a read, so Q showed 0x0000
      - low
      - The flip-flop clock is gated by the latched RE, so Q holds the last data read
      - q_hold (own rows q_held and q_reads)
-     - RAN25
+     - q_hold at tt, ss and ff, no bit of Q changed and none read wrong, extracted array

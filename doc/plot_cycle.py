@@ -26,7 +26,7 @@ def deck():
                       ["namra_gates", "namra_bitcell", "namra_array", "namra_row_decoder", "namra_write_pulse",
                        "namra_write_driver", "namra_read_column", "namra_clock", "namra_latch"])
     return (corners.header("tt") + cells + "\n" + text
-            + f"\n.control\nset num_threads=1\noption method=gear\noption gminsteps=0\nsave {' '.join(NODES)}\n"
+            + f"\n.control\nset num_threads=1\noption method=gear\n{decks.OP_OPTIONS}\nsave {' '.join(NODES)}\n"
             + f"tran 10p {stop:g}n\nwrdata cycle.txt {' '.join(NODES)}\n.endc\n.end\n")
 
 

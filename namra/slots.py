@@ -1,8 +1,8 @@
 """Machine-wide slots for the whole-macro decks, which take about 3.6 GB each.
 
 The kit's models copy their binned model cards into every transistor instance, so a macro
-deck with the extracted array needs about 3.6 GB before it simulates. Decks of every corner
-that run at once share these slots, which bounds the memory of a sign-off run.
+deck with the extracted array holds about 3.7 GB. Decks of every corner that run at once share
+these slots, which bounds the memory of a sign-off run.
 """
 import contextlib
 import fcntl
@@ -11,8 +11,11 @@ import tempfile
 import time
 from pathlib import Path
 
-DECK_GB = 3.6
-SPARE_GB = 5.0
+DECK_GB = 3.7
+# Room for the other benches of a run: latch_timing takes 1.6 GB, the write benches up to three
+# decks of 0.7 GB, and mismatch samples run five at a time. With 5 GB spare, three macro decks
+# were killed for memory.
+SPARE_GB = 9.5
 
 
 def count(memory_gb=None, cores=None):

@@ -56,11 +56,27 @@ A write pulse cut by the falling clock keeps WWL high about 1.3 ns past the edge
 
 ## Row not written at fs with the trimmed pulse
 
-At fs, 1.35 V, 0 C the trimmed pulse is cut by the clock at 9.4 ns, and with 16 cells on the word line 5 of 16 cells are still not written when the next cycle starts (0-to-1 cells at 0.76 V, and the single 1 of 0x8000 at 0.51 V). A lone cell writes a 1 there in 5.8 ns, but the far end of a loaded word line droops and rises more slowly. This is open: the cell or the clock budget must change for the write corner.
+At fs, 1.35 V, 0 C the trimmed pulse was cut by the falling clock at 9.4 ns, and with 16 cells on the word line 5 of 16 cells were still not written when the next cycle started (0-to-1 cells at 0.76 V, and the single 1 of 0x8000 at 0.51 V). A lone cell needed 5.8 ns to write a 1 there. We changed both the cell and the clock budget. MN1 went from 1.2/1 to 2.4/1, which brings a lone cell's write 1 at fs down to 4.31 ns (write_window, fs). The WWL output PMOS went from 36 to 144 um, which cuts the far-end droop of 15 cells writing 0 to 21 mV at fs (row_decoder). The clock is now high for 15 ns of its 20 ns period. The falling clock still cuts the code-5 pulse at fs, which would run 23.8 ns on its own delay (write_pulse_idle, fs), but now at 14.4 ns, which is 1.98 times the loaded row's shortest write and above the 1.56 that the trim's largest guard can ask for. A pulse that ends on its own delay was not taken, because it must still be capped before the next rising edge and the falling clock already gives that cap. The row now writes at fs with the trimmed pulse 1.98 times its shortest writing pulse, and every cell of the 16 mismatch samples is written (write_margin and write_mismatch, fs).
 
-## Macro stops after its first cycles at ss
+## Hold race in the input latches at ss
 
-In CI the march at ss read and wrote correctly in its first cycles and then stopped: from cycle 2 every read returned 0x0000, and 240 of 256 cells ended wrong. read_access at ss failed the same way in its second cycle, although an earlier run of the same netlist at ss with a 10 ps step had read correctly in 0.58 ns. The cause is not found yet. Both decks needed true gmin stepping for their operating point, as tt does, where the macro works. A probe of the read_access deck at ss shows the write side working (row 15 written and holding its ones, the address and data latches opening only after the pulse) and RWL15 rising, while the sense output of the read never rises, so the search continues in the read column and RBL at ss.
+In CI the march at ss read and wrote correctly in its first cycles and then stopped: from cycle 2 every read returned 0x0000, and 240 of 256 cells ended wrong. read_access at ss failed the same way. The latch clocks were delayed copies of CLK. At ss, 1.35 V, 70 C the read latch clock rose 0.68 ns after CLK and the write latch clock 1.19 ns after it, while the inputs change 1.05 ns after CLK, so the write address and data latches were still open and a write took the next cycle's address and data (WWL0 fired instead of WWL1 in cycle 1). The read address, write address and write data latches now have their own clock gates, which close from the first stage of the clock input and open only after the delayed clock, and on the write side the write pulse, has fallen. latch_timing prints the setup and hold time of both ports on the macro's own clock tree.
+
+## Loaded word writes slower than a lone cell at fs
+
+The replica follower models a lone cell, while 15 cells writing 0 beside a written 1 pull the word line down through their ratio current. At fs, where MN4 works near threshold, the far-end 1 of 0x8000 over 0s needed 1.30 times as long as the same 1 written over 1s (7.30 ns against 5.62 ns, write_loading, fs), against 1.10 at most. Three changes were tried on the schematic at fs:
+
+| Change | Loaded over lone | Loaded write | Lone write | Cost |
+|---|---|---|---|---|
+| WWL output PMOS 36 to 144 um (built) | 1.30 | 7.30 ns | 5.62 ns | driver area |
+| MN3 0.42/2 instead of 0.42/1 | 1.171 | 8.28 ns | 7.07 ns | every write 1 slower |
+| MN3 0.42/4 | 1.099 | 10.97 ns | 9.98 ns | an 8 ns pulse writes only 3 of 4 transitions at fs |
+
+MN3 carries the ratio current, but it also helps MN1 lift n1 during a write 1, so a weaker MN3 cuts the droop and slows every write 1 alike. A slower write at tt would also move the first writing code of the trim above 3. The built design keeps MN3 at 0.42/1, and the row stays open at 1.30. The trimmed pulse still writes the loaded row at fs with 1.98 times its shortest writing pulse.
+
+## Write benches stalled at the end of a bench pulse
+
+The write_margin bench at tt stopped with "timestep too small" at the end of a 7.025 ns bench pulse, whatever the integration method, while its largest step was the 10 ps print step. A 50 ps largest step lets the solver pass that edge, and the row benches now use it.
 
 ## Glitch window shorter than a cut write pulse
 
@@ -69,3 +85,15 @@ The march excluded each addressed word line from the glitch figure until 1.5 ns 
 ## Operating point of the whole macro at sf
 
 The first same_row deck at sf spent its whole 30 minutes in ngspice's dynamic gmin stepping and never reached the transient. The direct Newton iteration fails on the whole macro with its cells set by .ic at some corners, and gmin stepping then crawls over about 3,000 transistors. Every whole-macro deck now skips gmin stepping (option gminsteps=0) and takes source stepping, which found the operating point at sf in seconds; the same deck then ran in 88 s of transient.
+
+## Drawn cell still had the old MN1
+
+The first extraction after MN1 went to 2.4/1 failed LVS: every MN1 of the layout was still 1.2 um wide, because the layout script keeps its own copy of the sizes. With MN1 at 2.4 um the row that holds MN1 and the MN4 fingers grows by 1.2 um, and the cell went from 4.285 x 4.650 um (19.93 um2) to 4.285 x 5.850 um (25.07 um2). DRC and LVS pass again.
+
+## Extracted array slowed the macro decks
+
+With the extracted array a macro deck carries 8,324 more capacitors and 1,024 more transistor fingers. same_row at sf then took 219 s of transient CPU against 102 s on the schematic array, and its operating point needed source stepping, which took 378 s with ngspice's default sparse solver. Merging the fingers saved only 6% of the transient, and moving the coupling capacitors to ground 37%, which would no longer be the extracted array, so neither was kept. The decks now solve with KLU, which cut the operating point to 130 s and the transient of same_row at sf to 79 s, and the march at every corner costs about 930 s of transient CPU for both of its decks.
+
+## Macro decks killed for memory
+
+With five machine-wide slots, the macro decks of three corners ran beside latch_timing decks (1.6 GB each), write decks and mismatch samples, and the kernel killed three macro decks for memory. A macro deck with the extracted array holds 3.7 GB, and the slots now leave 9.5 GB for the other benches, which gives three slots on this 23 GB machine.
