@@ -126,7 +126,7 @@ The full pattern is 65 cycles of 20 ns, split into two decks that start from the
 | same_row | fs, sf | 89, 79 s | 1,374, 1,358 |
 | q_hold | tt, ss, ff | 103, 105, 225 s | 2,081, 1,987, 2,123 |
 
-CI prints its wall time and its CPU time at its end.
+The last whole CI run (`.ci/run` in a fresh clone of commit bf441b6 with an empty HOME) took 3,076 s on 8 cores and ended with `SIGNOFF OPEN` for namra, every failing row being on `signoff/pending`, and `SIGNOFF PASS` for namra_array. It used 12,697 s of CPU (user and system, every process it started), so on 2 cores it cannot take less than about 106 minutes. Both miss their aims of 30 minutes on 8 cores and 90 minutes on 2, and stay open in `signoff/pending`.
 
 A simultaneous cycle at tt on the schematic array (`make plots`), writing 0x5555 into row 1 while row 0 (all ones) is read:
 
