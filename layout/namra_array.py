@@ -1,18 +1,36 @@
 #!/usr/bin/env python3
 """Draws namra_bitcell and the 16 x 16 namra_array on sky130 with gdstk."""
 import math
+import re
 import sys
 from pathlib import Path
 
 import gdstk
 
-# device sizes in um, as in spice/namra_bitcell.sp
-MN1_W, MN1_L = 2.4, 1.0
-MN3_W, MN3_L = 0.42, 1.0
-MP1_W, MP1_L = 0.42, 1.0
-MN4_W, MN4_L = 6.0, 0.15
-MP2_W, MP2_L = 0.42, 1.0
-MN2_W, MN2_L = 0.42, 0.15
+CELL_NETLIST = Path(__file__).resolve().parents[1] / "spice" / "namra_bitcell.sp"
+
+
+def cell_sizes(text):
+    """W and L in um of every device of the cell netlist, by name (MN1, ...)."""
+    sizes = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*X(M\w+)\s.*\bw=([\d.]+)\s+l=([\d.]+)", line, re.I)
+        if match:
+            sizes[match.group(1).upper()] = (float(match.group(2)), float(match.group(3)))
+    missing = {"MN1", "MN2", "MN3", "MN4", "MP1", "MP2"} - set(sizes)
+    if missing:
+        raise ValueError(f"no size in the cell netlist for {sorted(missing)}")
+    return sizes
+
+
+# device sizes from the cell netlist, so the drawn cell cannot keep an old size
+SIZES = cell_sizes(CELL_NETLIST.read_text())
+MN1_W, MN1_L = SIZES["MN1"]
+MN3_W, MN3_L = SIZES["MN3"]
+MP1_W, MP1_L = SIZES["MP1"]
+MN4_W, MN4_L = SIZES["MN4"]
+MP2_W, MP2_L = SIZES["MP2"]
+MN2_W, MN2_L = SIZES["MN2"]
 MN4_FINGERS = 5
 
 ROWS = 16

@@ -1,4 +1,4 @@
-"""Machine-wide slots for the whole-macro decks, which take about 3.6 GB each.
+"""Machine-wide slots for the whole-macro decks, which take about 3.7 GB each.
 
 The kit's models copy their binned model cards into every transistor instance, so a macro
 deck with the extracted array holds about 3.7 GB. Decks of every corner that run at once share

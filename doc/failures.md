@@ -88,7 +88,7 @@ The first same_row deck at sf spent its whole 30 minutes in ngspice's dynamic gm
 
 ## Drawn cell still had the old MN1
 
-The first extraction after MN1 went to 2.4/1 failed LVS: every MN1 of the layout was still 1.2 um wide, because the layout script keeps its own copy of the sizes. With MN1 at 2.4 um the row that holds MN1 and the MN4 fingers grows by 1.2 um, and the cell went from 4.285 x 4.650 um (19.93 um2) to 4.285 x 5.850 um (25.07 um2). DRC and LVS pass again.
+The first extraction after MN1 went to 2.4/1 failed LVS: every MN1 of the layout was still 1.2 um wide, because the layout script kept its own copy of the sizes. It now reads them from the cell netlist. With MN1 at 2.4 um the row that holds MN1 and the MN4 fingers grows by 1.2 um, and the cell went from 4.285 x 4.650 um (19.93 um2) to 4.285 x 5.850 um (25.07 um2). DRC and LVS pass again.
 
 ## Extracted array slowed the macro decks
 
