@@ -36,8 +36,11 @@ gds: $(GDS)
 $(GDS): layout/namra_array.py
 	$(PYTHON) layout/namra_array.py $@
 
+# the march runs about 15 minutes; its decks report their start and end in progress.log
 march:
-	signoff sim signoff/namra.toml march --corner tt
+	@rm -rf build/march
+	@signoff sim signoff/namra.toml march --corner tt --out build/march & sim=$$!; \
+	tail -n +1 -F --pid=$$sim build/march/spec/march/tt/progress.log 2>/dev/null; wait $$sim
 
 netlists:
 	$(PYTHON) spice/namra_array.py

@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,19 +55,32 @@ def write_deck(folder, body):
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
 
 
+def report(folder, message):
+    """Progress of a long bench on stderr and in progress.log of the run folder, which `make march` follows."""
+    line = f"{time.strftime('%H:%M:%S')} {Path(folder).name}: {message}"
+    print(line, file=sys.stderr, flush=True)
+    with open(Path(os.environ.get("SIGNOFF_DIR", Path(folder).parent)) / "progress.log", "a") as log:
+        log.write(line + "\n")
+
+
 def run(folder):
     """ngspice on folder/deck.sp inside a slot; returns its output, time points and CPU seconds."""
     with slots.slot():
+        report(folder, "deck started")
+        begin = time.monotonic()
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
     output = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(output)
     errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
     if done.returncode != 0 or errors:
+        report(folder, f"deck failed ({done.returncode})")
         raise RuntimeError(f"{folder.name}: ngspice failed ({done.returncode}): {errors[:3]}")
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", done.stdout)
     seconds = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", done.stdout)
     if not points or not seconds:
         raise RuntimeError(f"{folder.name}: no time points or CPU time in the log")
+    report(folder, f"deck ended, {float(seconds.group(1)):.0f} s of transient CPU, {int(points.group(1))} time points, "
+                   f"{time.monotonic() - begin:.0f} s wall")
     return done.stdout, int(points.group(1)), float(seconds.group(1))
 
 

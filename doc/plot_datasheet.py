@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from the sign-off runs kept under build/ds (make datasheet-runs).
+
+usage: plot_datasheet.py RUNS OUTDIR
+"""
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss", "ff", "fs", "sf"]
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def bench_figures(text, names):
+    """The named 'name = number' lines of a bench's log; a missing, repeated or garbled one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"cannot read {line!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not a number")
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def sample_values(text, row):
+    """Values of one row over the mismatch samples of a values.csv; no sample fails."""
+    values = []
+    for record in csv.DictReader(text.splitlines()):
+        if record.get("row") != row:
+            continue
+        if "sample" not in record.get("where", ""):
+            raise ValueError(f"{row}: {record.get('where')!r} is not a sample")
+        values.append(float(record["value"]))
+    if not values:
+        raise ValueError(f"no samples of {row}")
+    return values
+
+
+def command_log(runs, bench, corner):
+    return (Path(runs) / f"{bench}_{corner}" / "spec" / bench / corner / "command.log").read_text()
+
+
+def main(runs, outdir):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    outdir = Path(outdir)
+    codes = list(range(8))
+    names = [f"p{code}_ns" for code in codes]
+
+    # pulse law at each corner
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for corner in CORNERS:
+        found = bench_figures(command_log(runs, "trim_sweep", corner), names)
+        ax.semilogy(codes, [found[name] for name in names], "o-", label=corner)
+    ax.set_xlabel("TRIM code")
+    ax.set_ylabel("write pulse at far-end WWL (ns)")
+    ax.set_title("Pulse law, schematic row, at each corner")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(outdir / "pulse_law.png")
+
+    # read access over the corners
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
+    transistor, model = [], []
+    for corner in CORNERS:
+        found = bench_figures(command_log(runs, "model", corner), ["t_access_ns", "model_read_access_ns"])
+        transistor.append(found["t_access_ns"])
+        model.append(found["model_read_access_ns"])
+    place = range(len(CORNERS))
+    ax.bar([p - 0.2 for p in place], transistor, 0.4, label="transistors, extracted array")
+    ax.bar([p + 0.2 for p in place], model, 0.4, label="model")
+    ax.set_xticks(list(place), CORNERS)
+    ax.set_ylabel("read access, RWL 50% to sense 50% (ns)")
+    ax.set_title("Read access over the corners")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(outdir / "read_access.png")
+
+    # read noise margin over mismatch
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
+    for corner in ["sf", "ss"]:
+        values = sample_values((Path(runs) / f"rnm_{corner}" / "spec" / "values.csv").read_text(), "read_noise_margin")
+        ax.hist(values, bins=20, alpha=0.6, label=f"{corner}, {len(values)} samples")
+    ax.axvline(80, color="k", linestyle="--", label="limit 80 mV")
+    ax.set_xlabel("read noise margin (mV)")
+    ax.set_ylabel("samples")
+    ax.set_title("Read noise margin, schematic cell")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(outdir / "rnm.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: plot_datasheet.py RUNS OUTDIR")
+    main(sys.argv[1], sys.argv[2])
