@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march sizing netlists plots gds crossings
+.PHONY: test pytest generated signoff march sizing netlists plots gds crossings bist flow
 
 GDS := build/gds/namra_array.gds
 # sign-off jobs follow the machine, at most six
@@ -38,6 +38,12 @@ $(GDS): layout/namra_array.py
 
 march:
 	signoff sim signoff/namra.toml march --corner tt
+
+bist:
+	signoff sim signoff/namra.toml bist --out build/bist
+
+flow:
+	signoff sim signoff/namra.toml bist_flow --out build/bist_flow
 
 netlists:
 	$(PYTHON) spice/namra_array.py

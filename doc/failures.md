@@ -97,3 +97,7 @@ With the extracted array a macro deck carries 8,324 more capacitors and 1,024 mo
 ## Macro decks killed for memory
 
 With five machine-wide slots, the macro decks of three corners ran beside latch_timing decks (1.6 GB each), write decks and mismatch samples, and the kernel killed three macro decks for memory. A macro deck with the extracted array holds 3.7 GB, and the slots now leave 9.5 GB for the other benches, which gives three slots on this 23 GB machine.
+
+## March engine compared Q the cycle it arrived
+
+The first cut compared Q against the expected word at the rising edge right after the macro drove it. Since Q changes only after the falling edge at 15 ns, the compare and the first-failure logic had 4 ns, and the flow's slow corner (ss, 1.35 V) missed setup by 2.73 ns. Q now goes straight into a register, and the compare follows one cycle later.
