@@ -111,7 +111,7 @@ def main():
               f"{figures['unknown_outputs']} unknown outputs")
         failures += figures["failed_checks"]
         unknown += figures["unknown_outputs"]
-    print(f"model = {model}")
+    print(f"model file {model}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
 
