@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Runs a whole-macro deck in one of the machine-wide slots and prints its figures.
 
-usage: macro_run.py DECK [POST]
+usage: macro_run.py DECK [POST] [--trim]
 
 The deck's figures are the lines 'figure NAME = NUMBER' that it echoes. POST names a module of namra
-whose main(folder, vdd) prints more figures from the files that the deck left.
+whose main(folder, vdd) prints more figures from the files that the deck left. With --trim the
+trim runs first and its code replaces the deck's trim_code.
 """
 import importlib
 import os
@@ -21,6 +22,7 @@ LIMIT_S = 40 * 60
 FIGURE = re.compile(r"^figure\s+(\S+)\s*=\s*(\S+)\s*$")
 
 
+TRIM_PARAM = re.compile(r"^\.param trim_code=\d+$", re.M)
 CELL_NODE = re.compile(r"\bxarr\.(xr\d+c\d+)\.(n[12])\b")
 
 
@@ -92,12 +94,26 @@ def figures(output):
     return found
 
 
+def set_trim(text, code):
+    """The deck with its one '.param trim_code=' line set to code."""
+    text, count = TRIM_PARAM.subn(f".param trim_code={code}", text)
+    if count != 1:
+        raise ValueError(f"{count} trim_code lines in the deck, expected 1")
+    return text
+
+
 def main(argv):
+    trimmed = "--trim" in argv
+    argv = [arg for arg in argv if arg != "--trim"]
     if len(argv) not in (1, 2):
-        raise SystemExit("usage: macro_run.py DECK [POST]")
+        raise SystemExit("usage: macro_run.py DECK [POST] [--trim]")
     deck = ROOT / argv[0]
     folder = Path(os.environ["SIGNOFF_DIR"]) / deck.stem
-    write_deck(folder, deck.read_text())
+    text = deck.read_text()
+    if trimmed:
+        from namra import trim
+        text = set_trim(text, trim.run(Path(os.environ["SIGNOFF_DIR"]) / "trim"))
+    write_deck(folder, text)
     output, points, seconds = run(folder)
     found = figures(output)
     for name, value in found.items():

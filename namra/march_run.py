@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, march, timing, vectors  # noqa: E402
+from namra import decks, march, timing, trim, vectors  # noqa: E402
 from namra.macro_run import run, write_deck  # noqa: E402
 
 
@@ -19,10 +19,11 @@ def main():
     out = Path(os.environ["SIGNOFF_DIR"])
     cycles = vectors.full_pattern()
     reads, _ = vectors.expected(cycles)
+    code = trim.run(out / "trim")
     folders = []
     for number, (first, last) in enumerate(decks.PARTS):
         folder = out / f"part{number}"
-        write_deck(folder, decks.march_part(cycles, first, last))
+        write_deck(folder, decks.march_part(cycles, first, last, code))
         folders.append(folder)
     with ThreadPoolExecutor(len(folders)) as pool:
         costs = [(points, seconds) for _, points, seconds in pool.map(run, folders)]

@@ -36,3 +36,15 @@ def test_cell_nodes_follow_the_array():
     assert macro_run.cell_nodes(line, False) == line
     assert macro_run.cell_nodes(line, True) == (".ic v(xm.xarr.xr12c3_n1)=0 v(xm.xarr.xr12c3_n2)={vdd}\n"
                                                "save xm.xarr.xr0c15_n1 xm.wwl3")
+
+
+def test_set_trim_replaces_the_one_code():
+    from namra.macro_run import set_trim
+    assert set_trim("* deck\n.param trim_code=5\nV1 a 0 1\n", 2) == "* deck\n.param trim_code=2\nV1 a 0 1\n"
+
+
+@pytest.mark.parametrize("text", ["* deck\nV1 a 0 1\n", "* deck\n.param trim_code=5\n.param trim_code=5\n"])
+def test_set_trim_needs_exactly_one_line(text):
+    from namra.macro_run import set_trim
+    with pytest.raises(ValueError):
+        set_trim(text, 2)

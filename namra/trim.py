@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""The trim: the lowest TRIM code that passes the model's march, plus two."""
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from namra import vectors, write_fit  # noqa: E402
+
+TRIM_VDD = 1.5
+TRIM_TEMP = 27
+GUARD = 2
+TOP = 7
+# a single 1 at each end of the word, written over stored 0s and read back
+LOADED_WORDS = [0x8000, 0x0001]
+
+
+def search(passes, codes=range(8)):
+    """First passing code plus the guard, capped at 7; no pass, or a pass at the first code, fails."""
+    codes = list(codes)
+    for code in codes:
+        if passes(code):
+            if code == codes[0]:
+                raise RuntimeError(f"code {code} passes, so the search has no failing code to start from")
+            return min(code + GUARD, TOP)
+    raise RuntimeError(f"no code from {codes[0]} to {codes[-1]} passes")
+
+
+def trim_header(text):
+    """The corner's header with the trim point's temperature and supply."""
+    lines = text.splitlines()
+    found = {"temp": 0, "vdd": 0}
+    for number, line in enumerate(lines):
+        if re.match(r"^\.temp\s", line, re.I):
+            lines[number] = f".temp {TRIM_TEMP}"
+            found["temp"] += 1
+        elif re.match(r"^\.param\s+vdd\s*=", line, re.I):
+            lines[number] = f".param vdd={TRIM_VDD:g}"
+            found["vdd"] += 1
+    missing = [name for name, count in found.items() if count != 1]
+    if missing:
+        raise ValueError(f"the header has no single .temp or .param vdd line ({', '.join(missing)})")
+    return "\n".join(lines) + "\n"
+
+
+def process(text):
+    """The corner named on the header's first line."""
+    first = text.splitlines()[0] if text else ""
+    match = re.fullmatch(r"\*\s*(\w+)\s*", first)
+    if not match:
+        raise ValueError(f"cannot read the process from {first!r}")
+    return match.group(1)
+
+
+def loaded_cycles():
+    """Row 0 cleared, each loaded word written over 0s into its own row, then both read back."""
+    cycles = [vectors.Cycle(0, 0x0000, None), vectors.Cycle(1, 0x0000, None)]
+    cycles += [vectors.Cycle(row, word, None) for row, word in enumerate(LOADED_WORDS)]
+    cycles += [vectors.Cycle(None, None, row) for row in range(len(LOADED_WORDS))]
+    return vectors.check(cycles)
+
+
+def model_passes(params, folder):
+    """A pass function over codes: the full march and the loaded words, no bit wrong."""
+    from namra import model_sim
+
+    def passes(code):
+        errors = 0
+        for name, cycles in (("march", vectors.full_pattern()), ("loaded", loaded_cycles())):
+            result = model_sim.run_cycles(params, code, cycles, folder / f"code{code}_{name}")
+            if result["bits_expected"] <= 0:
+                raise RuntimeError(f"the model checked no bit of the {name} pattern")
+            errors += result["bit_errors"]
+        print(f"trim code {code}: {errors} bit errors")
+        return errors == 0
+
+    return passes
+
+
+def read_side(folder, header, netlist):
+    try:
+        from namra import read_fit
+    except ImportError:
+        print("trim read side: the model's defaults, no read_fit in this tree")
+        return {}
+    return read_fit.fit(folder / "read_fit", header, netlist, TRIM_VDD)
+
+
+def run(folder):
+    """Trim at the corner's process, 1.5 V and 27 C; prints and returns the code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = folder / "trim_header.spice"
+    header.write_text(trim_header(source))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    params = write_fit.fit(folder / "write_fit", header, netlist, TRIM_VDD, False)
+    params.update(read_side(folder, header, netlist))
+    code = search(model_passes(params, folder / "model"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"trim conditions: process {process(source)}, {TRIM_VDD:g} V, {TRIM_TEMP} C, schematic row cells")
+    print(f"trim_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    print(f"trim_code = {code}")
+    return code
+
+
+def main():
+    run(Path(os.environ["SIGNOFF_DIR"]) / "trim")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,151 @@
+"""Write-side parameters of the macro model, fitted from row decks of write_margin."""
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from namra import decks, timing, write_margin  # noqa: E402
+
+CODES = list(range(8))
+FAR = 15
+FIRST = 3.0
+TOLERANCE = 0.02
+LONG_PULSE = 8.0
+
+# start word, written word, far-end cell's edge
+CASES = {
+    "WRITE01_LONE_NS": (0x7FFF, 0xFFFF, "rise"),
+    "WRITE01_LOADED_NS": (0x0000, 0x8000, "rise"),
+    "WRITE10_NS": (0xFFFF, 0x7FFF, "fall"),
+}
+
+
+def law(code, fixed, scale, offset):
+    return fixed + scale / (offset + 7 - code)
+
+
+def fit_law(codes, pulses):
+    """P(k) = F + S / (a + 7 - k) by least squares: a scanned, F and S linear for each a.
+
+    Returns (F, S, a, worst relative error of the fitted law).
+    """
+    if len(codes) != len(pulses) or len(codes) < 4:
+        raise ValueError(f"{len(pulses)} pulse widths, the law needs at least 4")
+    if any(not math.isfinite(p) or p <= 0 for p in pulses):
+        raise ValueError("a pulse width is not a positive number")
+    best = None
+    for step in range(1, 5001):
+        offset = step * 0.001
+        xs = [1 / (offset + 7 - k) for k in codes]
+        n, sx, sy = len(xs), sum(xs), sum(pulses)
+        sxx = sum(x * x for x in xs)
+        sxy = sum(x * y for x, y in zip(xs, pulses))
+        scale = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+        fixed = (sy - scale * sx) / n
+        residual = sum((fixed + scale * x - y) ** 2 for x, y in zip(xs, pulses))
+        if best is None or residual < best[0]:
+            best = (residual, fixed, scale, offset)
+    _, fixed, scale, offset = best
+    if offset in (0.001, 5.0):
+        raise ValueError(f"the law's offset ran to the end of its range ({offset:g})")
+    worst = max(abs(law(k, fixed, scale, offset) - p) / p for k, p in zip(codes, pulses))
+    return fixed, scale, offset, worst
+
+
+def traces(text, count):
+    """wrdata columns of write_margin's row deck; times in ns."""
+    return timing.read_traces(text, count, shortest=20)
+
+
+def sweep(folder, header, netlist, vdd):
+    """Far-end WWL widths of codes 0 to 7, one write each in one transient, and CLK to WWL delay.
+
+    A pulse that ends after the falling CLK was cut by the clock and stays out of the law.
+    """
+    words = [0x8000, 0x0000] * 4
+    text = write_margin.deck("generator", trim=CODES, start=0x0000, words=words, first=FIRST,
+                             probes=("clk",), header=header, netlist=netlist)
+    wwl_text, _ = write_margin.simulate(folder / "sweep", text)
+    times, (wwl, clk) = traces(wwl_text, 2)
+    half = vdd / 2
+    clock_rises = timing.crossings(times, clk, half, "rise")
+    clock_falls = timing.crossings(times, clk, half, "fall")
+    if len(clock_rises) != len(CODES) or len(clock_falls) != len(CODES):
+        raise ValueError(f"{len(clock_rises)} clock edges in the sweep, expected {len(CODES)}")
+    pulses, delays, cut = [], [], []
+    for rise, fall in zip(clock_rises, clock_falls):
+        start = [t for t in timing.crossings(times, wwl, half, "rise") if t >= rise]
+        end = [t for t in timing.crossings(times, wwl, half, "fall") if start and t > start[0]]
+        if not start or not end or start[0] > fall:
+            raise ValueError(f"no write pulse after the clock edge at {rise:.2f} ns")
+        pulses.append(end[0] - start[0])
+        delays.append(start[0] - rise)
+        cut.append(end[0] > fall)
+    return pulses, delays, cut
+
+
+def attempt(folder, header, netlist, vdd, case, width, probes=()):
+    start, word, _ = case
+    text = write_margin.deck("bench", width=width, start=start, words=[word], first=FIRST, tail=width + 4.5,
+                             probes=probes, header=header, netlist=netlist)
+    wwl_text, cells_text = write_margin.simulate(folder, text)
+    return wwl_text, write_margin.written(cells_text, [word])
+
+
+def shortest(folder, header, netlist, vdd, case):
+    """Far-end WWL width of the shortest bench pulse that writes the case.
+
+    A long pulse first times the far-end cell's flip from the WWL rise, which brackets the
+    bisection to a few runs.
+    """
+    wwl_text, done = attempt(folder / "long", header, netlist, vdd, case, LONG_PULSE, (f"xc{FAR}.n1",))
+    if not done:
+        raise RuntimeError(f"{folder.name}: a {LONG_PULSE:g} ns pulse does not write")
+    times, (wwl, cell) = traces(wwl_text, 2)
+    rise = timing.crossings(times, wwl, vdd / 2, "rise")
+    flip = [t for t in timing.crossings(times, cell, vdd / 2, case[2]) if rise and t > rise[0]]
+    if not rise or not flip:
+        raise ValueError(f"{folder.name}: no WWL rise or no flip of the far-end cell")
+    flip_time = flip[0] - rise[0]
+    runs = {}
+
+    def passes(width):
+        text, ok = attempt(folder / f"bench_{width:.4f}", header, netlist, vdd, case, width)
+        if ok:
+            runs[width] = write_margin.widths(text, vdd, [case[1]], FIRST)[0]
+        return ok
+
+    low, high = max(0.05, 0.5 * flip_time), flip_time + 0.4
+    return runs[timing.bisect(passes, low, high, TOLERANCE)]
+
+
+def fit(folder, header, netlist, vdd, extracted):
+    """Write-side parameters of namra_macro at the header's process and temperature and at vdd."""
+    if extracted:
+        raise NotImplementedError("write_fit has no row of the extracted array")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(2) as pool:
+        swept = pool.submit(sweep, folder, header, netlist, vdd)
+        found = dict(zip(CASES, pool.map(lambda item: shortest(folder / item[0].lower(), header, netlist, vdd, item[1]),
+                                         CASES.items())))
+        pulses, delays, cut = swept.result()
+    codes = [k for k in CODES if not cut[k]]
+    fixed, scale, offset, worst = fit_law(codes, [pulses[k] for k in codes])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    for code, pulse in enumerate(pulses):
+        print(f"write_fit p{code}_ns = {pulse:.4f}{' (cut by CLK)' if cut[code] else ''}")
+    print(f"write_fit law P(k) = {fixed:.4f} + {scale:.4f} / ({offset:.3f} + 7 - k) ns, worst error {100 * worst:.2f}%")
+    for name, value in found.items():
+        print(f"write_fit {name} = {value:.4f}")
+    print(f"write_fit cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
+    params = {"VDD_V": vdd, "WWL_DELAY_NS": sum(delays) / len(delays), "PULSE_FIXED_NS": fixed,
+              "PULSE_SCALE_NS": scale, "PULSE_OFFSET": offset}
+    params.update(found)
+    return params

@@ -1,0 +1,86 @@
+import pytest
+
+from namra import trim, write_fit
+
+HEADER = "* fs\n.include models.spice\n.option seed=1\n.temp 0\n.param vdd=1.35\n"
+
+
+@pytest.mark.parametrize("first", range(8))
+def test_search_first_pass_plus_two(first):
+    if first == 0:
+        with pytest.raises(RuntimeError):
+            trim.search(lambda code: code >= first)
+    else:
+        assert trim.search(lambda code: code >= first) == min(first + 2, 7)
+
+
+def test_search_steps_up_from_zero():
+    asked = []
+
+    def passes(code):
+        asked.append(code)
+        return code >= 3
+
+    assert trim.search(passes) == 5
+    assert asked == [0, 1, 2, 3]
+
+
+def test_search_never_passes():
+    with pytest.raises(RuntimeError):
+        trim.search(lambda code: False)
+
+
+def test_header_rewritten_to_trim_point():
+    text = trim.trim_header(HEADER)
+    assert ".temp 27\n" in text and ".param vdd=1.5\n" in text
+    assert ".temp 0" not in text and "1.35" not in text
+    assert text.startswith("* fs\n.include models.spice\n")
+    assert trim.process(HEADER) == "fs"
+
+
+@pytest.mark.parametrize("drop", [".temp 0\n", ".param vdd=1.35\n"])
+def test_header_missing_line_fails(drop):
+    with pytest.raises(ValueError):
+        trim.trim_header(HEADER.replace(drop, ""))
+
+
+def test_header_without_process_fails():
+    with pytest.raises(ValueError):
+        trim.process(".temp 0\n")
+
+
+def test_loaded_cycles_write_over_zeros_and_read_back():
+    cycles = trim.loaded_cycles()
+    writes = [(c.write_row, c.write_data) for c in cycles if c.write_row is not None]
+    assert writes == [(0, 0), (1, 0), (0, 0x8000), (1, 0x0001)]
+    assert [c.read_row for c in cycles if c.read_row is not None] == [0, 1]
+
+
+def test_law_fit_recovers_known_law():
+    codes = list(range(8))
+    pulses = [write_fit.law(k, -0.27, 6.0, 0.44) for k in codes]
+    fixed, scale, offset, worst = write_fit.fit_law(codes, pulses)
+    assert fixed == pytest.approx(-0.27, abs=0.01)
+    assert scale == pytest.approx(6.0, rel=0.01)
+    assert offset == pytest.approx(0.44, abs=0.002)
+    assert worst < 1e-3
+
+
+def test_law_fit_of_the_tt_sweep():
+    pulses = [0.54, 0.66, 0.82, 1.01, 1.52, 2.13, 3.89, 13.37]
+    fixed, scale, offset, worst = write_fit.fit_law(list(range(8)), pulses)
+    assert 0.3 < offset < 0.6
+    assert 4 < scale < 8
+    assert worst < 0.15
+
+
+def test_law_fit_reports_a_bad_point():
+    pulses = [write_fit.law(k, -0.27, 6.0, 0.44) for k in range(8)]
+    pulses[3] *= 2
+    assert write_fit.fit_law(list(range(8)), pulses)[3] > 0.3
+
+
+@pytest.mark.parametrize("pulses", [[1.0, 2.0, 3.0], [0.5, 0.6, float("nan"), 1.0, 1.5], [0.5, -0.6, 0.8, 1.0, 1.5]])
+def test_law_fit_refuses_bad_input(pulses):
+    with pytest.raises(ValueError):
+        write_fit.fit_law(list(range(len(pulses))), pulses)

@@ -97,3 +97,7 @@ With the extracted array a macro deck carries 8,324 more capacitors and 1,024 mo
 ## Macro decks killed for memory
 
 With five machine-wide slots, the macro decks of three corners ran beside latch_timing decks (1.6 GB each), write decks and mismatch samples, and the kernel killed three macro decks for memory. A macro deck with the extracted array holds 3.7 GB, and the slots now leave 9.5 GB for the other benches, which gives three slots on this 23 GB machine.
+
+## Row decks spend their time loading the models
+
+A write attempt of 9 ns on the row deck took 6 s, and a run of 0.05 ns took 5.5 s, so nearly all of it is loading the kit's models and the operating point. The write fit therefore sweeps all eight codes in one transient, changing the code in the low phase before each write, and brackets each bisection from one long-pulse run. It still costs about 210 s of CPU at tt; running each bisection inside one ngspice process would remove most of the rest.
