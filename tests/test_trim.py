@@ -84,3 +84,17 @@ def test_law_fit_reports_a_bad_point():
 def test_law_fit_refuses_bad_input(pulses):
     with pytest.raises(ValueError):
         write_fit.fit_law(list(range(len(pulses))), pulses)
+
+
+def test_code_changes_in_the_low_phase_before_its_write():
+    from namra import write_margin
+    text = write_margin.deck("generator", trim=[0, 7, 7], words=[0, 0, 0], first=3.0, header="h.spice", netlist="n.spice")
+    for bit in range(3):
+        assert f"Vtrim{bit} trim{bit}_s 0 pwl(0 0 20.5n 0 20.6n {{vdd}})" in text
+    assert ".include h.spice" in text and ".include n.spice" in text
+
+
+def test_one_code_stays_a_static_source():
+    from namra import write_margin
+    text = write_margin.deck("generator", trim=5, header="h.spice", netlist="n.spice")
+    assert "Vtrim0 trim0_s 0 {vdd}" in text and "Vtrim1 trim1_s 0 0" in text and "Vtrim2 trim2_s 0 {vdd}" in text
