@@ -70,11 +70,16 @@ def sweep(folder, header, netlist, vdd):
                              probes=("clk",), header=header, netlist=netlist)
     wwl_text, _ = write_margin.simulate(folder / "sweep", text)
     times, (wwl, clk) = traces(wwl_text, 2)
+    return pulse_edges(times, wwl, clk, vdd, len(CODES))
+
+
+def pulse_edges(times, wwl, clk, vdd, count):
+    """Width, CLK to WWL delay and a cut flag of the WWL pulse in each of count clock cycles."""
     half = vdd / 2
     clock_rises = timing.crossings(times, clk, half, "rise")
     clock_falls = timing.crossings(times, clk, half, "fall")
-    if len(clock_rises) != len(CODES) or len(clock_falls) != len(CODES):
-        raise ValueError(f"{len(clock_rises)} clock edges in the sweep, expected {len(CODES)}")
+    if len(clock_rises) != count or len(clock_falls) != count:
+        raise ValueError(f"{len(clock_rises)} clock edges in the sweep, expected {count}")
     pulses, delays, cut = [], [], []
     for rise, fall in zip(clock_rises, clock_falls):
         start = [t for t in timing.crossings(times, wwl, half, "rise") if t >= rise]

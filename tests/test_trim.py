@@ -98,3 +98,32 @@ def test_one_code_stays_a_static_source():
     from namra import write_margin
     text = write_margin.deck("generator", trim=5, header="h.spice", netlist="n.spice")
     assert "Vtrim0 trim0_s 0 {vdd}" in text and "Vtrim1 trim1_s 0 0" in text and "Vtrim2 trim2_s 0 {vdd}" in text
+
+
+def square(edges, step=0.01, stop=60.0):
+    """A 0 to 1.5 V trace that is high between each pair of edges."""
+    times = [k * step for k in range(int(stop / step))]
+    return times, [1.5 if any(a <= t < b for a, b in edges) else 0.0 for t in times]
+
+
+def test_pulse_edges_known_widths_and_cut():
+    times, clk = square([(3, 18), (23, 38)])
+    _, wwl = square([(4.5, 5.5), (24, 38.5)])
+    pulses, delays, cut = write_fit.pulse_edges(times, wwl, clk, 1.5, 2)
+    assert pulses == [pytest.approx(1.0, abs=0.02), pytest.approx(14.5, abs=0.02)]
+    assert delays == [pytest.approx(1.5, abs=0.02), pytest.approx(1.0, abs=0.02)]
+    assert cut == [False, True]
+
+
+def test_pulse_edges_missing_pulse_fails():
+    times, clk = square([(3, 18), (23, 38)])
+    _, wwl = square([(4.5, 5.5)])
+    with pytest.raises(ValueError):
+        write_fit.pulse_edges(times, wwl, clk, 1.5, 2)
+
+
+def test_pulse_edges_wrong_cycle_count_fails():
+    times, clk = square([(3, 18)])
+    _, wwl = square([(4.5, 5.5)])
+    with pytest.raises(ValueError):
+        write_fit.pulse_edges(times, wwl, clk, 1.5, 2)
