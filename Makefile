@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march sizing netlists plots gds crossings bist flow
+.PHONY: test pytest generated signoff march trim sizing netlists plots gds crossings bist flow
 
 GDS := build/gds/namra_array.gds
 # sign-off jobs follow the machine, at most six
@@ -47,6 +47,9 @@ bist:
 
 flow:
 	signoff sim signoff/namra.toml bist_flow --out build/bist_flow
+
+trim:
+	signoff sim signoff/namra.toml trim --corner tt --out build/trim_tt
 
 netlists:
 	$(PYTHON) spice/namra_array.py

@@ -101,3 +101,7 @@ With five machine-wide slots, the macro decks of three corners ran beside latch_
 ## March engine compared Q the cycle it arrived
 
 The first cut compared Q against the expected word at the rising edge right after the macro drove it. Since Q changes only after the falling edge at 15 ns, the compare and the first-failure logic had 4 ns, and the flow's slow corner (ss, 1.35 V) missed setup by 2.73 ns. Q now goes straight into a register, and the compare follows one cycle later.
+
+## Row decks spend their time loading the models
+
+A write attempt of 9 ns on the row deck took 6 s, and a run of 0.05 ns took 5.5 s, so nearly all of it is loading the kit's models and the operating point. The write fit therefore sweeps all eight codes in one transient, changing the code in the low phase before each write, and brackets each bisection from one long-pulse run. It still costs about 210 s of CPU at tt; running each bisection inside one ngspice process would remove most of the rest.
