@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march sizing netlists plots gds crossings
+.PHONY: test pytest generated signoff march model sizing netlists plots gds crossings
 
 GDS := build/gds/namra_array.gds
 # sign-off jobs follow the machine, at most six
@@ -38,6 +38,9 @@ $(GDS): layout/namra_array.py
 
 march:
 	signoff sim signoff/namra.toml march --corner tt
+
+model: gds
+	signoff sim signoff/namra.toml model --corner tt --out build/model_tt
 
 netlists:
 	$(PYTHON) spice/namra_array.py

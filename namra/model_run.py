@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""The model bench: fits the model at the corner, runs it in Icarus and compares its read access with the transistors."""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from namra import macro_run, model_sim, read_access_post, read_fit  # noqa: E402
+
+
+def write_side(folder, header, netlist, vdd):
+    """Write-side parameters, or an empty set that keeps the model's typical values when the fit is not in the tree."""
+    try:
+        from namra import write_fit
+    except ImportError:
+        print("write fit not available, the model keeps its typical write-side values", file=sys.stderr)
+        return {}
+    return write_fit.fit(folder, header, netlist, vdd, extracted=True)
+
+
+def transistor_access(folder, vdd):
+    deck = ROOT / "benches" / "read_access.sp"
+    macro_run.write_deck(folder, deck.read_text())
+    macro_run.run(folder)
+    times, columns = read_access_post.read_traces((folder / "access.txt").read_text(), 2 + 16)
+    worst, _ = read_access_post.worst_access(times, columns, vdd)
+    if worst <= 0:
+        raise RuntimeError("the transistor read access has no read of 1")
+    return worst
+
+
+def error_pct(model, transistor):
+    if transistor <= 0 or model <= 0:
+        raise ValueError(f"read access must be positive (model {model:g}, transistor {transistor:g} ns)")
+    return 100 * abs(model - transistor) / transistor
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # the transistor deck waits in its slot while the fits run
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        macro = pool.submit(transistor_access, folder / "read_access", vdd)
+        params = read_fit.fit(folder / "read_fit", header, netlist, vdd)
+        params.update(write_side(folder / "write_fit", header, netlist, vdd))
+        lines = [f"{name} = {value:.6g}" for name, value in sorted(params.items())]
+        (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
+        model = model_sim.read_access(params, folder / "model")
+        transistor = macro.result()
+
+    print(f"model_read_access_ns = {model:.4f}")
+    print(f"t_access_ns = {transistor:.4f}")
+    print(f"read_access_error_pct = {error_pct(model, transistor):.2f}")
+
+
+if __name__ == "__main__":
+    main()
