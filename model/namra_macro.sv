@@ -9,6 +9,9 @@ module namra_macro #(
   parameter real VDD_V = 1.5,
 
   // write side
+  // The pulse law is fitted to the tt trim sweep at 1.5 V and 27 C, and the loaded write 1 is that
+  // sweep's shortest writing pulse. The lone write 1, the write 0 and the WWL delay are rounded
+  // estimates, so a bench that judges writes must pass the write fit's values.
   parameter real WWL_DELAY_NS = 0.60,
   parameter real PULSE_FIXED_NS = -0.237,
   parameter real PULSE_SCALE_NS = 5.738,
@@ -17,13 +20,13 @@ module namra_macro #(
   parameter real WRITE01_LOADED_NS = 0.85,
   parameter real WRITE10_NS = 0.45,
 
-  // read side
-  parameter real RWL_DELAY_NS = 0.45,
-  parameter real RBL_CAP_FF = 30.0,
-  parameter real READ_CURRENT_UA = 95.0,
-  parameter real KEEPER_CURRENT_UA = 2.0,
-  parameter real SENSE_TRIP_V = 0.84,
-  parameter real SENSE_DELAY_NS = 0.08
+  // read side, fitted at tt, 1.5 V, 27 C on the extracted array
+  parameter real RWL_DELAY_NS = 0.422,
+  parameter real RBL_CAP_FF = 45.88,
+  parameter real READ_CURRENT_UA = 109.88,
+  parameter real KEEPER_CURRENT_UA = 3.015,
+  parameter real SENSE_TRIP_V = 0.830,
+  parameter real SENSE_DELAY_NS = 0.166
 ) (
   input  wire        CLK,
   input  wire        WE,

@@ -97,3 +97,7 @@ With the extracted array a macro deck carries 8,324 more capacitors and 1,024 mo
 ## Macro decks killed for memory
 
 With five machine-wide slots, the macro decks of three corners ran beside latch_timing decks (1.6 GB each), write decks and mismatch samples, and the kernel killed three macro decks for memory. A macro deck with the extracted array holds 3.7 GB, and the slots now leave 9.5 GB for the other benches, which gives three slots on this 23 GB machine.
+
+## Model read fit, AC points in a control loop
+
+The read fit first took the RBL load from AC runs inside an ngspice `while` loop. Each `ac` run makes a new plot, so the loop counter and the bias, held as vectors, vanished after the first run and the deck stopped with "no such variable". The deck now lists each AC point on its own lines with its bias typed in, from VDD down to 0.4 VDD, which covers the sense trip at every corner seen.
