@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march trim sizing netlists plots gds crossings bist flow
+.PHONY: test pytest generated signoff march trim model sizing netlists plots gds crossings bist flow
 
 GDS := build/gds/namra_array.gds
 # sign-off jobs follow the machine, at most six
@@ -50,6 +50,9 @@ flow:
 
 trim:
 	signoff sim signoff/namra.toml trim --corner tt --out build/trim_tt
+
+model: gds
+	signoff sim signoff/namra.toml model --corner tt --out build/model_tt
 
 netlists:
 	$(PYTHON) spice/namra_array.py

@@ -105,3 +105,7 @@ The first cut compared Q against the expected word at the rising edge right afte
 ## Row decks spend their time loading the models
 
 A write attempt of 9 ns on the row deck took 6 s, and a run of 0.05 ns took 5.5 s, so nearly all of it is loading the kit's models and the operating point. The write fit therefore sweeps all eight codes in one transient, changing the code in the low phase before each write, and brackets each bisection from one long-pulse run. It still costs about 210 s of CPU at tt; running each bisection inside one ngspice process would remove most of the rest.
+
+## Model read fit, AC points in a control loop
+
+The read fit first took the RBL load from AC runs inside an ngspice `while` loop. Each `ac` run makes a new plot, so the loop counter and the bias, held as vectors, vanished after the first run and the deck stopped with "no such variable". The deck now lists each AC point on its own lines with its bias typed in, from VDD down to 0.4 VDD, which covers the sense trip at every corner seen.
