@@ -7,17 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import macro_run, model_sim, read_access_post, read_fit  # noqa: E402
+from namra import macro_run, model_sim, read_access_post, read_fit, write_fit  # noqa: E402
 
 
 def write_side(folder, header, netlist, vdd):
-    """Write-side parameters, or an empty set that keeps the model's typical values when the fit is not in the tree."""
-    try:
-        from namra import write_fit
-    except ImportError:
-        print("write fit not available, the model keeps its typical write-side values", file=sys.stderr)
-        return {}
-    return write_fit.fit(folder, header, netlist, vdd, extracted=True)
+    """Write-side parameters from a row of schematic cells; the write fit has no extracted row yet."""
+    return write_fit.fit(folder, header, netlist, vdd, extracted=False)
 
 
 def transistor_access(folder, vdd):

@@ -81,11 +81,7 @@ def model_passes(params, folder):
 
 
 def read_side(folder, header, netlist):
-    try:
-        from namra import read_fit
-    except ImportError:
-        print("trim read side: the model's defaults, no read_fit in this tree")
-        return {}
+    from namra import read_fit
     return read_fit.fit(folder / "read_fit", header, netlist, TRIM_VDD)
 
 
@@ -100,7 +96,15 @@ def run(folder):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     params = write_fit.fit(folder / "write_fit", header, netlist, TRIM_VDD, False)
     params.update(read_side(folder, header, netlist))
-    code = search(model_passes(params, folder / "model"))
+    passes = model_passes(params, folder / "model")
+    outcomes = {}
+
+    def recorded(code):
+        outcomes[code] = passes(code)
+        return outcomes[code]
+
+    code = search(recorded)
+    print(f"first_passing_code = {max(outcomes)}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim conditions: process {process(source)}, {TRIM_VDD:g} V, {TRIM_TEMP} C, schematic row cells")
     print(f"trim_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")

@@ -81,14 +81,22 @@ def pulse_edges(times, wwl, clk, vdd, count):
     if len(clock_rises) != count or len(clock_falls) != count:
         raise ValueError(f"{len(clock_rises)} clock edges in the sweep, expected {count}")
     pulses, delays, cut = [], [], []
-    for rise, fall in zip(clock_rises, clock_falls):
-        start = [t for t in timing.crossings(times, wwl, half, "rise") if t >= rise]
-        end = [t for t in timing.crossings(times, wwl, half, "fall") if start and t > start[0]]
-        if not start or not end or start[0] > fall:
-            raise ValueError(f"no write pulse after the clock edge at {rise:.2f} ns")
+    for number, (rise, fall) in enumerate(zip(clock_rises, clock_falls)):
+        following = clock_rises[number + 1] if number + 1 < count else math.inf
+        start = [t for t in timing.crossings(times, wwl, half, "rise") if rise <= t < following]
+        end = [t for t in timing.crossings(times, wwl, half, "fall") if start and start[0] < t < following]
+        # At ff the shortest codes end their delay before the start stage, so WWL never reaches 50%.
+        if not start:
+            pulses.append(0.0)
+            cut.append(False)
+            continue
+        if not end or start[0] > fall:
+            raise ValueError(f"a WWL pulse after the clock edge at {rise:.2f} ns has no end before the next edge")
         pulses.append(end[0] - start[0])
         delays.append(start[0] - rise)
         cut.append(end[0] > fall)
+    if not delays:
+        raise ValueError("no code gives a WWL pulse")
     return pulses, delays, cut
 
 
@@ -140,12 +148,12 @@ def fit(folder, header, netlist, vdd, extracted):
         found = dict(zip(CASES, pool.map(lambda item: shortest(folder / item[0].lower(), header, netlist, vdd, item[1]),
                                          CASES.items())))
         pulses, delays, cut = swept.result()
-    codes = [k for k in CODES if not cut[k]]
+    codes = [k for k in CODES if pulses[k] > 0 and not cut[k]]
     fixed, scale, offset, worst = fit_law(codes, [pulses[k] for k in codes])
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for code, pulse in enumerate(pulses):
-        print(f"write_fit p{code}_ns = {pulse:.4f}{' (cut by CLK)' if cut[code] else ''}")
+        print(f"write_fit p{code}_ns = {pulse:.4f}{' (cut by CLK)' if cut[code] else ''}{' (no pulse)' if pulse == 0 else ''}")
     print(f"write_fit law P(k) = {fixed:.4f} + {scale:.4f} / ({offset:.3f} + 7 - k) ns, worst error {100 * worst:.2f}%")
     for name, value in found.items():
         print(f"write_fit {name} = {value:.4f}")

@@ -115,9 +115,21 @@ def test_pulse_edges_known_widths_and_cut():
     assert cut == [False, True]
 
 
-def test_pulse_edges_missing_pulse_fails():
+def test_pulse_edges_missing_pulse_is_a_zero_width():
     times, clk = square([(3, 18), (23, 38)])
-    _, wwl = square([(4.5, 5.5)])
+    _, wwl = square([(24, 26)])
+    pulses, delays, cut = write_fit.pulse_edges(times, wwl, clk, 1.5, 2)
+    assert pulses == [0.0, pytest.approx(2.0, abs=0.02)]
+    assert delays == [pytest.approx(1.0, abs=0.02)]
+    assert cut == [False, False]
+
+
+def test_pulse_edges_with_no_pulse_or_an_unended_pulse_fail():
+    times, clk = square([(3, 18), (23, 38)])
+    _, wwl = square([])
+    with pytest.raises(ValueError):
+        write_fit.pulse_edges(times, wwl, clk, 1.5, 2)
+    _, wwl = square([(4.5, 5.5), (24, 60)])
     with pytest.raises(ValueError):
         write_fit.pulse_edges(times, wwl, clk, 1.5, 2)
 
