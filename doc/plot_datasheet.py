@@ -36,6 +36,29 @@ def bench_figures(text, names):
     return found
 
 
+FIT_PULSE = re.compile(r"^write_fit p([0-7])_ns = (\S+)(?: \((cut by CLK|no pulse)\))?$")
+
+
+def fitted_pulses(text):
+    """Code, width and note of each of the eight pulses that the write fit printed; all eight must be there."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("write_fit p"):
+            continue
+        match = FIT_PULSE.match(line.strip())
+        if not match:
+            raise ValueError(f"cannot read {line!r}")
+        code, width, note = int(match.group(1)), float(match.group(2)), match.group(3) or ""
+        if code in found:
+            raise ValueError(f"code {code} printed twice")
+        if not math.isfinite(width) or width < 0 or (width == 0) != (note == "no pulse"):
+            raise ValueError(f"bad width in {line!r}")
+        found[code] = (width, note)
+    if sorted(found) != list(range(8)):
+        raise ValueError(f"pulses of codes {sorted(found)} only")
+    return [found[code] for code in range(8)]
+
+
 def sample_values(text, row):
     """Values of one row over the mismatch samples of a values.csv; no sample fails."""
     values = []
@@ -60,17 +83,19 @@ def main(runs, outdir):
     import matplotlib.pyplot as plt
 
     outdir = Path(outdir)
-    codes = list(range(8))
-    names = [f"p{code}_ns" for code in codes]
 
-    # pulse law at each corner
+    # pulse law at each corner, from the model bench's write fit at the corner's own supply and temperature
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
     for corner in CORNERS:
-        found = bench_figures(command_log(runs, "trim_sweep", corner), names)
-        ax.semilogy(codes, [found[name] for name in names], "o-", label=corner)
+        pulses = fitted_pulses(command_log(runs, "model", corner))
+        shown = [(code, width) for code, (width, note) in enumerate(pulses) if note == ""]
+        line, = ax.semilogy([c for c, _ in shown], [w for _, w in shown], "o-", label=corner)
+        cut = [(code, width) for code, (width, note) in enumerate(pulses) if note == "cut by CLK"]
+        if cut:
+            ax.semilogy([c for c, _ in cut], [w for _, w in cut], "x", color=line.get_color())
     ax.set_xlabel("TRIM code")
     ax.set_ylabel("write pulse at far-end WWL (ns)")
-    ax.set_title("Pulse law, schematic row, at each corner")
+    ax.set_title("Pulse law at each corner (x: cut by the falling clock)", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
