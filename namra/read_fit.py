@@ -1,5 +1,6 @@
 """Read-side parameters of the macro model, fitted from the read column, the row decoder and the array's RBL wiring."""
 import math
+import os
 import re
 import subprocess
 import sys
@@ -7,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 sys.path.insert(0, str(ROOT))
 
 LIMIT_S = 30 * 60
@@ -64,7 +66,7 @@ def column_deck(header, netlist, wire_ff, vdd):
     return f"""* read_fit column: read current, sense trip, keeper, RBL load and sense delay of one column
 .include {header}
 .include {netlist}
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {{vdd}}
 
@@ -239,7 +241,7 @@ def fit_column(folder, header, netlist, vdd, wire_ff):
 
 def fit_decoder(folder, header, netlist):
     lines = (ROOT / "benches" / "row_decoder.sp").read_text().splitlines()
-    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]).replace("/opt/pdk", PDK_ROOT) + "\n"
     output = run_deck(folder, "row_decoder", deck)
     return echoed(output, ["clk_to_wl_ns"])["clk_to_wl_ns"]
 

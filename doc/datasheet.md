@@ -1,0 +1,133 @@
+# NAMRA 16 x 16 two-port SRAM macro
+
+NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) and 0 to 70 C. Each cycle it writes one 16-bit word through its write port and reads another word through its read port. The array uses the single-bit-line simultaneous read-and-write 6T cell. The source of the write-side pull-down MN3 sits on the write word line (WWL), so each column needs one write bit line (WBL) and one read bit line (RBL).
+
+A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
+
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Runs were made with `signoff sim signoff/namra.toml BENCH --corner CORNER` at commit {COMMIT} unless the row says otherwise.
+
+## Corners
+
+| Corner | Process | Supply | Temperature | Purpose |
+|---|---|---|---|---|
+| tt | typical | 1.5 V | 27 C | nominal |
+| ss | slow n, slow p | 1.35 V | 70 C | slowest read |
+| ff | fast n, fast p | 1.65 V | 70 C | leakage, hold |
+| fs | slow n, fast p | 1.35 V | 0 C | slowest write 1 |
+| sf | fast n, slow p | 1.35 V | 70 C | read disturb, write-0 margin |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | input | 1 | Inputs are captured at the rising edge, Q changes after the falling edge |
+| WE | input | 1 | Write enable |
+| WA | input | 4 | Write row address |
+| WD | input | 16 | Write data |
+| RE | input | 1 | Read enable |
+| RA | input | 4 | Read row address |
+| TRIM | input | 3 | Write-pulse code from the part's trim, 0 gives the shortest pulse |
+| Q | output | 16 | Read data, held until the next read |
+| VDD, VSS | supply | | 1.35 to 1.65 V |
+
+Reading and writing the same row in one cycle is outside the specification. The write still completes and the other rows keep their data (same_row at fs and sf, extracted array), and Q is then undefined.
+
+## Timing
+
+The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write pulse ends with the falling clock at the latest, and during the low phase the RBLs are precharged and every word line is low. Setup and hold are taken at CLK 50% with the inputs driven through kit buffers (latch_timing). Read access runs from the RWL at 50% to the sense output at 50%, on the slowest read of 1 (the far row and column).
+
+| Figure | tt | ss | ff | fs | sf | Source |
+|---|---|---|---|---|---|---|
+| Setup, read inputs (ns) | -0.008 | 0.017 | -0.026 | 0.016 | -0.015 | latch_timing, schematic |
+| Setup, write inputs (ns) | -0.014 | 0.007 | -0.031 | 0.008 | -0.026 | latch_timing, schematic |
+| Hold, read inputs (ns) | 0.107 | 0.148 | 0.078 | 0.127 | 0.140 | latch_timing, schematic |
+| Hold, write inputs (ns) | 0.130 | 0.192 | 0.094 | 0.166 | 0.166 | latch_timing, schematic |
+| CLK to far-end RWL 50% (ns) | {RWL_TT} | {RWL_SS} | {RWL_FF} | {RWL_FS} | {RWL_SF} | model bench read fit, schematic |
+| Read access (ns) | {TA_TT} | {TA_SS} | {TA_FF} | {TA_FS} | {TA_SF} | model bench, extracted array |
+| RBL precharge to 95% of VDD (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | read_column, schematic |
+| Clock high, needed by the trimmed write (ns) | {HIGH_TT} | {HIGH_SS} | {HIGH_FF} | {HIGH_FS} | {HIGH_SF} | model bench write fit, schematic row |
+| Shortest period run | 20 | 20 | 20 | 20 | 20 | march, extracted array |
+
+The setup and hold at ss and ff come from the runs recorded in the README (commit c5a24b8), the others from {COMMIT}. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
+
+The clock high time needed by a write is the WWL delay plus the trimmed pulse, with the pulse cut at the falling clock. At fs, 1.35 V, 0 C the code-5 pulse would run 23.8 ns on its own delay (write_pulse_idle, fs), so the falling clock ends it at about 14.4 ns. That cut pulse is still 1.98 times the shortest write of the loaded word 0x8000 (write_margin, fs, schematic row). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+
+## Write pulse and trim
+
+The write pulse at TRIM code k follows P(k) = F + S / (a + 7 - k), where the starving current grows with the number of enabled binary-weighted devices (7 - k of them, in units) beside an always-on device of a units. The trim procedure (namra/trim.py) fits the model from block runs at the part's process, 1.5 V and 27 C, steps TRIM up from 0, runs the full march pattern and the loaded words 0x8000 and 0x0001 written over stored 0s on the model in Icarus, and keeps the first passing code plus two, capped at 7. A trim in which no code passes, or in which code 0 passes, fails.
+
+| Process | First passing code | Trimmed code | Run |
+|---|---|---|---|
+{TRIM_TABLE}
+
+The pulse law measured at each corner's own supply and temperature, at the far-end WWL of a row of 16 schematic cells:
+
+![Pulse law at each corner](pulse_law.png)
+
+At ff, 1.65 V, 70 C codes 0 to 2 give no WWL pulse at all, because the starved delay ends before the start stage that cancels the fixed delay. Those codes are below the shortest write anyway, so the trim's search still starts from a failure there.
+
+| Figure | Limit | tt | ss | ff | fs | sf | Source |
+|---|---|---|---|---|---|---|---|
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.52 | 2.54 | 1.87 | 1.98 | 2.68 | write_margin at code 5, schematic row (commit c5a24b8) |
+| Shortest write, 0 to 1, lone cell (ns) | | {W1L_TT} | {W1L_SS} | {W1L_FF} | {W1L_FS} | {W1L_SF} | model bench write fit, schematic row |
+| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | {W1D_TT} | {W1D_SS} | {W1D_FF} | {W1D_FS} | {W1D_SF} | model bench write fit, schematic row |
+| Shortest write, 1 to 0 (ns) | | {W0_TT} | {W0_SS} | {W0_FF} | {W0_FS} | {W0_SF} | model bench write fit, schematic row |
+
+The replica bias is always on and settles within 1% of its final level 226 ns after the supply ramp at tt, 530 ns at ss and 912 ns at fs (`python3 doc/wakeup.py tt fs ss`, schematic). The first write should therefore come at least 1 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.5% at tt and 5.6% at fs (write_pulse_idle).
+
+## Energy and leakage
+
+| Figure | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.01 pJ | tt | energy, extracted array (commit c5a24b8, code 5) |
+| Energy per cycle, same bench | | 6.07 pJ | tt | energy, schematic array |
+| Array standby leakage, clock stopped low | 1.5 uA | {LEAK_FF} uA | ff | leakage, schematic |
+| Array standby leakage | | {LEAK_OTHERS} | tt, ss, fs, sf | leakage, schematic |
+| Whole macro standby current, clock stopped low | | 34.9 uA | ff | `python3 doc/standby.py ff`, schematic |
+
+The whole macro draws about a thousand times the array's standby current. The always-on replica bias and the leaker on the starved stage's foot node of the write pulse generator draw current by design (2.9 uA with CLK low at tt, write_pulse_idle), but the split of the rest between the blocks has not been measured.
+
+## Read noise margin
+
+The read noise margin is taken on one schematic cell with the RWL on and the RBL precharged, as the smaller lobe's largest square of the butterfly, over 100 fixed-seed mismatch samples.
+
+| Corner | Worst | Best | Limit | Source |
+|---|---|---|---|---|
+| sf | 356 mV | 382 mV | 80 mV | rnm, 100 samples, schematic |
+| ss | {RNM_SS} | {RNM_SS_BEST} | 80 mV | rnm, 100 samples, schematic |
+
+![Read noise margin over mismatch](rnm.png)
+
+## Area
+
+| Item | Value | Source |
+|---|---|---|
+| Cell, drawn | 4.285 x 5.850 um, 25.07 um2 | layout/namra_array.py |
+| Array with its taps and supply straps, drawn | 6,679.5 um2, 26.09 um2 a bit | layout/namra_array.py |
+| Periphery | not drawn | |
+
+The cell misses the plan's 12 um2 by a factor of two, set by the wide MN1 and MN4 that the write 1 at fs needs.
+
+## Model
+
+model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports. A write completes in a cell only if the pulse P(TRIM), cut at the falling clock, reaches that cell's shortest writing pulse. A 1 written over a 0 needs longer the more cells of the word are written 0, since their ratio currents droop the word line. The read access is the RWL delay, then the RBL discharge C dV / I from the fitted RBL capacitance, read and keeper currents down to the sense trip, then the sense delay. The model bench (namra/model_run.py) fits these parameters at each corner from block runs of the read column, the row decoder, the write pulse generator with its trim sweep and a row of cells, runs the model in Icarus, and compares its read access with the transistor macro on the extracted array at the same corner. No model parameter is taken from the read access that it is compared with.
+
+| Corner | Model read access | Transistors, extracted array | Error | Limit |
+|---|---|---|---|---|
+{MODEL_TABLE}
+
+![Read access over the corners](read_access.png)
+
+The write fit still runs on a row of schematic cells, not on the extracted array (open in signoff/pending).
+
+## Self-test engine
+
+rtl/namra_bist.sv is a synthesisable March C- engine that the tester starts. It drives both ports of the macro in the simultaneous two-port form, in which the read row never equals the write row, and reports done, pass and the first failing address and bit (doc/bist.md). Its Icarus bench runs it around the model and around a memory with one stuck cell that the bench holds, and a reset test counts the outputs that are X or Z after a synchronous reset.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Failed checks of the self-checking bench | 0 | {BIST_FAIL} | bist, model in Icarus |
+| Outputs X or Z after reset | 0 | {BIST_X} | bist, Icarus |
+| Worst setup slack, ss 1.35 V -40 C and ff 1.65 V -40 C, 5% derate | 0 ns | {SETUP} ns | bist_flow, OpenROAD-flow-scripts on sky130hd |
+| Worst hold slack, same corners | 0 ns | {HOLD} ns | bist_flow |
+| Routing violations | 0 | {ROUTE} | bist_flow |
