@@ -89,7 +89,7 @@ def main():
         raise FileNotFoundError(f"model not found: {model}")
 
     pattern = folder / "pattern.hex"
-    pattern.write_text("".join(f"{word:07x}\n" for word in pattern_words(vectors.full_pattern())))
+    pattern.write_text("".join(f"{word:07x}\n" for word in pattern_words(vectors.march_c_minus())))
     common = [f"+pattern={pattern.resolve()}"]
 
     with_model = compile_bench(folder, model)

@@ -1,4 +1,4 @@
-"""Cycle table of the full march pattern, and the contents that each read must return."""
+"""Cycle tables of the march patterns, and the contents that each read must return."""
 from dataclasses import dataclass
 from typing import Optional
 
@@ -39,6 +39,45 @@ def full_pattern():
         cycles.append(Cycle(k, checkerboard(k), (k - 1) % ROWS))
 
     cycles.append(Cycle(None, None, ROWS - 1))
+    return check(cycles)
+
+
+# March C- as (order, value read, value written), with "0" the checkerboard and "1" its inverse
+MARCH_C_MINUS = (
+    ("up", None, 0),
+    ("up", 0, 1),
+    ("up", 1, 0),
+    ("down", 0, 1),
+    ("down", 1, 0),
+    ("down", 0, None),
+)
+
+
+def march_word(row, value):
+    return checkerboard(row) ^ (MASK if value else 0)
+
+
+def march_c_minus(elements=MARCH_C_MINUS):
+    """March C- in its two-port form, where each row's write waits one cycle behind its read.
+
+    The cycle that reads row k writes the row before it in the element's order, and the last write of an
+    element shares a cycle with the first read of the next unless both fall on the same row. The first
+    and last elements may run in either order; they run up and down, so that both boundaries overlap.
+    """
+    cycles = []
+    pending = None
+    for order, old, new in elements:
+        rows = range(ROWS) if order == "up" else range(ROWS - 1, -1, -1)
+        for row in rows:
+            read = row if old is not None else None
+            if pending and pending[0] == read:
+                cycles.append(Cycle(*pending, None))
+                pending = None
+            if pending or read is not None:
+                cycles.append(Cycle(*(pending or (None, None)), read))
+            pending = (row, march_word(row, new)) if new is not None else None
+    if pending:
+        cycles.append(Cycle(*pending, None))
     return check(cycles)
 
 

@@ -1,9 +1,9 @@
 // March self-test engine for the NAMRA macro.
-// A start pulse runs the macro's full pattern in its two-port form, 65 cycles that each write one row
-// and read a different row, with the checkerboard background and its inverse. Q is registered at the
-// rising edge after the macro drove it, and compared against the expected word one cycle later.
-// The engine then raises done, with pass set when every read matched, else with the address and
-// lowest bit of the first mismatch.
+// A start pulse runs March C- in its two-port form, 96 cycles with the checkerboard background as 0 and
+// its inverse as 1, in which each row's write trails its read by one cycle and never hits the row read.
+// Q is registered at the rising edge after the macro drove it, and compared against the expected word
+// one cycle later. The engine then raises done, with pass set when every read matched, else with the
+// address and lowest bit of the first mismatch.
 module namra_bist (
   input  wire        clock,
   input  wire        reset,
@@ -21,23 +21,29 @@ module namra_bist (
   output logic [3:0] fail_bit
 );
 
-  localparam logic [6:0] LAST_STEP = 7'd64;
-  localparam logic [6:0] DONE_STEP = 7'd68;
+  localparam logic [6:0] LAST_STEP = 7'd95;
+  localparam logic [6:0] DONE_STEP = 7'd99;
 
   function automatic logic [15:0] background(input logic [3:0] row);
     background = row[0] ? 16'haaaa : 16'h5555;
   endfunction
 
   logic [6:0] step;
-  logic [1:0] phase;
-  logic [3:0] index;
-  logic [3:0] previous;
   logic       issuing;
 
-  assign phase    = step[5:4];
-  assign index    = step[3:0];
-  assign previous = index - 4'd1;
-  assign issuing  = busy && step <= LAST_STEP;
+  assign issuing = busy && step <= LAST_STEP;
+
+  // Element and row of each port, as a count of 16 per element. Reads run one step ahead of writes
+  // until the turn to descending order, where the write of row 15 and its read need a cycle each.
+  logic [6:0] write_step;
+  logic [6:0] read_step;
+  logic [2:0] write_element;
+  logic [2:0] read_element;
+
+  assign write_step    = step <= 7'd47 ? step : step - 7'd1;
+  assign read_step     = step <= 7'd46 ? step + 7'd1 : step;
+  assign write_element = write_step[6:4];
+  assign read_element  = read_step[6:4];
 
   // step decode
   logic        next_write;
@@ -48,28 +54,12 @@ module namra_bist (
   logic        next_read_inverse;
 
   always_comb begin
-    next_write         = issuing && !step[6];
-    next_write_address = index;
-    next_write_inverse = 1'b0;
-    next_read          = issuing;
-    next_read_address  = previous;
-    next_read_inverse  = 1'b0;
-    case (phase)
-      2'd0: next_read = issuing && (step[6] || index != 4'd0);
-      2'd1: begin
-        next_write_inverse = 1'b1;
-        next_read_inverse  = index != 4'd0;
-      end
-      2'd2: begin
-        next_write_address = ~index;
-        next_write_inverse = 1'b1;
-        next_read_address  = index;
-        next_read_inverse  = 1'b1;
-      end
-      2'd3: next_read_inverse = index == 4'd0;
-    endcase
-    // step 64 reads the last row only
-    if (step[6]) next_read_address = 4'd15;
+    next_write         = issuing && step != 7'd48 && write_step <= 7'd79;
+    next_write_address = write_element >= 3'd3 ? ~write_step[3:0] : write_step[3:0];
+    next_write_inverse = write_element[0];
+    next_read          = issuing && step != 7'd47 && read_step >= 7'd16;
+    next_read_address  = read_element >= 3'd3 ? ~read_step[3:0] : read_step[3:0];
+    next_read_inverse  = !read_element[0];
   end
 
   // read check pipeline

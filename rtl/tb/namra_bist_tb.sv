@@ -4,7 +4,7 @@
 module namra_bist_tb;
 
   localparam int TIMEOUT_CYCLES = 200;
-  localparam int PATTERN_CYCLES = 65;
+  localparam int PATTERN_CYCLES = 96;
 
   logic clock = 1'b0;
   logic reset = 1'b0;
