@@ -223,6 +223,13 @@ def discharge(caps, read, keeper, vdd, trip, steps=200):
     return total * 1e9
 
 
+def effective_current(load_ff, vdd, trip, discharge_ns, keeper_ua):
+    """Read current in uA that discharges load_ff from VDD to the trip in discharge_ns against the keeper."""
+    if discharge_ns <= 0 or load_ff <= 0 or not 0 < trip < vdd:
+        raise ValueError(f"no discharge: {load_ff:g} fF, {discharge_ns:g} ns, trip {trip:g} V")
+    return load_ff * (vdd - trip) / discharge_ns + keeper_ua
+
+
 def fit_column(folder, header, netlist, vdd, wire_ff):
     output = run_deck(folder, "column", column_deck(header, netlist, wire_ff, vdd))
     found = echoed(output, ["sense_trip_v", "sense_delay_ns", "column_access_ns", "column_discharge_ns"])
@@ -232,9 +239,12 @@ def fit_column(folder, header, netlist, vdd, wire_ff):
     trip = found["sense_trip_v"]
     caps = [(v, c + wire_ff) for v, c in caps]
     load = sum(interpolate(sorted(caps), trip + (vdd - trip) * (n + 0.5) / 20) for n in range(20)) / 20
-    seconds = discharge(caps, read, keeper, vdd, trip)
     keeper_ua = 1e6 * sum(interpolate(keeper, trip + (vdd - trip) * (n + 0.5) / 20) for n in range(20)) / 20
-    effective_ua = load * (vdd - trip) / seconds + keeper_ua
+    # The DC integral counts the sense inverter's Miller peak at its trip as RBL load, which the
+    # transient discharge never sees, and read 19% slow at sf. The current comes from the column's
+    # own discharge, and the integral stays as a check.
+    found["dc_discharge_ns"] = discharge(caps, read, keeper, vdd, trip)
+    effective_ua = effective_current(load, vdd, trip, found["column_discharge_ns"], keeper_ua)
     return {"RBL_CAP_FF": load, "READ_CURRENT_UA": effective_ua, "KEEPER_CURRENT_UA": keeper_ua,
             "SENSE_TRIP_V": trip, "SENSE_DELAY_NS": found["sense_delay_ns"]}, found
 

@@ -13,7 +13,8 @@ CODES = list(range(8))
 FAR = 15
 FIRST = 3.0
 TOLERANCE = 0.02
-LONG_PULSE = 8.0
+# the loaded word needs 7.3 ns at fs, 1.35 V, 0 C
+LONG_PULSE = 13.0
 
 # start word, written word, far-end cell's edge
 CASES = {

@@ -174,3 +174,15 @@ def test_error_pct_both_orders():
     assert model_run.error_pct(1.0, 1.1) == pytest.approx(100 * 0.1 / 1.1)
     with pytest.raises(ValueError):
         model_run.error_pct(1.0, 0.0)
+
+
+def test_effective_current_from_a_known_discharge():
+    # 40 fF over 0.6 V in 0.2 ns is 120 uA, plus 3 uA of keeper
+    assert read_fit.effective_current(40.0, 1.5, 0.9, 0.2, 3.0) == pytest.approx(123.0)
+    assert read_fit.effective_current(40.0, 1.5, 0.9, 0.4, 3.0) == pytest.approx(63.0)
+
+
+@pytest.mark.parametrize("args", [(40.0, 1.5, 0.9, 0.0, 3.0), (40.0, 1.5, 1.6, 0.2, 3.0), (-1.0, 1.5, 0.9, 0.2, 3.0)])
+def test_effective_current_without_a_discharge_fails(args):
+    with pytest.raises(ValueError):
+        read_fit.effective_current(*args)
