@@ -109,3 +109,15 @@ A write attempt of 9 ns on the row deck took 6 s, and a run of 0.05 ns took 5.5 
 ## Model read fit, AC points in a control loop
 
 The read fit first took the RBL load from AC runs inside an ngspice `while` loop. Each `ac` run makes a new plot, so the loop counter and the bias, held as vectors, vanished after the first run and the deck stopped with "no such variable". The deck now lists each AC point on its own lines with its bias typed in, from VDD down to 0.4 VDD, which covers the sense trip at every corner seen.
+
+## Model read access 19% slow at sf
+
+The first model bench run at sf gave 0.543 ns against 0.454 ns for the transistors on the extracted array, over the 15% limit, while tt read 7.9% and ss 0.7%. The read fit integrated C/(I_read - I_keeper) from VDD down to the sense trip, with the RBL load from AC points. Near the trip the sense inverter's gain multiplies its input capacitance, and the AC point at 0.77 V read 162 fF against 16 fF at VDD, so the integral counted a Miller peak that the falling RBL passes before the output moves. That charge belongs to the sense delay, which the fit already measures from the trip crossing. The read current now comes from the column deck's own transient discharge (VDD to the trip, with the extracted RBL wire), and the DC integral is kept only as a printed check.
+
+## Write fit at fs, first pulse too short
+
+The model bench at fs stopped with "a 8 ns pulse does not write" on the loaded word, because 0x8000 over 0s needs 7.3 ns of far-end WWL at fs, 1.35 V, 0 C and the far end sees less than the bench pulse. The long-pulse run that brackets each bisection is now 13 ns, inside the 15 ns high phase.
+
+## No write pulse at the shortest codes at ff
+
+trim_sweep at ff, 1.65 V, 70 C stopped with "no pulse": codes 0 to 2 raise no WWL at all, because the starved delay ends before the start stage that cancels the fixed delay, so the AND never opens. These codes are below the shortest write anyway. The write fit now takes a code with no pulse as a width of 0, leaves it out of the law's fit, and the model gives no write for a pulse of 0 or less. trim_sweep keeps its rows at tt, where every code gives a pulse.
