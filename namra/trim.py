@@ -49,7 +49,8 @@ def trim_header(text):
 def process(text):
     """The corner named on the header's first line."""
     first = text.splitlines()[0] if text else ""
-    match = re.fullmatch(r"\*\s*(\w+)\s*", first)
+    # a mismatch run names its sample after the corner
+    match = re.fullmatch(r"\*\s*(\w+)(?:\s+sample\s+\d+)?\s*", first)
     if not match:
         raise ValueError(f"cannot read the process from {first!r}")
     return match.group(1)

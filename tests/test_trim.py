@@ -44,6 +44,12 @@ def test_header_missing_line_fails(drop):
         trim.trim_header(HEADER.replace(drop, ""))
 
 
+def test_process_of_a_mismatch_sample():
+    assert trim.process("* ss sample 12\n.temp 70\n") == "ss"
+    with pytest.raises(ValueError):
+        trim.process("* fs sample\n.temp 0\n")
+
+
 def test_header_without_process_fails():
     with pytest.raises(ValueError):
         trim.process(".temp 0\n")
