@@ -50,7 +50,9 @@ def fit_law(codes, pulses):
         if best is None or residual < best[0]:
             best = (residual, fixed, scale, offset)
     _, fixed, scale, offset = best
-    if offset in (0.001, 5.0):
+    # The always-on device carries a > 0 units, so a fit that runs to the lowest offset keeps it
+    # there. A mismatch sample at fs, 1.5 V, 27 C did so with code 7 cut by the clock.
+    if offset == 5.0:
         raise ValueError(f"the law's offset ran to the end of its range ({offset:g})")
     worst = max(abs(law(k, fixed, scale, offset) - p) / p for k, p in zip(codes, pulses))
     return fixed, scale, offset, worst

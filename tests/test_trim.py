@@ -80,6 +80,19 @@ def test_law_fit_of_the_tt_sweep():
     assert worst < 0.15
 
 
+def test_law_fit_keeps_the_offset_positive():
+    codes = list(range(7))
+    pulses = [write_fit.law(k, 0.0, 7.0, -0.05) for k in codes]
+    fixed, scale, offset, worst = write_fit.fit_law(codes, pulses)
+    assert offset == pytest.approx(0.001)
+    assert worst < 0.1
+
+
+def test_law_fit_with_no_code_dependence_fails():
+    with pytest.raises(ValueError):
+        write_fit.fit_law(list(range(8)), [1.0 + 0.001 * k for k in range(8)])
+
+
 def test_law_fit_reports_a_bad_point():
     pulses = [write_fit.law(k, -0.27, 6.0, 0.44) for k in range(8)]
     pulses[3] *= 2
