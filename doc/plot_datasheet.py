@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the datasheet's curves from the sign-off runs kept under build/ds (make datasheet-runs).
 
-usage: plot_datasheet.py RUNS OUTDIR
+usage: plot_datasheet.py RUNS OUTDIR [CORNER,...]
 """
 import csv
 import math
@@ -77,7 +77,7 @@ def command_log(runs, bench, corner):
     return (Path(runs) / f"{bench}_{corner}" / "spec" / bench / corner / "command.log").read_text()
 
 
-def main(runs, outdir):
+def main(runs, outdir, corners=CORNERS):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -86,7 +86,7 @@ def main(runs, outdir):
 
     # pulse law at each corner, from the model bench's write fit at the corner's own supply and temperature
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
-    for corner in CORNERS:
+    for corner in corners:
         pulses = fitted_pulses(command_log(runs, "model", corner))
         shown = [(code, width) for code, (width, note) in enumerate(pulses) if note == ""]
         line, = ax.semilogy([c for c, _ in shown], [w for _, w in shown], "o-", label=corner)
@@ -104,14 +104,14 @@ def main(runs, outdir):
     # read access over the corners
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
     transistor, model = [], []
-    for corner in CORNERS:
+    for corner in corners:
         found = bench_figures(command_log(runs, "model", corner), ["t_access_ns", "model_read_access_ns"])
         transistor.append(found["t_access_ns"])
         model.append(found["model_read_access_ns"])
-    place = range(len(CORNERS))
+    place = range(len(corners))
     ax.bar([p - 0.2 for p in place], transistor, 0.4, label="transistors, extracted array")
     ax.bar([p + 0.2 for p in place], model, 0.4, label="model")
-    ax.set_xticks(list(place), CORNERS)
+    ax.set_xticks(list(place), corners)
     ax.set_ylabel("read access, RWL 50% to sense 50% (ns)")
     ax.set_title("Read access over the corners")
     ax.legend(fontsize=8)
@@ -133,6 +133,6 @@ def main(runs, outdir):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_datasheet.py RUNS OUTDIR")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_datasheet.py RUNS OUTDIR [CORNER,...]")
+    main(sys.argv[1], sys.argv[2], *([sys.argv[3].split(",")] if len(sys.argv) == 4 else []))

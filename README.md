@@ -15,6 +15,9 @@ CLK --+--> write pulse generator <-- TRIM[2:0]       |
       |   +------------------------------------------+----+
 WD ---+-> | WBL drivers -> 16 x 16 SBLSRWA array -> RBL   | -> precharge, sense, keeper -> output flip-flops -> Q[15:0]
           +-----------------------------------------------+
+
+  tester --> march self-test engine (rtl/namra_bist.sv) --> WE WA WD RE RA, checks Q
+  block runs --> fit --> real-number model (model/namra_macro.sv) --> trim procedure --> TRIM[2:0]
 ```
 
 The input latches are transparent while their own clocks are low. Each latch group (read address, write address, write data) has its own clock gate, which closes from the first stage of the clock input and opens only after the delayed clock, and on the write side the write pulse, has fallen. The write pulse is a current-starved delay whose starving gates sit at the output of a replica of the write-1 path, so the pulse lengthens where a cell's write 1 slows down. The output flip-flops capture only in cycles with RE set, so Q holds the last data read through a cycle without a read.
@@ -57,35 +60,65 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-The macro benches simulate the transistor periphery (schematics with junction areas) over the array that Magic extracts from the drawn layout with its capacitance, and they use the fixed TRIM code 5, since the trim procedure is not built yet. The cell and row benches use schematic cells. Every figure below comes from `signoff sim signoff/namra.toml BENCH --corner CORNER`, run one bench at one corner from the project root at commit c5a24b8, with `--schematic` for the schematic column. Rows that are not met, and parts not built, are listed in `signoff/pending`.
+"CI" in the table below means the clean-clone CI run of commit 3114ee4 (`.ci/run`, which runs `signoff run signoff/namra.toml`), read from its bench logs. That run was stopped by the end of the working session before its last benches, and its write_mismatch bench failed (see below), so it gave no verdict. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at the commit named, or, without one, at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8). The circuits are the same in all of these commits. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
 
-| Figure | Limit | Corner | Schematic | Extracted array | Run |
+| Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
-| Bit errors on the full pattern, 1,024 bits | 0 | tt | 0 | 0 | march, tt |
-| Bit errors on the full pattern | 0 | ss, ff, fs, sf | not run | 0 at each | march |
-| Highest unaddressed word line during the march | 200 mV (own) | tt, ss, ff, fs, sf | 3.1 mV at tt | 47.7, 43.4, 65.3, 39.8, 40.3 mV | march |
-| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.430 ns | 0.746 ns | read_access, ss |
-| Energy per simultaneous read-and-write cycle | 8 pJ (stretch 4 pJ) | tt | 6.07 pJ (stretch missed) | 7.01 pJ (stretch missed) | energy, tt |
-| Cells wrong after writes into the row being read | 0 (own) | fs, sf | not run | 0, 0 | same_row |
-| Bits of Q changed through a cycle with RE low | 0 (own) | tt, ss, ff | not run | 0, 0, 0 | q_hold |
-| Write pulse at code 5 over the shortest writing pulse | 1.2 | tt, ss, ff, fs, sf | 2.52, 2.54, 1.87, 1.98, 2.68 | not run (open) | write_margin |
-| Cells of a row left unwritten, 16 mismatch samples | 0 (own) | fs | 0 of 256 | not run | write_mismatch, fs |
-| Loaded write over lone write, far-end 1 of 0x8000 | 1.10 (own) | fs | 1.30 (open) | not run | write_loading, fs |
-| Input hold | 0.5 ns (own) | ss, ff | 0.192, 0.094 ns | not run | latch_timing |
-| Read noise margin, worst of 100 mismatch samples | 80 mV | sf, ss | 356, 416 mV | not run | rnm |
-| Array standby leakage | 1.5 uA | ff | 0.032 uA | not run | leakage, ff |
-| Write-1 window, n1 ceiling minus MN4/MP2 trip | 60 mV (own) | fs | 175 mV | not run | write_window, fs |
-| Write-0 margin | 100 mV (own) | sf, ff | 311, 395 mV | not run | write_window |
-| Read current, MN2 and MN4 | 15 uA (own) | ss | 60.6 uA | not run | read_column, ss |
-| WWL far-end droop, 8 cells writing 0 | 30 mV (own) | fs | 11.2 mV | not run | row_decoder, fs |
-| CLK to RWL 50% at the far end | 1.5 ns (own) | ss | 0.644 ns | not run | row_decoder, ss |
-| Pulse change after a 1 us period and an idle cycle | 10% (own) | tt, fs | 0.5%, 5.6% | not run | write_pulse_idle |
-| Pulse law, least P(k+2)/P(k) | 1.35 (own) | tt | 1.52 | not run | trim_sweep, tt |
-| Model read access error | 15% | every | not built | not built | |
+| Bit errors on the full pattern, 1,024 bits, trimmed code | 0 | tt, ss, ff, fs, sf | 0 at each | extracted array | march, CI |
+| Highest unaddressed word line during the march | 200 mV (own) | tt, ss, ff, fs, sf | 47.7, 43.4, 65.3, 39.8, 40.3 mV | extracted array | march, CI |
+| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.746 ns | extracted array | read_access, CI |
+| Energy per simultaneous read-and-write cycle, trimmed code 5 | 8 pJ (stretch 4 pJ) | tt | 7.01 pJ (stretch missed) | extracted array | energy, CI |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | tt, ss, ff, fs, sf | 2.52, 4.93, 1.87, 1.98, 4.64 (codes 5, 6, 5, 5, 6) | schematic row | write_margin, CI |
+| Model read access against the transistors | 15% | tt, ff, fs, sf | 3.32, 3.19, 3.30, 3.86% (ss not finished) | model against extracted array | model, CI |
+| Self-test engine, failed checks and unknown outputs after reset | 0, 0 | | 0, 0 | model in Icarus | bist, CI |
+| Self-test engine after the stock flow, setup and hold slack, routing violations | 0 ns, 0 ns, 0 | slow and fast Liberty | 3.05 ns, 0.130 ns, 0 | sky130hd | bist_flow, CI |
+| Cells of a row left unwritten, 16 mismatch samples, each trimmed | 0 (own) | fs | failed in CI (see below) | schematic row | write_mismatch |
+| Cells wrong after writes into the row being read | 0 (own) | fs, sf | 0, 0 | extracted array | same_row, commit c5a24b8 |
+| Bits of Q changed through a cycle with RE low | 0 (own) | tt, ss, ff | 0, 0, 0 | extracted array | q_hold, commit c5a24b8 |
+| Loaded write over lone write, far-end 1 of 0x8000 | 1.10 (own) | fs | 1.30 (open) | schematic row | write_loading, commit c5a24b8 |
+| Input hold | 0.5 ns (own) | tt, ss, ff, fs, sf | 0.130, 0.192, 0.094, 0.166, 0.166 ns | schematic | latch_timing |
+| Read noise margin, worst of 100 mismatch samples | 80 mV | sf, ss | 356, 416 mV | schematic | rnm |
+| Array standby leakage | 1.5 uA | ff | 0.032 uA | schematic | leakage, ff |
+| Write-1 window, n1 ceiling minus MN4/MP2 trip | 60 mV (own) | fs | 175 mV | schematic | write_window, fs |
+| Write-0 margin | 100 mV (own) | sf, ff | 311, 395 mV | schematic | write_window |
+| Read current, MN2 and MN4 | 15 uA (own) | ss | 60.6 uA | schematic | read_column, ss |
+| WWL far-end droop, 8 cells writing 0 | 30 mV (own) | fs | 11.2 mV | schematic | row_decoder, fs |
+| CLK to RWL 50% at the far end | 1.5 ns (own) | ss | 0.644 ns | schematic | row_decoder, ss |
+| Pulse change after a 1 us period and an idle cycle | 10% (own) | tt, fs | 0.5%, 5.6% | schematic | write_pulse_idle |
+| Pulse law, least P(k+2)/P(k) | 1.35 (own) | tt | 1.52 | schematic row | trim_sweep, tt |
 
-The schematic column is the same macro bench run with `--schematic`. Its array has junction areas but no wire load, because the macro's estimated wire loads were dropped when the extracted array took their place, so that column is the optimistic one. The extracted wiring slows the read access at ss from 0.430 to 0.746 ns and adds 0.94 pJ a cycle at tt, and its coupling raises the highest unaddressed word line at tt from 3.1 to 47.7 mV.
+In the CI run the write_mismatch bench failed in every sample, because the trim read the process from the header's first line and a mismatch run names its sample there ("* fs sample 1"). The trim now accepts that line. A rerun of write_mismatch at fs after the fix then stopped in one sample, where the pulse law's fit ran to its lowest always-on offset with code 7 cut by the clock. The fit now keeps that offset at its positive bound (see the design failures). The 16 samples were rerun after both fixes (`signoff sim -j 4 signoff/namra.toml write_mismatch --corner fs`); {MISMATCH}.
+
+The same macro benches on the schematic array (`--schematic`, commit c5a24b8, code 5) read 0.430 ns of read access at ss, 6.07 pJ a cycle at tt and a 3.1 mV glitch at tt. That array has junction areas but no wire load, so it is the optimistic one.
 
 The ratio current of a cell writing 0 over a stored 0 is 29.3 uA at tt (write_window, tt) against the plan's 20 uA. A weaker MN3 would bring it down, but it also slows every write 1 (see the design failures), so it stays open.
+
+### Trim
+
+The trim procedure (`namra/trim.py`) fits the model at the part's process, 1.5 V and 27 C from block runs, steps TRIM up from 0, runs the full march pattern and the loaded words 0x8000 and 0x0001 written over stored 0s on the model in Icarus, and keeps the first passing code plus two, capped at 7. In the CI run it chose these codes (march bench of each corner):
+
+| Process | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| First passing code at 1.5 V, 27 C | 3 | 4 | 3 | 3 | 4 |
+| Trimmed code | 5 | 6 | 5 | 5 | 6 |
+
+One trim took 370 to 440 s of CPU in the CI run, nearly all of it the write fit's row decks, which spend most of their time loading the kit's models.
+
+### Model
+
+`model/namra_macro.sv` is a real-number SystemVerilog model with the macro's ports. The model bench fits it at each corner from block runs (the read column with its extracted RBL wire, the row decoder, the write pulse generator's sweep of codes 0 to 7 and the shortest writes of a row of cells), runs it in Icarus, and compares its read access with the whole transistor macro on the extracted array at the same corner (CI run):
+
+| Corner | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|
+| Model read access (ns) | 0.407 | not finished | 0.249 | 0.658 | 0.437 |
+| Transistors, extracted array (ns) | 0.421 | not finished | 0.257 | 0.681 | 0.454 |
+| Error (limit 15%) | 3.32% | not finished | 3.19% | 3.30% | 3.86% |
+
+The read current comes from the column block's own discharge, since the DC integral counted the sense inverter's Miller peak as RBL load and read 19% slow at sf (see the design failures). The write side is still fitted on a row of schematic cells, not on the extracted array (open in `signoff/pending`).
+
+### Self-test engine
+
+`rtl/namra_bist.sv` runs March C- in its two-port form, 96 cycles in which the read row never equals the write row, started by the tester and reporting done, pass and the first failing address and bit (doc/bist.md). Its Icarus bench runs it around the model and around a memory with one stuck cell that the bench holds. The stock OpenROAD flow on sky130hd times it at ss, 1.35 V, -40 C and ff, 1.65 V, -40 C with a 5% derate.
 
 ### Pulse law
 
@@ -95,7 +128,7 @@ The trim sweep at tt, 1.5 V, 27 C gives these far-end WWL widths (trim_sweep, tt
 |---|---|---|---|---|---|---|---|---|
 | P (ns) | 0.54 | 0.66 | 0.82 | 1.01 | 1.52 | 2.13 | 3.89 | 13.37 |
 
-The shortest pulse that writes the row (0x0F0F over 0x00FF, then the single 1 of 0x8000 at the far end) is 0.85 ns, and the first code that writes the row is 3, so the benches use code 5. At fs the trimmed pulse over the shortest write is 1.98 at 1.35 V, 0 C against 2.44 at the trim point (fs, 1.5 V, 27 C), a tracking of 0.81 against the plan's 0.9, because the clock cuts the pulse there (write_margin, open in `signoff/pending`).
+The shortest pulse that writes the row (0x0F0F over 0x00FF, then the single 1 of 0x8000 at the far end) is 0.85 ns, and the first code that writes the row is 3, as the trim also finds on the model. At fs the trimmed pulse over the shortest write is 1.98 at 1.35 V, 0 C against 2.44 at the trim point (fs, 1.5 V, 27 C), a tracking of 0.81 against the plan's 0.9, because the clock cuts the pulse there (write_margin, open in `signoff/pending`).
 
 ### Crossings
 
@@ -134,12 +167,19 @@ A simultaneous cycle at tt on the schematic array (`make plots`), writing 0x5555
 
 ## Use
 
-The project needs the sign-off tool `signoff`, ngspice, Magic, netgen, Python 3 with pytest, matplotlib and gdstk, and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs the sign-off tool `signoff`, ngspice, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (under `$FLOW_HOME`, default `/opt/orfs/flow`), KLayout, Python 3 with pytest, matplotlib and gdstk, and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make march` | the whole macro's march at tt through `signoff sim` |
+| `make march` | the whole macro's march at tt through `signoff sim`, about 15 minutes, reporting each deck as it starts and ends with its CPU time |
 | `make test` | every test, the check of generated files, the drawn array, and `signoff run` on each configuration, then prints `signoff/pending` |
+
+| Other targets | What it does |
+|---|---|
+| `make model` | the model bench at tt: fits the model from block runs, runs it in Icarus and compares its read access with the transistors |
+| `make trim` | the trim procedure at tt, printing the code and the conditions used |
+| `make bist` | the self-test engine's Icarus bench and reset test |
+| `make flow` | the engine through the stock OpenROAD flow on sky130hd, printing slacks and routing violations |
 
 `make sizing` regenerates the gm/ID and gate-delay tables in `sizing/tables/`, `make plots` redraws the cycle and array plots, and `make crossings` runs each block's shortest bench at the crossings of the ranges (all outside CI).
 
@@ -166,8 +206,11 @@ Reading and writing the same row in one cycle is outside the specification. The 
 | `spice/` | one subcircuit a block; `namra_array.sp` is typed out by `namra_array.py` |
 | `layout/` | the gdstk script that draws the cell and the array |
 | `benches/` | ngspice decks; `read_access.sp`, `energy.sp`, `same_row.sp` and `q_hold.sp` are typed out by `namra/decks.py` and `benches/q_hold.py` |
-| `namra/` | the cycle table, deck writers and every measurement in Python |
+| `namra/` | the cycle tables, deck writers, model fit, trim procedure, bench runners and every measurement in Python |
 | `sizing/` | gm/ID and delay table generators and the tables they wrote |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | known-answer tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, plot scripts |
+| `model/` | the real-number SystemVerilog model of the macro |
+| `rtl/` | the march self-test engine and its testbench |
+| `flow/` | the engine's configuration and constraints for OpenROAD-flow-scripts |
+| `doc/` | datasheet, design review, design failures, plot and datasheet run scripts |

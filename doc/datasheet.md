@@ -4,7 +4,7 @@ NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) 
 
 A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Runs were made with `signoff sim signoff/namra.toml BENCH --corner CORNER` at commit {COMMIT} unless the row says otherwise.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit 3114ee4, `signoff run signoff/namra.toml`) or from `signoff sim signoff/namra.toml BENCH --corner CORNER` runs of single benches at commits c0fa2c8 to ba9432d. The circuits are the same in all of these commits and in c5a24b8.
 
 ## Corners
 
@@ -42,23 +42,27 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 | Setup, write inputs (ns) | -0.014 | 0.007 | -0.031 | 0.008 | -0.026 | latch_timing, schematic |
 | Hold, read inputs (ns) | 0.107 | 0.148 | 0.078 | 0.127 | 0.140 | latch_timing, schematic |
 | Hold, write inputs (ns) | 0.130 | 0.192 | 0.094 | 0.166 | 0.166 | latch_timing, schematic |
-| CLK to far-end RWL 50% (ns) | {RWL_TT} | {RWL_SS} | {RWL_FF} | {RWL_FS} | {RWL_SF} | model bench read fit, schematic |
-| Read access (ns) | {TA_TT} | {TA_SS} | {TA_FF} | {TA_FS} | {TA_SF} | model bench, extracted array |
+| CLK to far-end RWL 50% (ns) | 0.422 | not finished | 0.304 | 0.555 | 0.531 | model bench read fit, schematic |
+| Read access (ns) | 0.421 | not finished | 0.257 | 0.681 | 0.454 | model bench, extracted array |
 | RBL precharge to 95% of VDD (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | read_column, schematic |
-| Clock high, needed by the trimmed write (ns) | {HIGH_TT} | {HIGH_SS} | {HIGH_FF} | {HIGH_FS} | {HIGH_SF} | model bench write fit, schematic row |
+| Clock high, needed by the trimmed write (ns) | 3.6 (code 5) | not finished | 1.6 (code 5) | 16.4, cut (code 5) | 5.8 (code 6) | model bench write fit, schematic row |
 | Shortest period run | 20 | 20 | 20 | 20 | 20 | march, extracted array |
 
-The setup and hold at ss and ff come from the runs recorded in the README (commit c5a24b8), the others from {COMMIT}. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
+The setup and hold at ss and ff come from runs at commit c5a24b8, the others from single-bench runs at commit c0fa2c8. The RWL delay, read access and clock high come from the model bench of the CI run. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
 
-The clock high time needed by a write is the WWL delay plus the trimmed pulse, with the pulse cut at the falling clock. At fs, 1.35 V, 0 C the code-5 pulse would run 23.8 ns on its own delay (write_pulse_idle, fs), so the falling clock ends it at about 14.4 ns. That cut pulse is still 1.98 times the shortest write of the loaded word 0x8000 (write_margin, fs, schematic row). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C the code-5 pulse would run 23.8 ns on its own delay (write_pulse_idle, fs), so the falling clock ends it at about 14.4 ns. That cut pulse is still 1.98 times the shortest write of the loaded word 0x8000 (write_margin, fs, schematic row). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
 
 ## Write pulse and trim
 
-The write pulse at TRIM code k follows P(k) = F + S / (a + 7 - k), where the starving current grows with the number of enabled binary-weighted devices (7 - k of them, in units) beside an always-on device of a units. The trim procedure (namra/trim.py) fits the model from block runs at the part's process, 1.5 V and 27 C, steps TRIM up from 0, runs the full march pattern and the loaded words 0x8000 and 0x0001 written over stored 0s on the model in Icarus, and keeps the first passing code plus two, capped at 7. A trim in which no code passes, or in which code 0 passes, fails.
+The write pulse at TRIM code k follows P(k) = F + S / (a + 7 - k), because the enabled binary-weighted starving devices add up to 7 - k units beside an always-on device of a units. The trim procedure (namra/trim.py) fits the model from block runs at the part's process, 1.5 V and 27 C, steps TRIM up from 0, runs the full march pattern and the loaded words 0x8000 and 0x0001 written over stored 0s on the model in Icarus, and keeps the first passing code plus two, capped at 7. A trim in which no code passes, or in which code 0 passes, fails.
 
 | Process | First passing code | Trimmed code | Run |
 |---|---|---|---|
-{TRIM_TABLE}
+| tt | 3 | 5 | march, tt |
+| ss | 4 | 6 | march, ss |
+| ff | 3 | 5 | march, ff |
+| fs | 3 | 5 | march, fs |
+| sf | 4 | 6 | march, sf |
 
 The pulse law measured at each corner's own supply and temperature, at the far-end WWL of a row of 16 schematic cells:
 
@@ -68,10 +72,12 @@ At ff, 1.65 V, 70 C codes 0 to 2 give no WWL pulse at all, because the starved d
 
 | Figure | Limit | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|---|
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.52 | 2.54 | 1.87 | 1.98 | 2.68 | write_margin at code 5, schematic row (commit c5a24b8) |
-| Shortest write, 0 to 1, lone cell (ns) | | {W1L_TT} | {W1L_SS} | {W1L_FF} | {W1L_FS} | {W1L_SF} | model bench write fit, schematic row |
-| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | {W1D_TT} | {W1D_SS} | {W1D_FF} | {W1D_FS} | {W1D_SF} | model bench write fit, schematic row |
-| Shortest write, 1 to 0 (ns) | | {W0_TT} | {W0_SS} | {W0_FF} | {W0_FS} | {W0_SF} | model bench write fit, schematic row |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.52 | 4.93 | 1.87 | 1.98 | 4.64 | write_margin at the trimmed code, schematic row (CI run) |
+| Shortest write, 0 to 1, lone cell (ns) | | 0.751 | not finished | 0.257 | 7.137 | 0.956 | model bench write fit, schematic row |
+| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.996 | not finished | 0.319 | 8.965 | 1.203 | model bench write fit, schematic row |
+| Shortest write, 1 to 0 (ns) | | 0.294 | not finished | 0.226 | 0.360 | 0.272 | model bench write fit, schematic row |
+
+The write fit's shortest writes at fs (7.14 ns lone, 8.97 ns loaded) are longer than those of write_loading at fs (5.62 and 7.30 ns), whose bisection runs inside the full write sequence. The two benches start the write differently, and the cause of the difference has not been found yet. The trimmed pulse at fs (14.4 ns, cut) exceeds both.
 
 The replica bias is always on and settles within 1% of its final level 226 ns after the supply ramp at tt, 530 ns at ss and 912 ns at fs (`python3 doc/wakeup.py tt fs ss`, schematic). The first write should therefore come at least 1 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.5% at tt and 5.6% at fs (write_pulse_idle).
 
@@ -79,10 +85,10 @@ The replica bias is always on and settles within 1% of its final level 226 ns af
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.01 pJ | tt | energy, extracted array (commit c5a24b8, code 5) |
-| Energy per cycle, same bench | | 6.07 pJ | tt | energy, schematic array |
-| Array standby leakage, clock stopped low | 1.5 uA | {LEAK_FF} uA | ff | leakage, schematic |
-| Array standby leakage | | {LEAK_OTHERS} | tt, ss, fs, sf | leakage, schematic |
+| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.01 pJ | tt | energy, extracted array, trimmed code 5 (CI run) |
+| Energy per cycle, same bench | | 6.07 pJ | tt | energy, schematic array, code 5 (commit c5a24b8) |
+| Array standby leakage, clock stopped low | 1.5 uA | 0.032 uA | ff | leakage, schematic (build/ds runs at commit ba9432d) |
+| Array standby leakage | | 0.0035, 0.0037, 0.0028, 0.019 uA | tt, ss, fs, sf | leakage, schematic |
 | Whole macro standby current, clock stopped low | | 34.9 uA | ff | `python3 doc/standby.py ff`, schematic |
 
 The whole macro draws about a thousand times the array's standby current. The always-on replica bias and the leaker on the starved stage's foot node of the write pulse generator draw current by design (2.9 uA with CLK low at tt, write_pulse_idle), but the split of the rest between the blocks has not been measured.
@@ -94,7 +100,7 @@ The read noise margin is taken on one schematic cell with the RWL on and the RBL
 | Corner | Worst | Best | Limit | Source |
 |---|---|---|---|---|
 | sf | 356 mV | 382 mV | 80 mV | rnm, 100 samples, schematic |
-| ss | {RNM_SS} | {RNM_SS_BEST} | 80 mV | rnm, 100 samples, schematic |
+| ss | 416 mV | 439 mV | 80 mV | rnm, 100 samples, schematic |
 
 ![Read noise margin over mismatch](rnm.png)
 
@@ -114,11 +120,15 @@ model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports
 
 | Corner | Model read access | Transistors, extracted array | Error | Limit |
 |---|---|---|---|---|
-{MODEL_TABLE}
+| tt | 0.407 ns | 0.421 ns | 3.32% | 15% |
+| ss | not finished | | | 15% |
+| ff | 0.249 ns | 0.257 ns | 3.19% | 15% |
+| fs | 0.658 ns | 0.681 ns | 3.30% | 15% |
+| sf | 0.437 ns | 0.454 ns | 3.86% | 15% |
 
 ![Read access over the corners](read_access.png)
 
-The write fit still runs on a row of schematic cells, not on the extracted array (open in signoff/pending).
+The model bench at ss had not finished when the CI run was stopped, so its ss figures are missing here and in the timing table. An earlier model bench run at ss, whose read current still came from the DC integral, read 0.740 ns against 0.746 ns (0.7%). The write fit still runs on a row of schematic cells, not on the extracted array (open in signoff/pending).
 
 ## Self-test engine
 
@@ -126,8 +136,8 @@ rtl/namra_bist.sv is a synthesisable March C- engine that the tester starts. It 
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| Failed checks of the self-checking bench | 0 | {BIST_FAIL} | bist, model in Icarus |
-| Outputs X or Z after reset | 0 | {BIST_X} | bist, Icarus |
-| Worst setup slack, ss 1.35 V -40 C and ff 1.65 V -40 C, 5% derate | 0 ns | {SETUP} ns | bist_flow, OpenROAD-flow-scripts on sky130hd |
-| Worst hold slack, same corners | 0 ns | {HOLD} ns | bist_flow |
-| Routing violations | 0 | {ROUTE} | bist_flow |
+| Failed checks of the self-checking bench | 0 | 0 | bist, model in Icarus |
+| Outputs X or Z after reset | 0 | 0 | bist, Icarus |
+| Worst setup slack, ss 1.35 V -40 C and ff 1.65 V -40 C, 5% derate | 0 ns | 3.05 ns | bist_flow, OpenROAD-flow-scripts on sky130hd |
+| Worst hold slack, same corners | 0 ns | 0.130 ns | bist_flow |
+| Routing violations | 0 | 0 | bist_flow |

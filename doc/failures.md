@@ -121,3 +121,11 @@ The model bench at fs stopped with "a 8 ns pulse does not write" on the loaded w
 ## No write pulse at the shortest codes at ff
 
 trim_sweep at ff, 1.65 V, 70 C stopped with "no pulse": codes 0 to 2 raise no WWL at all, because the starved delay ends before the start stage that cancels the fixed delay, so the AND never opens. These codes are below the shortest write anyway. The write fit now takes a code with no pulse as a width of 0, leaves it out of the law's fit, and the model gives no write for a pulse of 0 or less. trim_sweep keeps its rows at tt, where every code gives a pulse.
+
+## Trim in mismatch samples
+
+In the first CI run with the trim, write_mismatch failed in every sample: the trim reads the process from the first line of signoff's header to print its conditions, and a mismatch run names its sample there ("* fs sample 1"), which the parser refused. It now accepts a sample number after the corner, with a known-answer test.
+
+## Pulse law fit at its lowest offset
+
+A rerun of write_mismatch at fs stopped in one of 16 samples with "the law's offset ran to the end of its range". At fs, 1.5 V, 27 C code 7 is cut by the clock and stays out of the fit, and in that sample the least-squares offset of the always-on device went below the scan's lowest value of 0.001 units. The always-on device always carries some current, so the fit now keeps the offset at that positive bound and reports its worst error, and only an offset at the top of the range still fails.
