@@ -17,15 +17,21 @@ NODES = ["clk", "xm.wwl1", "xm.xarr.xr1c0.n1", "xm.rwl0", "xm.rbl0", "xm.xrc0.se
 LABELS = ["CLK", "WWL row 1", "n1, row 1 bit 0 (written 1)", "RWL row 0", "RBL bit 0", "sense output bit 0"]
 
 
-def deck():
-    body, stop = decks.stimulus(CYCLES, CONTENTS)
+def schematic_macro(cycles, contents, corner):
+    """Header, the schematic leaf cells and the macro bench of decks.stimulus; returns the text and its stop time."""
+    body, stop = decks.stimulus(cycles, contents)
     text = "\n".join(body)
     macro = (ROOT / "spice" / "namra_macro.sp").read_text()
     text = text.replace(".include spice/namra_macro.sp", macro).replace("$PDK_ROOT", corners.PDK_ROOT)
     cells = "\n".join(f".include {ROOT}/spice/{name}.sp" for name in
                       ["namra_gates", "namra_bitcell", "namra_array", "namra_row_decoder", "namra_write_pulse",
                        "namra_write_driver", "namra_read_column", "namra_clock", "namra_latch"])
-    return (corners.header("tt") + cells + "\n" + text
+    return corners.header(corner) + cells + "\n" + text, stop
+
+
+def deck():
+    text, stop = schematic_macro(CYCLES, CONTENTS, "tt")
+    return (text
             + f"\n.control\nset num_threads=1\noption method=gear\n{decks.OP_OPTIONS}\nsave {' '.join(NODES)}\n"
             + f"tran 10p {stop:g}n\nwrdata cycle.txt {' '.join(NODES)}\n.endc\n.end\n")
 

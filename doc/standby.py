@@ -9,7 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "sizing"))
+sys.path.insert(0, str(ROOT / "doc"))
 import corners  # noqa: E402
+import plot_cycle  # noqa: E402
 from namra import decks, vectors  # noqa: E402
 
 IDLE = [vectors.Cycle(None, None, None)] * 2
@@ -19,16 +21,10 @@ WINDOW_NS = 50.0
 
 def deck(corner):
     contents = {row: vectors.checkerboard(row) for row in range(vectors.ROWS)}
-    body, stop = decks.stimulus(IDLE, contents)
-    text = "\n".join(body)
-    macro = (ROOT / "spice" / "namra_macro.sp").read_text()
-    text = text.replace(".include spice/namra_macro.sp", macro).replace("$PDK_ROOT", corners.PDK_ROOT)
-    cells = "\n".join(f".include {ROOT}/spice/{name}.sp" for name in
-                      ["namra_gates", "namra_bitcell", "namra_array", "namra_row_decoder", "namra_write_pulse",
-                       "namra_write_driver", "namra_read_column", "namra_clock", "namra_latch"])
+    text, stop = plot_cycle.schematic_macro(IDLE, contents, corner)
     end = stop + SETTLE_NS
     # the clock stays low after its last cycle, so the RBLs sit precharged and every word line is low
-    return (corners.header(corner) + cells + "\n" + text
+    return (text
             + "\n.control\nset num_threads=1\noption method=gear\n" + decks.OP_OPTIONS + "\n"
             + "save i(vddm)\n"
             + f"tran 1n {end:g}n\n"

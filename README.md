@@ -159,7 +159,9 @@ The full pattern is 65 cycles of 20 ns, split into two decks that start from the
 | same_row | fs, sf | 89, 79 s | 1,374, 1,358 |
 | q_hold | tt, ss, ff | 103, 105, 225 s | 2,081, 1,987, 2,123 |
 
-The last whole CI run (`.ci/run` in a fresh clone of commit 5fc52d0 beside the shared documents, with an empty HOME) took 4,084 s on 8 cores and ended with `SIGNOFF OPEN` for namra, every failing row being on `signoff/pending`, and `SIGNOFF PASS` for namra_array. It used 17,377 s of CPU (user and system, every process it started). The run before it, of commit bf441b6 with the same circuits, took 3,076 s and 12,697 s of CPU. The spread comes from the macro decks, whose march took 1,100 to 1,300 s of transient CPU a corner under the full load of the run against 905 to 971 s when run alone (table above). On 2 cores the sign-off therefore cannot take less than about 106 to 145 minutes, beyond CI's limit of 120 minutes in the slower case. Both the 30 minutes on 8 cores and the 90 minutes on 2 are missed and stay open in `signoff/pending`.
+The trim, the model bench and the self-test flow add to this. In the clean-clone run of commit 3114ee4 each trim took 370 to 440 s of CPU, which every march, write_margin and energy corner and each of the 16 write_mismatch samples pays, and each model bench corner adds a macro deck of 310 to 450 s of transient CPU beside its fits. The march decks took 540 to 650 s of transient CPU each under that load. That run had not finished after 85 minutes on 8 cores and was stopped, so the cost of a whole run with these benches is not measured yet.
+
+The last whole CI run that finished (`.ci/run` in a fresh clone of commit 5fc52d0 beside the shared documents, with an empty HOME) took 4,084 s on 8 cores and ended with `SIGNOFF OPEN` for namra, every failing row being on `signoff/pending`, and `SIGNOFF PASS` for namra_array. It used 17,377 s of CPU (user and system, every process it started). The run before it, of commit bf441b6 with the same circuits, took 3,076 s and 12,697 s of CPU. The spread comes from the macro decks, whose march took 1,100 to 1,300 s of transient CPU a corner under the full load of the run against 905 to 971 s when run alone (table above). On 2 cores the sign-off therefore cannot take less than about 106 to 145 minutes, beyond CI's limit of 120 minutes in the slower case. Both the 30 minutes on 8 cores and the 90 minutes on 2 are missed and stay open in `signoff/pending`.
 
 A simultaneous cycle at tt on the schematic array (`make plots`), writing 0x5555 into row 1 while row 0 (all ones) is read:
 
