@@ -60,7 +60,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" in the table below means the clean-clone CI run of commit 3114ee4 (`.ci/run`, which runs `signoff run signoff/namra.toml`), read from its bench logs. That run was stopped by the end of the working session before its last benches, and its write_mismatch bench failed (see below), so it gave no verdict. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at the commit named, or, without one, at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8). The circuits are the same in all of these commits. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
+"CI" in the table below means the clean-clone CI run of commit 3114ee4 (`.ci/run`, which runs `signoff run signoff/namra.toml`), read from its bench logs. That run was stopped unfinished after 85 minutes, before its last benches, and its write_mismatch bench had failed (see below), so it gave no verdict. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at the commit named, or, without one, at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8). The circuits are the same in all of these commits. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 | Model read access against the transistors | 15% | tt, ff, fs, sf | 3.32, 3.19, 3.30, 3.86% (ss not finished) | model against extracted array | model, CI |
 | Self-test engine, failed checks and unknown outputs after reset | 0, 0 | | 0, 0 | model in Icarus | bist, CI |
 | Self-test engine after the stock flow, setup and hold slack, routing violations | 0 ns, 0 ns, 0 | slow and fast Liberty | 3.05 ns, 0.130 ns, 0 | sky130hd | bist_flow, CI |
-| Cells of a row left unwritten, 16 mismatch samples, each trimmed | 0 (own) | fs | failed in CI (see below) | schematic row | write_mismatch |
+| Cells of a row left unwritten, 16 mismatch samples, each trimmed | 0 (own) | fs | 0 of 256 (failed in CI, see below) | schematic row | write_mismatch, commit 64e4e92 |
 | Cells wrong after writes into the row being read | 0 (own) | fs, sf | 0, 0 | extracted array | same_row, commit c5a24b8 |
 | Bits of Q changed through a cycle with RE low | 0 (own) | tt, ss, ff | 0, 0, 0 | extracted array | q_hold, commit c5a24b8 |
 | Loaded write over lone write, far-end 1 of 0x8000 | 1.10 (own) | fs | 1.30 (open) | schematic row | write_loading, commit c5a24b8 |
@@ -87,7 +87,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 | Pulse change after a 1 us period and an idle cycle | 10% (own) | tt, fs | 0.5%, 5.6% | schematic | write_pulse_idle |
 | Pulse law, least P(k+2)/P(k) | 1.35 (own) | tt | 1.52 | schematic row | trim_sweep, tt |
 
-In the CI run the write_mismatch bench failed in every sample, because the trim read the process from the header's first line and a mismatch run names its sample there ("* fs sample 1"). The trim now accepts that line. A rerun of write_mismatch at fs after the fix then stopped in one sample, where the pulse law's fit ran to its lowest always-on offset with code 7 cut by the clock. The fit now keeps that offset at its positive bound (see the design failures). The 16 samples were rerun after both fixes (`signoff sim -j 4 signoff/namra.toml write_mismatch --corner fs`); {MISMATCH}.
+In the CI run the write_mismatch bench failed in every sample, because the trim read the process from the header's first line and a mismatch run names its sample there ("* fs sample 1"). The trim now accepts that line. A rerun of write_mismatch at fs after the fix then stopped in one sample, where the pulse law's fit ran to its lowest always-on offset with code 7 cut by the clock. The fit now keeps that offset at its positive bound (see the design failures). The 16 samples were rerun after both fixes (`signoff sim -j 4 signoff/namra.toml write_mismatch --corner fs` at commit 64e4e92), and every one of the 256 cells was written. The trim chose code 5 in 13 samples and code 6 in 3, and took 420 to 500 s of CPU in each.
 
 The same macro benches on the schematic array (`--schematic`, commit c5a24b8, code 5) read 0.430 ns of read access at ss, 6.07 pJ a cycle at tt and a 3.1 mV glitch at tt. That array has junction areas but no wire load, so it is the optimistic one.
 
