@@ -77,7 +77,7 @@ At ff, 1.65 V, 70 C codes 0 to 2 give no WWL pulse at all, because the starved d
 | Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.996 | not finished | 0.319 | 8.965 | 1.203 | model bench write fit, schematic row |
 | Shortest write, 1 to 0 (ns) | | 0.294 | not finished | 0.226 | 0.360 | 0.272 | model bench write fit, schematic row |
 
-The write fit's shortest writes at fs (7.14 ns lone, 8.97 ns loaded) are longer than those of write_loading at fs (5.62 and 7.30 ns), whose bisection runs inside the full write sequence. The two benches start the write differently, and the cause of the difference has not been found yet. The trimmed pulse at fs (14.4 ns, cut) exceeds both.
+The write fit's shortest writes at fs (7.14 ns lone, 8.97 ns loaded) are longer than those of write_loading at fs (5.62 and 7.30 ns), whose bisection runs inside the full write sequence. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, so it takes a slow completed write for a failure and reads long (see the design failures). The trimmed pulse at fs (14.4 ns, cut) exceeds both.
 
 The replica bias is always on and settles within 1% of its final level 226 ns after the supply ramp at tt, 530 ns at ss and 912 ns at fs (`python3 doc/wakeup.py tt fs ss`, schematic). The first write should therefore come at least 1 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.5% at tt and 5.6% at fs (write_pulse_idle).
 

@@ -129,3 +129,7 @@ In the first CI run with the trim, write_mismatch failed in every sample: the tr
 ## Pulse law fit at its lowest offset
 
 A rerun of write_mismatch at fs stopped in one of 16 samples with "the law's offset ran to the end of its range". At fs, 1.5 V, 27 C code 7 is cut by the clock and stays out of the fit, and in that sample the least-squares offset of the always-on device went below the scan's lowest value of 0.001 units. The always-on device always carries some current, so the fit now keeps the offset at that positive bound and reports its worst error, and only an offset at the top of the range still fails.
+
+## Write fit reads the shortest write long at fs
+
+At fs, 1.35 V, 0 C the write fit gave 7.14 ns for a lone write 1 and 8.97 ns for the loaded word, against 5.62 and 7.30 ns from write_loading on the same row. The decks differ only in their timing. The fit checks n1 at 0.7 VDD 3.5 ns after its bench pulse ends, and write_loading checks it late in the cycle, 14 ns after. A rerun of the fit's failing 6.00 ns lone attempt with a longer transient showed that the far-end cell had flipped. At the fit's check time n1 was 0.53 V with n2 at 0.36 V, and n1 reached 1.28 V by 20 ns and 1.35 V by 39 ns. After WWL falls only MP1 lifts n1 at fs, so a completed flip is still below 0.7 VDD at the fit's check, and the fit takes it for a failed write. The fix is to check the cell as late in the cycle as write_loading does. It is not applied yet, because it moves the model's write times and so the trimmed codes, and the benches that rest on them have not been rerun.
