@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's curves from the sign-off runs kept under build/ds (make datasheet-runs).
+"""Draws the datasheet's curves from the `signoff sim` or `signoff run` folders laid out under RUNS.
 
 usage: plot_datasheet.py RUNS OUTDIR [CORNER,...]
 """
@@ -9,32 +9,13 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from namra.read_fit import echoed  # noqa: E402
+
 CORNERS = ["tt", "ss", "ff", "fs", "sf"]
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-def bench_figures(text, names):
-    """The named 'name = number' lines of a bench's log; a missing, repeated or garbled one fails."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"cannot read {line!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not a number")
-        if name in found:
-            raise ValueError(f"{name} printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
-    return found
-
+bench_figures = echoed
 
 FIT_PULSE = re.compile(r"^write_fit p([0-7])_ns = (\S+)(?: \((cut by CLK|no pulse)\))?$")
 
