@@ -40,14 +40,17 @@ def fitted_pulses(text):
     return [found[code] for code in range(8)]
 
 
-def sample_values(text, row):
-    """Values of one row over the mismatch samples of a values.csv; no sample fails."""
+def sample_values(text, row, corner=None):
+    """Values of one row over the mismatch samples of a values.csv, of one corner where given; no sample fails."""
     values = []
     for record in csv.DictReader(text.splitlines()):
         if record.get("row") != row:
             continue
-        if "sample" not in record.get("where", ""):
-            raise ValueError(f"{row}: {record.get('where')!r} is not a sample")
+        where = record.get("where", "")
+        if "sample" not in where:
+            raise ValueError(f"{row}: {where!r} is not a sample")
+        if corner and not where.startswith(f"{corner} sample"):
+            continue
         values.append(float(record["value"]))
     if not values:
         raise ValueError(f"no samples of {row}")
@@ -102,7 +105,7 @@ def main(runs, outdir, corners=CORNERS):
     # read noise margin over mismatch
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
     for corner in ["sf", "ss"]:
-        values = sample_values((Path(runs) / f"rnm_{corner}" / "spec" / "values.csv").read_text(), "read_noise_margin")
+        values = sample_values((Path(runs) / f"rnm_{corner}" / "spec" / "values.csv").read_text(), "read_noise_margin", corner)
         ax.hist(values, bins=20, alpha=0.6, label=f"{corner}, {len(values)} samples")
     ax.axvline(80, color="k", linestyle="--", label="limit 80 mV")
     ax.set_xlabel("read noise margin (mV)")

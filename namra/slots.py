@@ -6,6 +6,7 @@ these slots, which bounds the memory of a sign-off run.
 """
 import contextlib
 import fcntl
+import itertools
 import os
 import tempfile
 import time
@@ -29,22 +30,63 @@ def count(memory_gb=None, cores=None):
 SLOTS = count()
 
 
+_TICKETS = itertools.count()
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def first_in_line(folder, ticket):
+    """True when ticket is the oldest ticket of a live process; tickets of ended processes are removed."""
+    for other in sorted(Path(folder).glob("*.ticket")):
+        if other.name == Path(ticket).name:
+            return True
+        try:
+            pid = int(other.stem.split("-")[1])
+        except (IndexError, ValueError):
+            raise RuntimeError(f"unreadable slot ticket {other.name}") from None
+        if _alive(pid):
+            return False
+        other.unlink(missing_ok=True)
+    raise RuntimeError(f"slot ticket {Path(ticket).name} is gone from {folder}")
+
+
 @contextlib.contextmanager
-def slot():
-    folder = Path(tempfile.gettempdir()) / "namra-slots"
+def slot(folder=None, slots=None, poll_s=2.0):
+    """One of the machine's slots, given first come first served.
+
+    Each waiter leaves a ticket named by its request time; only the oldest live ticket may take a
+    free slot, so a deck that asked early is not passed over by later ones polling the locks.
+    """
+    folder = Path(folder or Path(tempfile.gettempdir()) / "namra-slots")
     folder.mkdir(exist_ok=True)
-    while True:
-        for number in range(SLOTS):
-            handle = open(folder / f"slot{number}", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except OSError:
-                handle.close()
-                continue
-            try:
-                yield number
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(2)
+    slots = slots or SLOTS
+    ticket = folder / f"{time.time_ns():020d}-{os.getpid()}-{next(_TICKETS)}.ticket"
+    ticket.touch()
+    try:
+        while True:
+            if first_in_line(folder, ticket):
+                for number in range(slots):
+                    handle = open(folder / f"slot{number}", "w")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except OSError:
+                        handle.close()
+                        continue
+                    ticket.unlink()
+                    try:
+                        yield number
+                    finally:
+                        fcntl.flock(handle, fcntl.LOCK_UN)
+                        handle.close()
+                    return
+            time.sleep(poll_s)
+    finally:
+        ticket.unlink(missing_ok=True)

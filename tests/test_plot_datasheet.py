@@ -31,6 +31,14 @@ def test_samples_of_one_row():
     assert plot.sample_values(VALUES, "read_noise_margin") == [374.24, 66.1]
 
 
+def test_samples_of_one_corner():
+    both = VALUES + "read_noise_margin,ss sample 1,420.5,mV,schematic\n"
+    assert plot.sample_values(both, "read_noise_margin", "ss") == [420.5]
+    assert plot.sample_values(both, "read_noise_margin", "sf") == [374.24, 66.1]
+    with pytest.raises(ValueError):
+        plot.sample_values(both, "read_noise_margin", "ff")       # no sample of that corner
+
+
 def test_no_samples_or_a_corner_value_fails():
     with pytest.raises(ValueError):
         plot.sample_values(VALUES, "leakage")

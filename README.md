@@ -60,7 +60,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" in the table below means the clean-clone CI run of commit 3114ee4 (`.ci/run`, which runs `signoff run signoff/namra.toml`), read from its bench logs. That run was stopped unfinished after 85 minutes, before its last benches, and its write_mismatch bench had failed (see below), so it gave no verdict. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at the commit named, or, without one, at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8). The circuits are the same in all of these commits. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
+"CI" in the table below means the clean-clone CI run of commit 5d09950 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/namra.toml`), read from its bench logs and values. It passed in 5,523 s on 8 cores, ending `SIGNOFF OPEN` for namra, with loaded_write_fs its only failing row, and `SIGNOFF PASS` for namra_array. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at the commit named, or, without one, at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8). The circuits are the same in all of these commits. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
@@ -69,13 +69,13 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 | Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.746 ns | extracted array | read_access, CI |
 | Energy per simultaneous read-and-write cycle, trimmed code 5 | 8 pJ (stretch 4 pJ) | tt | 7.01 pJ (stretch missed) | extracted array | energy, CI |
 | Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | tt, ss, ff, fs, sf | 2.52, 4.93, 1.87, 1.98, 4.64 (codes 5, 6, 5, 5, 6) | schematic row | write_margin, CI |
-| Model read access against the transistors | 15% | tt, ff, fs, sf | 3.32, 3.19, 3.30, 3.86% (ss not finished) | model against extracted array | model, CI |
+| Model read access against the transistors | 15% | tt, ss, ff, fs, sf | 3.32, 3.12, 3.19, 3.30, 3.86% | model against extracted array | model, CI |
 | Self-test engine, failed checks and unknown outputs after reset | 0, 0 | | 0, 0 | model in Icarus | bist, CI |
 | Self-test engine after the stock flow, setup and hold slack, routing violations | 0 ns, 0 ns, 0 | slow and fast Liberty | 3.05 ns, 0.130 ns, 0 | sky130hd | bist_flow, CI |
-| Cells of a row left unwritten, 16 mismatch samples, each trimmed | 0 (own) | fs | 0 of 256 (failed in CI, see below) | schematic row | write_mismatch, commit 64e4e92 |
-| Cells wrong after writes into the row being read | 0 (own) | fs, sf | 0, 0 | extracted array | same_row, commit c5a24b8 |
-| Bits of Q changed through a cycle with RE low | 0 (own) | tt, ss, ff | 0, 0, 0 | extracted array | q_hold, commit c5a24b8 |
-| Loaded write over lone write, far-end 1 of 0x8000 | 1.10 (own) | fs | 1.30 (open) | schematic row | write_loading, commit c5a24b8 |
+| Cells of a row left unwritten, 16 mismatch samples, each trimmed | 0 (own) | fs | 0 of 256 | schematic row | write_mismatch, CI |
+| Cells wrong after writes into the row being read | 0 (own) | fs, sf | 0, 0 | extracted array | same_row, CI |
+| Bits of Q changed through a cycle with RE low | 0 (own) | tt, ss, ff | 0, 0, 0 | extracted array | q_hold, CI |
+| Loaded write over lone write, far-end 1 of 0x8000 | 1.10 (own) | fs | 1.30 (open) | schematic row | write_loading, CI |
 | Input hold | 0.5 ns (own) | tt, ss, ff, fs, sf | 0.130, 0.192, 0.094, 0.166, 0.166 ns | schematic | latch_timing |
 | Read noise margin, worst of 100 mismatch samples | 80 mV | sf, ss | 356, 416 mV | schematic | rnm |
 | Array standby leakage | 1.5 uA | ff | 0.032 uA | schematic | leakage, ff |
@@ -87,7 +87,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 | Pulse change after a 1 us period and an idle cycle | 10% (own) | tt, fs | 0.5%, 5.6% | schematic | write_pulse_idle |
 | Pulse law, least P(k+2)/P(k) | 1.35 (own) | tt | 1.52 | schematic row | trim_sweep, tt |
 
-In the CI run the write_mismatch bench failed in every sample, because the trim read the process from the header's first line and a mismatch run names its sample there ("* fs sample 1"). The trim now accepts that line. A rerun of write_mismatch at fs after the fix then stopped in one sample, where the pulse law's fit ran to its lowest always-on offset with code 7 cut by the clock. The fit now keeps that offset at its positive bound (see the design failures). The 16 samples were rerun after both fixes (`signoff sim -j 4 signoff/namra.toml write_mismatch --corner fs` at commit 64e4e92), and every one of the 256 cells was written. The trim chose code 5 in 13 samples and code 6 in 3, and took 420 to 500 s of CPU in each.
+In the CI run's write_mismatch every one of the 256 cells was written; the trim chose code 5 in 13 samples and code 6 in 3, and took 333 to 430 s of CPU in each. An earlier clean-clone run, of commit 3114ee4, had failed that bench on the trim's reading of a mismatch header and on the pulse law's fit (see the design failures).
 
 The same macro benches on the schematic array (`--schematic`, commit c5a24b8, code 5) read 0.430 ns of read access at ss, 6.07 pJ a cycle at tt and a 3.1 mV glitch at tt. That array has junction areas but no wire load, so it is the optimistic one.
 
@@ -102,7 +102,7 @@ The trim procedure (`namra/trim.py`) fits the model at the part's process, 1.5 V
 | First passing code at 1.5 V, 27 C | 3 | 4 | 3 | 3 | 4 |
 | Trimmed code | 5 | 6 | 5 | 5 | 6 |
 
-One trim took 370 to 440 s of CPU in the CI run, nearly all of it the write fit's row decks, which spend most of their time loading the kit's models.
+One trim took 330 to 440 s of CPU in the CI run, nearly all of it the write fit's row decks, which spend most of their time loading the kit's models.
 
 ### Model
 
@@ -110,9 +110,9 @@ One trim took 370 to 440 s of CPU in the CI run, nearly all of it the write fit'
 
 | Corner | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| Model read access (ns) | 0.407 | not finished | 0.249 | 0.658 | 0.437 |
-| Transistors, extracted array (ns) | 0.421 | not finished | 0.257 | 0.681 | 0.454 |
-| Error (limit 15%) | 3.32% | not finished | 3.19% | 3.30% | 3.86% |
+| Model read access (ns) | 0.407 | 0.722 | 0.249 | 0.658 | 0.437 |
+| Transistors, extracted array (ns) | 0.421 | 0.746 | 0.257 | 0.681 | 0.454 |
+| Error (limit 15%) | 3.32% | 3.12% | 3.19% | 3.30% | 3.86% |
 
 The read current comes from the column block's own discharge, since the DC integral counted the sense inverter's Miller peak as RBL load and read 19% slow at sf (see the design failures). The write side is still fitted on a row of schematic cells, not on the extracted array (open in `signoff/pending`).
 
@@ -159,9 +159,9 @@ The full pattern is 65 cycles of 20 ns, split into two decks that start from the
 | same_row | fs, sf | 89, 79 s | 1,374, 1,358 |
 | q_hold | tt, ss, ff | 103, 105, 225 s | 2,081, 1,987, 2,123 |
 
-The trim, the model bench and the self-test flow add to this. In the clean-clone run of commit 3114ee4 each trim took 370 to 440 s of CPU, which every march, write_margin and energy corner and each of the 16 write_mismatch samples pays, and each model bench corner adds a macro deck of 310 to 450 s of transient CPU beside its fits. The march decks took 540 to 650 s of transient CPU each under that load. That run had not finished after 85 minutes on 8 cores and was stopped, so the cost of a whole run with these benches is not measured yet.
+The trim, the model bench and the self-test flow add to this. In the CI run each trim took 330 to 440 s of CPU, which every march, write_margin and energy corner and each of the 16 write_mismatch samples pays, and each model bench corner adds a macro deck of 285 to 310 s of transient CPU beside its fits. The march decks took 520 to 620 s of transient CPU each under that load. The whole run took 5,523 s on 8 cores and 30,642 s of CPU (user and system, every process it started). The macro decks bound it: about 40 of them queue for the three slots, so the march at fs waited 38 minutes for its first slot and the model bench at ff took 25 minutes, most of it queued. The slots are therefore given first come first served, and every bench with a macro deck has 90 minutes for its run, as the march has.
 
-The last whole CI run that finished (`.ci/run` in a fresh clone of commit 5fc52d0 beside the shared documents, with an empty HOME) took 4,084 s on 8 cores and ended with `SIGNOFF OPEN` for namra, every failing row being on `signoff/pending`, and `SIGNOFF PASS` for namra_array. It used 17,377 s of CPU (user and system, every process it started). The run before it, of commit bf441b6 with the same circuits, took 3,076 s and 12,697 s of CPU. The spread comes from the macro decks, whose march took 1,100 to 1,300 s of transient CPU a corner under the full load of the run against 905 to 971 s when run alone (table above). On 2 cores the sign-off therefore cannot take less than about 106 to 145 minutes, beyond CI's limit of 120 minutes in the slower case. Both the 30 minutes on 8 cores and the 90 minutes on 2 are missed and stay open in `signoff/pending`.
+Before the trim, the model and the engine were added, whole CI runs of commits 5fc52d0 and bf441b6 with the same circuits took 4,084 and 3,076 s on 8 cores (17,377 and 12,697 s of CPU). With them a run needs 30,642 s of CPU, so on 2 cores it cannot take less than about 255 minutes, beyond CI's limit of 120 minutes. Both the 30 minutes on 8 cores and the 90 minutes on 2 are missed and stay open in `signoff/pending`.
 
 A simultaneous cycle at tt on the schematic array (`make plots`), writing 0x5555 into row 1 while row 0 (all ones) is read:
 

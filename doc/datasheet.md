@@ -4,7 +4,7 @@ NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) 
 
 A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit 3114ee4, `signoff run signoff/namra.toml`) or from `signoff sim signoff/namra.toml BENCH --corner CORNER` runs of single benches at commits c0fa2c8 to ba9432d. The circuits are the same in all of these commits and in c5a24b8.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit 5d09950, `signoff run signoff/namra.toml`, 5,523 s on 8 cores) or from `signoff sim signoff/namra.toml BENCH --corner CORNER` runs of single benches at commits c0fa2c8 to ba9432d. The circuits are the same in all of these commits and in c5a24b8.
 
 ## Corners
 
@@ -42,10 +42,10 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 | Setup, write inputs (ns) | -0.014 | 0.007 | -0.031 | 0.008 | -0.026 | latch_timing, schematic |
 | Hold, read inputs (ns) | 0.107 | 0.148 | 0.078 | 0.127 | 0.140 | latch_timing, schematic |
 | Hold, write inputs (ns) | 0.130 | 0.192 | 0.094 | 0.166 | 0.166 | latch_timing, schematic |
-| CLK to far-end RWL 50% (ns) | 0.422 | not finished | 0.304 | 0.555 | 0.531 | model bench read fit, schematic |
-| Read access (ns) | 0.421 | not finished | 0.257 | 0.681 | 0.454 | model bench, extracted array |
+| CLK to far-end RWL 50% (ns) | 0.422 | 0.644 | 0.304 | 0.555 | 0.531 | model bench read fit, schematic |
+| Read access (ns) | 0.421 | 0.746 | 0.257 | 0.681 | 0.454 | model bench, extracted array |
 | RBL precharge to 95% of VDD (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | read_column, schematic |
-| Clock high, needed by the trimmed write (ns) | 3.6 (code 5) | not finished | 1.6 (code 5) | 16.4, cut (code 5) | 5.8 (code 6) | model bench write fit, schematic row |
+| Clock high, needed by the trimmed write (ns) | 3.6 (code 5) | 12.8 (code 6) | 1.6 (code 5) | 16.4, cut (code 5) | 5.8 (code 6) | model bench write fit, schematic row |
 | Shortest period run | 20 | 20 | 20 | 20 | 20 | march, extracted array |
 
 The setup and hold at ss and ff come from runs at commit c5a24b8, the others from single-bench runs at commit c0fa2c8. The RWL delay, read access and clock high come from the model bench of the CI run. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
@@ -73,9 +73,9 @@ At ff, 1.65 V, 70 C codes 0 to 2 give no WWL pulse at all, because the starved d
 | Figure | Limit | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|---|
 | Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.52 | 4.93 | 1.87 | 1.98 | 4.64 | write_margin at the trimmed code, schematic row (CI run) |
-| Shortest write, 0 to 1, lone cell (ns) | | 0.751 | not finished | 0.257 | 7.137 | 0.956 | model bench write fit, schematic row |
-| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.996 | not finished | 0.319 | 8.965 | 1.203 | model bench write fit, schematic row |
-| Shortest write, 1 to 0 (ns) | | 0.294 | not finished | 0.226 | 0.360 | 0.272 | model bench write fit, schematic row |
+| Shortest write, 0 to 1, lone cell (ns) | | 0.751 | 2.701 | 0.257 | 7.137 | 0.956 | model bench write fit, schematic row |
+| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.996 | 3.221 | 0.319 | 8.965 | 1.203 | model bench write fit, schematic row |
+| Shortest write, 1 to 0 (ns) | | 0.294 | 0.363 | 0.226 | 0.360 | 0.272 | model bench write fit, schematic row |
 
 The write fit's shortest writes at fs (7.14 ns lone, 8.97 ns loaded) are longer than those of write_loading at fs (5.62 and 7.30 ns), whose bisection runs inside the full write sequence. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, so it takes a slow completed write for a failure and reads long (see the design failures). The trimmed pulse at fs (14.4 ns, cut) exceeds both.
 
@@ -121,14 +121,14 @@ model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports
 | Corner | Model read access | Transistors, extracted array | Error | Limit |
 |---|---|---|---|---|
 | tt | 0.407 ns | 0.421 ns | 3.32% | 15% |
-| ss | not finished | | | 15% |
+| ss | 0.722 ns | 0.746 ns | 3.12% | 15% |
 | ff | 0.249 ns | 0.257 ns | 3.19% | 15% |
 | fs | 0.658 ns | 0.681 ns | 3.30% | 15% |
 | sf | 0.437 ns | 0.454 ns | 3.86% | 15% |
 
 ![Read access over the corners](read_access.png)
 
-The model bench at ss had not finished when the CI run was stopped, so its ss figures are missing here and in the timing table. An earlier model bench run at ss, whose read current still came from the DC integral, read 0.740 ns against 0.746 ns (0.7%). The write fit still runs on a row of schematic cells, not on the extracted array (open in signoff/pending).
+The write fit still runs on a row of schematic cells, not on the extracted array (open in signoff/pending).
 
 ## Self-test engine
 

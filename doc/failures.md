@@ -133,3 +133,7 @@ A rerun of write_mismatch at fs stopped in one of 16 samples with "the law's off
 ## Write fit reads the shortest write long at fs
 
 At fs, 1.35 V, 0 C the write fit gave 7.14 ns for a lone write 1 and 8.97 ns for the loaded word, against 5.62 and 7.30 ns from write_loading on the same row. The decks differ only in their timing. The fit checks n1 at 0.7 VDD 3.5 ns after its bench pulse ends, and write_loading checks it late in the cycle, 14 ns after. A rerun of the fit's failing 6.00 ns lone attempt with a longer transient showed that the far-end cell had flipped. At the fit's check time n1 was 0.53 V with n2 at 0.36 V, and n1 reached 1.28 V by 20 ns and 1.35 V by 39 ns. After WWL falls only MP1 lifts n1 at fs, so a completed flip is still below 0.7 VDD at the fit's check, and the fit takes it for a failed write. The fix is to check the cell as late in the cycle as write_loading does. It is not applied yet, because it moves the model's write times and so the trimmed codes, and the benches that rest on them have not been rerun.
+
+## Sign-off run failed on the project's CI, passed in a clean clone
+
+The project's CI run of commit 5d09950 ended `SIGNOFF FAIL` on its spec check after 5,797 s, and the part of its log that was kept shows no failing item. A clean-clone run of the same commit here (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores) passed in 5,523 s with every figure as before. Its bench folders show what was closest to a limit: the model bench at ff took 25 of its 30 minutes and at ss 22, most of it waiting for a macro slot, and the march at fs waited 38 minutes for its first slot and ended after 72 of its 90. The slots were taken by whichever waiter polled first, so a deck that asked early could be passed over again and again. A time-out of a queued macro bench is therefore the likely cause, but the failing item was not seen, so it is not proven. Fix: the slots are given first come first served by a ticket queue (tests/test_slots.py), every bench with a macro deck has 90 minutes as the march has, and `.ci/run` repeats the failing lines at its end so that a cut log still names the item.
