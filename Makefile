@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test pytest generated signoff march trim model sizing netlists plots gds crossings bist flow
 
 GDS := build/gds/namra_array.gds
+REF8T_GDS := build/gds/namra_ref8t.gds
 # sign-off jobs follow the machine, at most six
 JOBS := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
@@ -31,10 +32,14 @@ signoff: gds
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
-gds: $(GDS)
+gds: $(GDS) $(REF8T_GDS)
 
 $(GDS): layout/namra_array.py
 	$(PYTHON) layout/namra_array.py $@
+
+# 8T two-port cell drawn under the same rules, the area reference
+$(REF8T_GDS): layout/namra_ref8t.py layout/namra_array.py spice/namra_bitcell.sp
+	$(PYTHON) layout/namra_ref8t.py $@
 
 # the march runs about 15 minutes; its decks report their start and end in progress.log
 march:

@@ -105,8 +105,10 @@ def pulse_edges(times, wwl, clk, vdd, count):
 
 def attempt(folder, header, netlist, vdd, case, width, probes=()):
     start, word, _ = case
-    text = write_margin.deck("bench", width=width, start=start, words=[word], first=FIRST, tail=width + 4.5,
-                             probes=probes, header=header, netlist=netlist)
+    # cells checked 19.5 ns after the clock edge, as write_loading does: at fs, 1.35 V, 0 C only MP1
+    # lifts n1 of a flipped cell once WWL falls
+    text = write_margin.deck("bench", width=width, start=start, words=[word], first=FIRST,
+                             tail=write_margin.PERIOD, probes=probes, header=header, netlist=netlist)
     wwl_text, cells_text = write_margin.simulate(folder, text)
     return wwl_text, write_margin.written(cells_text, [word])
 
@@ -126,15 +128,21 @@ def shortest(folder, header, netlist, vdd, case):
     if not rise or not flip:
         raise ValueError(f"{folder.name}: no WWL rise or no flip of the far-end cell")
     flip_time = flip[0] - rise[0]
-    runs = {}
+    runs, results = {}, {}
 
     def passes(width):
-        text, ok = attempt(folder / f"bench_{width:.4f}", header, netlist, vdd, case, width)
-        if ok:
-            runs[width] = write_margin.widths(text, vdd, [case[1]], FIRST)[0]
-        return ok
+        if width not in results:
+            text, results[width] = attempt(folder / f"bench_{width:.4f}", header, netlist, vdd, case, width)
+            if results[width]:
+                runs[width] = write_margin.widths(text, vdd, [case[1]], FIRST)[0]
+        return results[width]
 
     low, high = max(0.05, 0.5 * flip_time), flip_time + 0.4
+    # a cell past its trip point flips after WWL falls, so the low bound halves until it fails
+    for _ in range(4):
+        if low <= 0.05 or not passes(low):
+            break
+        low = max(0.05, low / 2)
     return runs[timing.bisect(passes, low, high, TOLERANCE)]
 
 

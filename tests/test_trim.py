@@ -158,3 +158,45 @@ def test_pulse_edges_wrong_cycle_count_fails():
     _, wwl = square([(4.5, 5.5)])
     with pytest.raises(ValueError):
         write_fit.pulse_edges(times, wwl, clk, 1.5, 2)
+
+
+def stand_in_cell(monkeypatch, writes_from, flip_time=3.0):
+    """shortest() against a stand-in row: the long run flips the far-end cell flip_time after
+    WWL rises, a bench pulse writes when its width reaches writes_from, and the far-end WWL width
+    reads 0.1 ns more than the bench pulse."""
+    asked = []
+
+    def attempt(folder, header, netlist, vdd, case, width, probes=()):
+        asked.append(width)
+        return width, width >= writes_from
+
+    def traces(text, count):
+        times = [0.0, 1.0, 1.0 + flip_time, 20.0]
+        return times, ([0.0, 1.5, 1.5, 1.5], [0.0, 0.0, 1.5, 1.5])
+
+    monkeypatch.setattr(write_fit, "attempt", attempt)
+    monkeypatch.setattr(write_fit, "traces", traces)
+    monkeypatch.setattr(write_fit.write_margin, "widths", lambda text, vdd, words, first: [text + 0.1])
+    return asked
+
+
+@pytest.mark.parametrize("writes_from", [2.0, 0.6])
+def test_shortest_write_known_answer(monkeypatch, tmp_path, writes_from):
+    # 2.0 ns lies inside the first bracket; 0.6 ns lies below half the flip time, where a cell
+    # past its trip point flips after WWL falls, so the low bound must halve twice
+    asked = stand_in_cell(monkeypatch, writes_from)
+    found = write_fit.shortest(tmp_path, "h", "n", 1.5, (0x0000, 0x8000, "rise"))
+    assert writes_from + 0.1 <= found <= writes_from + 0.1 + write_fit.TOLERANCE
+    assert len(asked) == len(set(asked))
+
+
+def test_shortest_write_with_no_failing_pulse_fails(monkeypatch, tmp_path):
+    stand_in_cell(monkeypatch, 0.0)
+    with pytest.raises(ValueError):
+        write_fit.shortest(tmp_path, "h", "n", 1.5, (0x0000, 0x8000, "rise"))
+
+
+def test_shortest_write_when_the_long_pulse_fails(monkeypatch, tmp_path):
+    stand_in_cell(monkeypatch, 20.0)
+    with pytest.raises(RuntimeError):
+        write_fit.shortest(tmp_path, "h", "n", 1.5, (0x0000, 0x8000, "rise"))

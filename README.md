@@ -41,7 +41,7 @@ MN1 is wide because the write 1 at the write corner (fs, 1.35 V, 0 C) is set by 
 | Array with its supply straps | 6,679.5 um2, 26.09 um2 a bit |
 | Load on one RBL, 16 cells and wire, extracted | 20.4 to 21.5 fF over tt, ss and ff (limit 30 fF, own) |
 
-The plan's cell area of 12 um2 is missed by a factor of two, and the cell is not yet compared with an 8T cell drawn under the same rules (both open in `signoff/pending`). Magic DRC and netgen LVS pass on the array, and the planted layout fault (MN2's source contact left out) is caught by LVS (`signoff run signoff/namra_array.toml`).
+The plan's cell area of 12 um2 is missed by a factor of two. For the comparison with an 8T two-port cell, `layout/namra_ref8t.py` draws one under the same rules and drawing style, with eight 0.42/0.15 devices (`spice/namra_ref8t.sp`), at 2.280 x 3.680 um, 8.39 um2 a bit. The NAMRA cell is 2.99 times that, against the plan's 0.6 at most, so both area targets stay open in `signoff/pending`. Magic DRC and netgen LVS pass on the array and on a 2 x 2 tile of the 8T cell, and the planted layout fault (MN2's source contact left out) is caught by LVS (`signoff run signoff/namra_array.toml`).
 
 ![Lower left 2 x 2 cells of the drawn array](doc/array.png)
 
