@@ -105,10 +105,11 @@ def pulse_edges(times, wwl, clk, vdd, count):
 
 def attempt(folder, header, netlist, vdd, case, width, probes=()):
     start, word, _ = case
-    # cells checked 19.5 ns after the clock edge, as write_loading does: at fs, 1.35 V, 0 C only MP1
-    # lifts n1 of a flipped cell once WWL falls
-    text = write_margin.deck("bench", width=width, start=start, words=[word], first=FIRST,
-                             tail=write_margin.PERIOD, probes=probes, header=header, netlist=netlist)
+    # The cell must reach its level 3.5 ns after the pulse. Checked at the end of the cycle, the fit
+    # matches write_loading at fs, but the ff trim then drops to code 4, whose pulse at ff, 1.65 V,
+    # 70 C is only 1.04 times the row's shortest write.
+    text = write_margin.deck("bench", width=width, start=start, words=[word], first=FIRST, tail=width + 4.5,
+                             probes=probes, header=header, netlist=netlist)
     wwl_text, cells_text = write_margin.simulate(folder, text)
     return wwl_text, write_margin.written(cells_text, [word])
 

@@ -132,7 +132,7 @@ A rerun of write_mismatch at fs stopped in one of 16 samples with "the law's off
 
 ## Write fit reads the shortest write long at fs
 
-At fs, 1.35 V, 0 C the write fit gave 7.14 ns for a lone write 1 and 8.97 ns for the loaded word, against 5.62 and 7.30 ns from write_loading on the same row. The decks differ only in their timing. The fit checks n1 at 0.7 VDD 3.5 ns after its bench pulse ends, and write_loading checks it late in the cycle, 14 ns after. A rerun of the fit's failing 6.00 ns lone attempt with a longer transient showed that the far-end cell had flipped. At the fit's check time n1 was 0.53 V with n2 at 0.36 V, and n1 reached 1.28 V by 20 ns and 1.35 V by 39 ns. After WWL falls only MP1 lifts n1 at fs, so a completed flip is still below 0.7 VDD at the fit's check, and the fit takes it for a failed write. Fix: the fit checks the cell 19.5 ns after the clock edge, as write_loading does, and since a cell past its trip point can then flip after WWL falls, the search halves its low bound until a pulse fails (tests/test_trim.py). The fit rerun at fs, 1.35 V, 0 C on the schematic row gives 5.62 ns lone and 7.30 ns loaded, the figures of write_loading, in 404 s of CPU. At the trim point (fs, 1.5 V, 27 C) the first passing code stays 3 and the trimmed code 5 (`signoff sim signoff/namra.toml trim --corner fs`).
+At fs, 1.35 V, 0 C the write fit gave 7.14 ns for a lone write 1 and 8.97 ns for the loaded word, against 5.62 and 7.30 ns from write_loading on the same row. The decks differ only in their timing. The fit checks n1 at 0.7 VDD 3.5 ns after its bench pulse ends, and write_loading checks it late in the cycle, 14 ns after. A rerun of the fit's failing 6.00 ns lone attempt with a longer transient showed that the far-end cell had flipped. At the fit's check time n1 was 0.53 V with n2 at 0.36 V, and n1 reached 1.28 V by 20 ns and 1.35 V by 39 ns. After WWL falls only MP1 lifts n1 at fs, so a completed flip is still below 0.7 VDD at the fit's check, and the fit takes it for a failed write. A fit that checks the cell 19.5 ns after the clock edge, as write_loading does, was built and run (commit 6896aa5). At fs, 1.35 V, 0 C it gives 5.62 ns lone and 7.30 ns loaded, the figures of write_loading. At the ff trim point (1.5 V, 27 C) it reads the loaded write at 0.552 ns instead of 0.596 ns, so code 2 passes on the model and the trim picks code 4. At ff, 1.65 V, 70 C that code gives a far-end pulse of 0.315 ns against a shortest write of 0.302 ns, a write_pulse_ratio of 1.04 against the limit of 1.2 (write_margin, ff, clean-clone run of 6896aa5, stopped after that bench). Codes 0 to 3 give no pulse at all at ff, 1.65 V, 70 C, because the starved delay there ends before the start stage, so the two codes of the trim's guard do not cover the shift of the low codes from the trim point to ff. The fit therefore keeps its check 3.5 ns after the pulse, which asks a write to bring the cell near its level soon after WWL falls and keeps the ff trim at code 5. A later check needs a start stage that tracks the starved delay at ff, which is open in `signoff/pending`.
 
 ## Sign-off run failed on the project's CI, passed in a clean clone
 
