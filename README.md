@@ -60,7 +60,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" in the table below means the clean-clone CI run of commit 5d09950 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/namra.toml`), read from its bench logs and values. It passed in 5,523 s on 8 cores, ending `SIGNOFF OPEN` for namra, with loaded_write_fs its only failing row, and `SIGNOFF PASS` for namra_array. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at the commit named, or, without one, at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8). The circuits are the same in all of these commits. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
+"CI" in the table below means the clean-clone CI run of commit 54807f0 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/namra.toml`), read from its bench logs and values. It passed in 5,143 s on 8 cores, ending `SIGNOFF OPEN` for namra, with loaded_write_fs its only failing row, and `SIGNOFF PASS` for namra_array. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at the commit named, or, without one, at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8). The circuits are the same in all of these commits. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 | Pulse change after a 1 us period and an idle cycle | 10% (own) | tt, fs | 0.5%, 5.6% | schematic | write_pulse_idle |
 | Pulse law, least P(k+2)/P(k) | 1.35 (own) | tt | 1.52 | schematic row | trim_sweep, tt |
 
-In the CI run's write_mismatch every one of the 256 cells was written; the trim chose code 5 in 13 samples and code 6 in 3, and took 333 to 430 s of CPU in each. An earlier clean-clone run, of commit 3114ee4, had failed that bench on the trim's reading of a mismatch header and on the pulse law's fit (see the design failures).
+In the CI run's write_mismatch every one of the 256 cells was written; the trim chose code 5 in 13 samples and code 6 in 3, and took 270 to 424 s of CPU in each. An earlier clean-clone run, of commit 3114ee4, had failed that bench on the trim's reading of a mismatch header and on the pulse law's fit (see the design failures).
 
 The same macro benches on the schematic array (`--schematic`, commit c5a24b8, code 5) read 0.430 ns of read access at ss, 6.07 pJ a cycle at tt and a 3.1 mV glitch at tt. That array has junction areas but no wire load, so it is the optimistic one.
 
@@ -102,7 +102,7 @@ The trim procedure (`namra/trim.py`) fits the model at the part's process, 1.5 V
 | First passing code at 1.5 V, 27 C | 3 | 4 | 3 | 3 | 4 |
 | Trimmed code | 5 | 6 | 5 | 5 | 6 |
 
-One trim took 330 to 440 s of CPU in the CI run, nearly all of it the write fit's row decks, which spend most of their time loading the kit's models.
+One trim took 270 to 424 s of CPU in the CI run, nearly all of it the write fit's row decks, which spend most of their time loading the kit's models.
 
 ### Model
 
@@ -159,9 +159,9 @@ The full pattern is 65 cycles of 20 ns, split into two decks that start from the
 | same_row | fs, sf | 89, 79 s | 1,374, 1,358 |
 | q_hold | tt, ss, ff | 103, 105, 225 s | 2,081, 1,987, 2,123 |
 
-The trim, the model bench and the self-test flow add to this. In the CI run each trim took 330 to 440 s of CPU, which every march, write_margin and energy corner and each of the 16 write_mismatch samples pays, and each model bench corner adds a macro deck of 285 to 310 s of transient CPU beside its fits. The march decks took 520 to 620 s of transient CPU each under that load. The whole run took 5,523 s on 8 cores and 30,642 s of CPU (user and system, every process it started). The macro decks bound it: about 40 of them queue for the three slots, so the march at fs waited 38 minutes for its first slot and the model bench at ff took 25 minutes, most of it queued. The slots are therefore given first come first served, and every bench with a macro deck has 90 minutes for its run, as the march has.
+The trim, the model bench and the self-test flow add to this. In the CI run each trim took 270 to 424 s of CPU, which every march, write_margin and energy corner and each of the 16 write_mismatch samples pays, and each model bench corner adds a macro deck of 285 to 310 s of transient CPU beside its fits. The march decks took 520 to 620 s of transient CPU each under that load. The whole run took 5,143 s on 8 cores and 26,826 s of CPU (user and system, every process it started). The macro decks bound it: about 40 of them queue for the three slots, so in the clean-clone run of commit 5d09950 (5,523 s, 30,642 s of CPU, the same figures), before the slots were given in turn, the march at fs waited 38 minutes for its first slot and the model bench at ff took 25 minutes, most of it queued. The slots are therefore given first come first served, and every bench with a macro deck has 90 minutes for its run, as the march has.
 
-Before the trim, the model and the engine were added, whole CI runs of commits 5fc52d0 and bf441b6 with the same circuits took 4,084 and 3,076 s on 8 cores (17,377 and 12,697 s of CPU). With them a run needs 30,642 s of CPU, so on 2 cores it cannot take less than about 255 minutes, beyond CI's limit of 120 minutes. Both the 30 minutes on 8 cores and the 90 minutes on 2 are missed and stay open in `signoff/pending`.
+Before the trim, the model and the engine were added, whole CI runs of commits 5fc52d0 and bf441b6 with the same circuits took 4,084 and 3,076 s on 8 cores (17,377 and 12,697 s of CPU). With them a run needs 26,826 s of CPU, so on 2 cores it cannot take less than about 224 minutes, beyond CI's limit of 120 minutes. Both the 30 minutes on 8 cores and the 90 minutes on 2 are missed and stay open in `signoff/pending`.
 
 A simultaneous cycle at tt on the schematic array (`make plots`), writing 0x5555 into row 1 while row 0 (all ones) is read:
 

@@ -4,7 +4,7 @@ NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) 
 
 A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit 5d09950, `signoff run signoff/namra.toml`, 5,523 s on 8 cores) or from `signoff sim signoff/namra.toml BENCH --corner CORNER` runs of single benches at commits c0fa2c8 to ba9432d. The circuits are the same in all of these commits and in c5a24b8.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit 54807f0, `signoff run signoff/namra.toml`, 5,143 s on 8 cores, the same figures as the run of 5d09950) or from `signoff sim signoff/namra.toml BENCH --corner CORNER` runs of single benches at commits c0fa2c8 to ba9432d. The circuits are the same in all of these commits and in c5a24b8.
 
 ## Corners
 
@@ -77,7 +77,7 @@ At ff, 1.65 V, 70 C codes 0 to 2 give no WWL pulse at all, because the starved d
 | Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.996 | 3.221 | 0.319 | 8.965 | 1.203 | model bench write fit, schematic row |
 | Shortest write, 1 to 0 (ns) | | 0.294 | 0.363 | 0.226 | 0.360 | 0.272 | model bench write fit, schematic row |
 
-The write fit's shortest writes at fs (7.14 ns lone, 8.97 ns loaded) are longer than those of write_loading at fs (5.62 and 7.30 ns), whose bisection runs inside the full write sequence. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, so it takes a slow completed write for a failure and reads long (see the design failures). The trimmed pulse at fs (14.4 ns, cut) exceeds both.
+The write fit's shortest writes at fs (7.14 ns lone, 8.97 ns loaded) are longer than those of write_loading at fs (5.62 and 7.30 ns), whose bisection runs inside the full write sequence. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, so it takes a slow completed write for a failure and reads long. The trimmed pulse at fs (14.4 ns, cut) exceeds both. A fit that checks at the end of the cycle reads 5.62 and 7.30 ns at fs, as write_loading does, but it also reads the ff trim point's loaded write shorter, so the trim picks code 4 at ff. At ff, 1.65 V, 70 C that code's pulse is only 1.04 times the row's shortest write (write_margin, ff, clean-clone run of 6896aa5), because the low codes lose their pulse there. The fit therefore keeps the early check until the pulse generator's start stage tracks its starved delay (see the design failures).
 
 The replica bias is always on and settles within 1% of its final level 226 ns after the supply ramp at tt, 530 ns at ss and 912 ns at fs (`python3 doc/wakeup.py tt fs ss`, schematic). The first write should therefore come at least 1 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.5% at tt and 5.6% at fs (write_pulse_idle).
 

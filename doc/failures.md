@@ -136,4 +136,4 @@ At fs, 1.35 V, 0 C the write fit gave 7.14 ns for a lone write 1 and 8.97 ns for
 
 ## Sign-off run failed on the project's CI, passed in a clean clone
 
-The project's CI run of commit 5d09950 ended `SIGNOFF FAIL` on its spec check after 5,797 s, and the part of its log that was kept shows no failing item. A clean-clone run of the same commit here (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores) passed in 5,523 s with every figure as before. Its bench folders show what was closest to a limit: the model bench at ff took 25 of its 30 minutes and at ss 22, most of it waiting for a macro slot, and the march at fs waited 38 minutes for its first slot and ended after 72 of its 90. The slots were taken by whichever waiter polled first, so a deck that asked early could be passed over again and again. A time-out of a queued macro bench is therefore the likely cause, but the failing item was not seen, so it is not proven. Fix: the slots are given first come first served by a ticket queue (tests/test_slots.py), every bench with a macro deck has 90 minutes as the march has, and `.ci/run` repeats the failing lines at its end so that a cut log still names the item.
+The project's CI run of commit 5d09950 ended `SIGNOFF FAIL` on its spec check after 5,797 s, and the part of its log that was kept shows no failing item. A clean-clone run of the same commit here (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores) passed in 5,523 s with every figure as before. Its bench folders show what was closest to a limit: the model bench at ff took 25 of its 30 minutes and at ss 22, most of it waiting for a macro slot, and the march at fs waited 38 minutes for its first slot and ended after 72 of its 90. The slots were taken by whichever waiter polled first, so a deck that asked early could be passed over again and again. A time-out of a queued macro bench is therefore the likely cause, but the failing item was not seen, so it is not proven. Fix: the slots are given first come first served by a ticket queue (tests/test_slots.py), every bench with a macro deck has 90 minutes as the march has, and `.ci/run` repeats the failing lines at its end so that a cut log still names the item. A clean-clone run with these changes, of commit 54807f0, passed in 5,143 s with the same figures, and its spec check took 4,780 s against 5,232 s before.
