@@ -34,7 +34,7 @@ signoff: gds
 
 gds: $(GDS) $(REF8T_GDS)
 
-$(GDS): layout/namra_array.py
+$(GDS): layout/namra_array.py spice/namra_bitcell.sp
 	$(PYTHON) layout/namra_array.py $@
 
 # 8T two-port cell drawn under the same rules, the area reference

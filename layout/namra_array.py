@@ -17,6 +17,9 @@ def cell_sizes(text):
         match = re.match(r"\s*X(M\w+)\s.*\bw=([\d.]+)\s+l=([\d.]+)", line, re.I)
         if match:
             sizes[match.group(1).upper()] = (float(match.group(2)), float(match.group(3)))
+            fingers = re.search(r"\bm=(\d+)\b", line)
+            if fingers:
+                sizes[match.group(1).upper() + "_FINGERS"] = int(fingers.group(1))
     missing = {"MN1", "MN2", "MN3", "MN4", "MP1", "MP2"} - set(sizes)
     if missing:
         raise ValueError(f"no size in the cell netlist for {sorted(missing)}")
@@ -31,7 +34,8 @@ MP1_W, MP1_L = SIZES["MP1"]
 MN4_W, MN4_L = SIZES["MN4"]
 MP2_W, MP2_L = SIZES["MP2"]
 MN2_W, MN2_L = SIZES["MN2"]
-MN4_FINGERS = 5
+# one drawn finger of MN4_W for each of the netlist's m, so the schematic simulates the drawn finger
+MN4_FINGERS = SIZES.get("MN4_FINGERS", 1)
 
 ROWS = 16
 COLUMNS = 16
@@ -146,7 +150,7 @@ class Geometry:
     the p tap on the bottom edge and the n tap on the top edge."""
 
     def __init__(self):
-        finger_width = MN4_W / MN4_FINGERS
+        finger_width = MN4_W
         self.finger_width = finger_width
 
         # rows of diffusion, bottom up
@@ -174,20 +178,26 @@ class Geometry:
         self.x_wwl = min(self.mn1_gate[1] - POLY_PAD, self.mn3_drain - 0.17 - POLY_PAD - 0.06)
         self.x_wbl = self.mn1_x + CONTACT / 2
 
-        # n1 gate contact right of MN1's gate, MN4 fingers after it
+        # MN2 in row 3 between MN3 and MP2's gate, the RWL stack clear of the RBL line in met2
+        self.mn2_x = max(self.mn3_drain + CONTACT + DIFF_END + DIFF_SPACE, self.x_wwl + 0.6) + DIFF_END
+        self.x_rbl = self.mn2_x + CONTACT / 2
+        self.x_rwl = self.x_rbl + 0.13 + 0.14 + 0.185 + 0.1
+
+        # n1 gate contact right of MN1's gate; the MN4 fingers end on the right edge, whose VSS
+        # column the mirrored neighbour shares
         self.x_n1_gate = self.mn1_gate[1] + POLY_SPACE + POLY_PAD
         n1_li_right = self.x_n1_gate + POLY_PAD
         mn1_right = self.mn1_drain + CONTACT + DIFF_END
-        self.mn4_x = max(mn1_right + DIFF_SPACE + DIFF_END, n1_li_right + 0.09)
-        self.width = self.mn4_x + CONTACT / 2 + MN4_FINGERS * FINGER_PITCH
+        mn4_span = CONTACT / 2 + MN4_FINGERS * FINGER_PITCH
+        mp2_span = CONTACT / 2 + CONTACT + 2 * CONTACT_TO_GATE + MP2_L
+        # the n2 riser in met1 starts at MP2's or MN4's first n2 column, 0.14 clear of the RWL stack's pad
+        riser_lowest = self.x_rwl + 0.16 + 0.14 + 0.03
+        self.width = max(max(mn1_right + DIFF_SPACE + DIFF_END, n1_li_right + 0.09) + mn4_span,
+                         riser_lowest + max(mp2_span, mn4_span))
+        self.mn4_x = self.width - mn4_span
 
-        # MP2 on the right edge of row 4, MN2 in row 3 between MN3 and MP2's gate
-        self.mp2_x = self.width - CONTACT / 2 - CONTACT - 2 * CONTACT_TO_GATE - MP2_L
-        self.mn2_x = max(self.mn3_drain + CONTACT + DIFF_END + DIFF_SPACE, self.x_wwl + 0.6) + DIFF_END
-        self.x_rbl = self.mn2_x + CONTACT / 2
-
-        # RWL stack clear of the RBL line in met2
-        self.x_rwl = self.x_rbl + 0.13 + 0.14 + 0.185 + 0.1
+        # MP2 on the right edge of row 4
+        self.mp2_x = self.width - mp2_span
 
 
 def draw_bitcell(library):
@@ -199,7 +209,8 @@ def draw_bitcell(library):
     # row 2: MN1 and the MN4 fingers, tops aligned
     mn1_cols, mn1_gates, mn1_rows = device(canvas, g.mn1_x, g.y2_top - MN1_W, MN1_W,
                                            ["WBL", "n1"], [MN1_L])
-    mn4_nets = ["n2" if k % 2 == 0 else "VSS" for k in range(MN4_FINGERS + 1)]
+    # VSS on the right edge, shared with the mirrored neighbour, and alternating leftwards
+    mn4_nets = ["VSS" if (MN4_FINGERS - k) % 2 == 0 else "n2" for k in range(MN4_FINGERS + 1)]
     mn4_cols, mn4_gates, mn4_rows = device(canvas, g.mn4_x, g.y2_top - g.finger_width, g.finger_width,
                                            mn4_nets, [MN4_L] * MN4_FINGERS)
 
@@ -245,6 +256,8 @@ def draw_bitcell(library):
     n1_left = mn3_cols[1]
     canvas.rect("li", n1_left, g.y_wwl - CONTACT / 2, n1_left + CONTACT, mp1_rows[0])
     canvas.rect("li", mp1_cols[1], g.y3_top, mp1_cols[1] + CONTACT, mp1_rows[0])
+    # MP1 shorter than MN3 puts its drain left of MN3's, so an li bar joins the two in the gap
+    canvas.rect("li", min(mp1_cols[1], n1_left), g.y3_top + 0.2, max(mp1_cols[1], n1_left) + CONTACT, g.y3_top + 0.37)
     canvas.rect("li", mn1_cols[1], mn1_rows[-1], mn1_cols[1] + CONTACT, g.y_wwl + CONTACT / 2)
     canvas.rect("li", n1_left, g.y_wwl - CONTACT / 2, g.x_n1_gate, g.y_wwl + CONTACT / 2)
     poly_contact(canvas, g.x_n1_gate, g.y_wwl)
@@ -256,14 +269,15 @@ def draw_bitcell(library):
 
     # n2: MN4, MN2 and MP2 drains in met1, gates of MN3 and MP1 in poly
     gate_left = mn3_gates[0][0]
-    canvas.rect("poly", gate_left, g.y3_top - MN3_W - POLY_END, mn3_gates[0][1], g.y4)
+    # MN3's gate stops 0.1 short of MP1's diffusion, which only MP1's own gate crosses
+    canvas.rect("poly", gate_left, g.y3_top - MN3_W - POLY_END, mn3_gates[0][1], g.y4 - 0.1)
     canvas.rect("poly", gate_left, g.y3_top, mp1_gates[0][1], g.y4 + MP1_W)
     canvas.rect("poly", gate_left, g.y4, mp1_gates[0][1], g.y_n2_gate)
     x_n2_gate = max(gate_left + MP1_L / 2, CONTACT / 2 + 0.17 + POLY_PAD)
     poly_contact(canvas, x_n2_gate, g.y_n2_gate)
     mcon(canvas, x_n2_gate, g.y_n2_gate)
 
-    n2_columns = [mn4_cols[k] for k in range(0, MN4_FINGERS + 1, 2)]
+    n2_columns = [column for column, net in zip(mn4_cols, mn4_nets) if net == "n2"]
     riser = min(n2_columns, key=lambda column: abs(column - mp2_cols[0]))
     y_strip = mn4_rows[len(mn4_rows) // 2] + CONTACT / 2
     for column in n2_columns:

@@ -11,8 +11,8 @@ from namra import macro_run, model_sim, read_access_post, read_fit, write_fit  #
 
 
 def write_side(folder, header, netlist, vdd):
-    """Write-side parameters from a row of schematic cells; the write fit has no extracted row yet."""
-    return write_fit.fit(folder, header, netlist, vdd, extracted=False)
+    """Write-side parameters from row 15 cut from the extracted array."""
+    return write_fit.fit(folder, header, netlist, vdd, extracted=True)
 
 
 def transistor_access(folder, vdd):

@@ -95,7 +95,7 @@ def run(folder):
     header.write_text(trim_header(source))
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    params = write_fit.fit(folder / "write_fit", header, netlist, TRIM_VDD, False)
+    params = write_fit.fit(folder / "write_fit", header, netlist, TRIM_VDD, True)
     params.update(read_side(folder, header, netlist))
     passes = model_passes(params, folder / "model")
     outcomes = {}
@@ -107,7 +107,7 @@ def run(folder):
     code = search(recorded)
     print(f"first_passing_code = {max(outcomes)}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"trim conditions: process {process(source)}, {TRIM_VDD:g} V, {TRIM_TEMP} C, schematic row cells")
+    print(f"trim conditions: process {process(source)}, {TRIM_VDD:g} V, {TRIM_TEMP} C, row 15 cut from the extracted array")
     print(f"trim_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"trim_code = {code}")
     return code

@@ -1,4 +1,4 @@
-"""Write-side parameters of the macro model, fitted from row decks of write_margin."""
+"""Write-side parameters of the macro model, fitted from row decks of write_margin on row 15 cut from the extracted array."""
 import math
 import resource
 import sys
@@ -63,14 +63,14 @@ def traces(text, count):
     return timing.read_traces(text, count, shortest=20)
 
 
-def sweep(folder, header, netlist, vdd):
+def sweep(folder, header, netlist, vdd, array="row"):
     """Far-end WWL widths of codes 0 to 7, one write each in one transient, and CLK to WWL delay.
 
     A pulse that ends after the falling CLK was cut by the clock and stays out of the law.
     """
     words = [0x8000, 0x0000] * 4
     text = write_margin.deck("generator", trim=CODES, start=0x0000, words=words, first=FIRST,
-                             probes=("clk",), header=header, netlist=netlist)
+                             probes=("clk",), header=header, netlist=netlist, array=array)
     wwl_text, _ = write_margin.simulate(folder / "sweep", text)
     times, (wwl, clk) = traces(wwl_text, 2)
     return pulse_edges(times, wwl, clk, vdd, len(CODES))
@@ -103,24 +103,25 @@ def pulse_edges(times, wwl, clk, vdd, count):
     return pulses, delays, cut
 
 
-def attempt(folder, header, netlist, vdd, case, width, probes=()):
+def attempt(folder, header, netlist, vdd, case, width, probes=(), array="row"):
     start, word, _ = case
     # The cell must reach its level 3.5 ns after the pulse. Checked at the end of the cycle, the fit
     # matches write_loading at fs, but the ff trim then drops to code 4, whose pulse at ff, 1.65 V,
     # 70 C is only 1.04 times the row's shortest write.
     text = write_margin.deck("bench", width=width, start=start, words=[word], first=FIRST, tail=width + 4.5,
-                             probes=probes, header=header, netlist=netlist)
+                             probes=probes, header=header, netlist=netlist, array=array)
     wwl_text, cells_text = write_margin.simulate(folder, text)
     return wwl_text, write_margin.written(cells_text, [word])
 
 
-def shortest(folder, header, netlist, vdd, case):
+def shortest(folder, header, netlist, vdd, case, array="row"):
     """Far-end WWL width of the shortest bench pulse that writes the case.
 
     A long pulse first times the far-end cell's flip from the WWL rise, which brackets the
     bisection to a few runs.
     """
-    wwl_text, done = attempt(folder / "long", header, netlist, vdd, case, LONG_PULSE, (f"xc{FAR}.n1",))
+    wwl_text, done = attempt(folder / "long", header, netlist, vdd, case, LONG_PULSE,
+                             (write_margin.cell(FAR, array),), array)
     if not done:
         raise RuntimeError(f"{folder.name}: a {LONG_PULSE:g} ns pulse does not write")
     times, (wwl, cell) = traces(wwl_text, 2)
@@ -133,7 +134,8 @@ def shortest(folder, header, netlist, vdd, case):
 
     def passes(width):
         if width not in results:
-            text, results[width] = attempt(folder / f"bench_{width:.4f}", header, netlist, vdd, case, width)
+            text, results[width] = attempt(folder / f"bench_{width:.4f}", header, netlist, vdd, case, width,
+                                           array=array)
             if results[width]:
                 runs[width] = write_margin.widths(text, vdd, [case[1]], FIRST)[0]
         return results[width]
@@ -144,21 +146,26 @@ def shortest(folder, header, netlist, vdd, case):
         if low <= 0.05 or not passes(low):
             break
         low = max(0.05, low / 2)
+    # A flipped n1 can still fall back if n2 has not followed when WWL falls (a write 0 on the
+    # extracted row at tt took 0.8 ns against a flip in 0.13 ns), so the high bound doubles until it passes.
+    for _ in range(4):
+        if high >= LONG_PULSE or passes(high):
+            break
+        low, high = high, min(LONG_PULSE, 2 * high)
     return runs[timing.bisect(passes, low, high, TOLERANCE)]
 
 
 def fit(folder, header, netlist, vdd, extracted):
     """Write-side parameters of namra_macro at the header's process and temperature and at vdd."""
-    if extracted:
-        raise NotImplementedError("write_fit has no row of the extracted array")
+    array = "row" if extracted else False
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(2) as pool:
-        swept = pool.submit(sweep, folder, header, netlist, vdd)
-        found = dict(zip(CASES, pool.map(lambda item: shortest(folder / item[0].lower(), header, netlist, vdd, item[1]),
-                                         CASES.items())))
+        swept = pool.submit(sweep, folder, header, netlist, vdd, array)
+        found = dict(zip(CASES, pool.map(lambda item: shortest(folder / item[0].lower(), header, netlist, vdd, item[1],
+                                                               array), CASES.items())))
         pulses, delays, cut = swept.result()
     codes = [k for k in CODES if pulses[k] > 0 and not cut[k]]
     fixed, scale, offset, worst = fit_law(codes, [pulses[k] for k in codes])

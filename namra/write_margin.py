@@ -7,6 +7,13 @@ row is written five times: 0x0F0F over 0x00FF (all four transitions), 0x0000, 0x
 single 1 at the far end with 15 cells writing 0 over 0), 0xFFFF, then 0x5555. Both widths are
 taken at 50% of the far-end WWL: the trimmed one from the write pulse generator, the shortest
 one from a bench pulse on the decoder's enable whose width a bracketing bisection sets.
+
+Three rows can be written. write_margin, write_mismatch, trim_sweep and the trim's fit write
+row 15 cut from the extracted array that signoff supplies: its 16 drawn cells with every wire
+capacitance of the extraction, the other rows' MN1 kept as the junction load on WBL, and every
+other node of those rows, which holds still, taken as ground for the capacitance to it.
+write_margin_extracted writes row 15 of the whole extracted array (the other rows holding a
+checkerboard), at about 240 s and 3.2 GB a deck. write_loading writes a row of schematic cells.
 """
 import math
 import os
@@ -17,7 +24,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, timing  # noqa: E402
+from namra import decks, macro_run, timing  # noqa: E402
 
 START = 0x00FF
 WORDS = [0x0F0F, 0x0000, 0x8000, 0xFFFF, 0x5555]
@@ -37,13 +44,82 @@ def write_times(words=WORDS, first=30.0):
     return [first + PERIOD * k for k in range(len(words))]
 
 
+ARRAYS = (False, "row", "whole")
+CELL_NODE = re.compile(r"xr(\d+)c\d+_n[12]")
+
+
+def cell(column, array=False):
+    """n1 of the written row's cell in a column: a schematic cell, or row 15 of the flat extraction."""
+    return f"xarr.xr{ROW}c{column}_n1" if array else f"xc{column}.n1"
+
+
+def array_row(cells, row=ROW):
+    """namra_array_row: the flat namra_array of a signoff netlist cut down to one row.
+
+    The row's devices and every capacitor stay. Of the other rows only MN1 stays, gate on its WWL,
+    drain on WBL and n1 at ground; their other nodes hold still in a write, so a capacitor to them
+    goes to ground, and one between two of them is left out.
+    """
+    match = re.search(r"^\.subckt\s+namra_array\b(.*?)^\.ends", cells, re.I | re.M | re.S)
+    if not match or not macro_run.extracted_array(cells):
+        raise ValueError("the netlist has no extracted namra_array")
+    lines = match.group(1).splitlines()
+    ports = lines[0].split()
+    if len(ports) != 66:
+        raise ValueError(f"namra_array has {len(ports)} ports, expected 66")
+
+    def other(node):
+        found = CELL_NODE.fullmatch(node)
+        if found:
+            return int(found.group(1)) != row
+        if node not in ports:
+            raise ValueError(f"unknown node {node} in namra_array")
+        return False
+
+    out = [".subckt namra_array_row " + " ".join(ports)]
+    kept = {"X": 0, "C": 0, "MN1": 0}
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0][0] in "Xx":
+            terminals = fields[1:5]
+            if not any(other(node) for node in terminals):
+                out.append(line)
+                kept["X"] += 1
+            elif re.fullmatch(r"WWL\d+", terminals[1]) and re.fullmatch(r"WBL\d+", terminals[2]) and other(terminals[0]):
+                out.append(" ".join([fields[0], "0"] + fields[2:]))
+                kept["MN1"] += 1
+            elif re.fullmatch(r"WWL\d+", terminals[1]) and re.fullmatch(r"WBL\d+", terminals[0]) and other(terminals[2]):
+                out.append(" ".join(fields[:3] + ["0"] + fields[4:]))
+                kept["MN1"] += 1
+        elif fields[0][0] in "Cc":
+            a, b = fields[1:3]
+            if other(a) and other(b):
+                continue
+            out.append(" ".join([fields[0], "0" if other(a) else a, "0" if other(b) else b] + fields[3:]))
+            kept["C"] += 1
+        else:
+            raise ValueError(f"cannot read {line!r} in namra_array")
+    if kept["MN1"] != 15 * 16 or kept["X"] == 0:
+        raise ValueError(f"kept {kept['X']} row devices and {kept['MN1']} other MN1, expected 240 of MN1")
+    out.append(".ends namra_array_row")
+    return "\n".join(out) + "\n"
+
+
 def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, first=30.0, tail=PERIOD, probes=(),
-         header=None, netlist=None):
+         header=None, netlist=None, array=False):
     """source 'generator' uses namra_write_pulse; 'bench' drives the enable with a pulse of width ns.
 
     trim is one code, or a code for each write that changes in the low phase before it. The
     cells are sampled tail - 0.5 ns after each write's edge, and probes are extra saved nodes.
+    array "row" writes row 15 cut from the extracted namra_array in netlist, "whole" row 15 of it.
     """
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    if array not in ARRAYS:
+        raise ValueError(f"array is one of {ARRAYS}")
+    if array and not macro_run.extracted_array(Path(netlist).read_text()):
+        raise ValueError(f"{netlist} has no extracted namra_array")
     times = write_times(words, first)
     stop = times[-1] + tail
     clock = ["0 0"]
@@ -51,7 +127,7 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, fir
         clock += [f"{t:g}n 0", f"{t + 0.1:g}n {{vdd}}", f"{t + decks.HIGH:g}n {{vdd}}", f"{t + decks.HIGH + 0.1:g}n 0"]
     lines = ["* write_margin run, generated by namra/write_margin.py",
              f".include {header or os.environ['SIGNOFF_HEADER']}",
-             f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
+             f".include {netlist}",
              f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
              "Vdd vdd 0 {vdd}",
              "Vclk clk_v 0 pwl(" + " ".join(clock) + ")",
@@ -86,7 +162,11 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, fir
 
     # row 15 addressed
     lines.append("Xdec " + " ".join(["vdd 0"] * 4) + " en " + " ".join(f"wl_d{r}" for r in range(16)) + " vdd 0 namra_row_decoder")
-    lines += [f"Rwa wl_d{ROW} wl_m 25", "Cwa wl_m 0 5f", "Rwb wl_m wwl 25", "Cwb wwl 0 5f"]
+    if array:
+        # the extraction has the rows' capacitance but no resistance: 50 ohm of met1 per row, lumped
+        lines += [f"Rw{r} wl_d{r} {'wwl' if r == ROW else f'wwl{r}'} 50" for r in range(16)]
+    else:
+        lines += [f"Rwa wl_d{ROW} wl_m 25", "Cwa wl_m 0 5f", "Rwb wl_m wwl 25", "Cwb wwl 0 5f"]
 
     # data, changed 1 ns after each write's edge through kit buffers
     for column in range(16):
@@ -98,25 +178,40 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, fir
         lines.append(f"Rwd{column} wd{column}_v wd{column}_s 200")
         lines.append(f"Xbwd{column} wd{column}_s 0 0 vdd vdd wd{column} sky130_fd_sc_hd__buf_2")
         lines.append(f"Xwd{column} wd{column} ckw wbl{column} vdd 0 namra_write_driver")
-        lines.append(f"Cwbl{column} wbl{column} 0 {15 + 15 * IDLE_CELL_FF:g}f")
-        lines.append(f"Xc{column} wwl 0 wbl{column} vdd vdd 0 namra_bitcell")
+        if not array:
+            lines.append(f"Cwbl{column} wbl{column} 0 {15 + 15 * IDLE_CELL_FF:g}f")
+            lines.append(f"Xc{column} wwl 0 wbl{column} vdd vdd 0 namra_bitcell")
     ic = []
-    for column in range(16):
-        one = (start >> column) & 1
-        ic.append(f"v(xc{column}.n1)={'{vdd}' if one else 0} v(xc{column}.n2)={0 if one else '{vdd}'}")
-    for k in range(0, 16, 4):
+    if array:
+        # read port idle: RWL low, RBL held at its precharge level
+        rows = " ".join("wwl" if r == ROW else f"wwl{r}" for r in range(16))
+        name = "namra_array" if array == "whole" else "namra_array_row"
+        lines.append(f"Xarr {rows} {' '.join(['0'] * 16)} {' '.join(f'wbl{c}' for c in range(16))} "
+                     f"{' '.join(['vdd'] * 16)} vdd 0 {name}")
+        if array == "row":
+            lines.append(array_row(Path(netlist).read_text()))
+    if array == "whole":
+        contents = {r: start if r == ROW else (0x5555 if r % 2 else 0xAAAA) for r in range(16)}
+    else:
+        contents = {ROW: start}
+    for row, word in contents.items():
+        for column in range(16):
+            one = (word >> column) & 1
+            n1 = f"xarr.xr{row}c{column}_n1" if array else f"xc{column}.n1"
+            ic.append(f"v({n1})={'{vdd}' if one else 0} v({n1[:-1]}2)={0 if one else '{vdd}'}")
+    for k in range(0, len(ic), 4):
         lines.append(".ic " + " ".join(ic[k:k + 4]))
 
     # A 50 ps largest step: with the 10 ps print step as the largest, the time step collapsed
     # at the end of a 7.025 ns bench pulse at tt, whatever the integration method.
     lines += [".control", "set num_threads=1", "option method=gear reltol=1e-4 klu",
-              "save vdd wwl " + " ".join(f"xc{c}.n1" for c in range(16)) + "".join(f" {p}" for p in probes),
+              "save vdd wwl " + " ".join(cell(c, array) for c in range(16)) + "".join(f" {p}" for p in probes),
               f"tran 10p {stop:g}n 0 50p", "wrdata wwl.txt wwl" + "".join(f" {p}" for p in probes),
               "meas tran supply find v(vdd) at=1n",
               "echo \"vdd $&supply\" > cells.txt"]
     for k, t in enumerate(times):
         for column in range(16):
-            lines.append(f"meas tran n_{k}_{column} find v(xc{column}.n1) at={t + tail - 0.5:g}n")
+            lines.append(f"meas tran n_{k}_{column} find v({cell(column, array)}) at={t + tail - 0.5:g}n")
             lines.append(f"echo \"{k} {column} $&n_{k}_{column}\" >> cells.txt")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -180,26 +275,69 @@ def mismatch():
     """One mismatch sample: the row trimmed and written with the trimmed pulse; 16 samples give 256 cells."""
     out = Path(os.environ["SIGNOFF_DIR"])
     code = trim_code(out)
-    _, cells = simulate(out / "trimmed", deck("generator", trim=code))
+    _, cells = simulate(out / "trimmed", deck("generator", trim=code, array="row"))
     failed, lowest_one = cell_failures(cells)
     print(f"cells_not_written = {failed}")
     print(f"lowest_one_over_vdd = {lowest_one:.4f}")
 
 
-def shortest_write(out, vdd, start=START, words=WORDS, longest=decks.HIGH - 1, name="bench"):
-    """Far-end WWL width of the shortest bench pulse that writes the row, by bracketing bisection."""
-    runs = {}
+def run_row(folder, text, array):
+    """simulate(), inside a machine-wide slot for a deck with the whole extracted array."""
+    if array != "whole":
+        return simulate(folder, text)
+    from namra import slots
+    with slots.slot():
+        return simulate(folder, text)
+
+
+def shortest_write(out, vdd, start=START, words=WORDS, longest=decks.HIGH - 1, name="bench", array=False,
+                   low=0.05, tolerance=0.02, high=None):
+    """Far-end WWL width of the shortest bench pulse that writes the row, by bracketing bisection.
+
+    A high guess that fails becomes the low bound of a search up to longest."""
+    runs, results = {}, {}
 
     def passes(width):
-        folder = out / f"{name}_{width:.4f}"
-        wwl_text, cells_text = simulate(folder, deck("bench", width=width, start=start, words=words))
-        if not written(cells_text, words):
-            return False
-        # a pulse too short to reach 50% writes nothing, so only a passing run is measured
-        runs[width] = min(widths(wwl_text, vdd, words))
-        return True
+        if width not in results:
+            folder = out / f"{name}_{width:.4f}"
+            wwl_text, cells_text = run_row(folder, deck("bench", width=width, start=start, words=words, array=array),
+                                           array)
+            results[width] = written(cells_text, words)
+            # a pulse too short to reach 50% writes nothing, so only a passing run is measured
+            if results[width]:
+                runs[width] = min(widths(wwl_text, vdd, words))
+        return results[width]
 
-    return runs[timing.bisect(passes, 0.05, longest, 0.02)]
+    # a low bound that writes halves until it fails
+    while low > 0.05 and passes(low):
+        low = max(0.05, low / 2)
+    if high is not None and high < longest and not passes(high):
+        low, high = high, None
+    return runs[timing.bisect(passes, low, high or longest, tolerance)]
+
+
+def extracted_margin():
+    """write_margin on row 15 of the whole extracted array, with the cut row as its first guess.
+
+    The cut row's shortest write and 0.1 ns under it bracket the whole array's in two decks when
+    the cut agrees; otherwise the search goes on from there. Each deck holds a machine-wide slot.
+    """
+    out = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    from concurrent.futures import ThreadPoolExecutor
+    code = trim_code(out)
+    with ThreadPoolExecutor(2) as pool:
+        trimmed_run = pool.submit(run_row, out / "trimmed_whole", deck("generator", trim=code, array="whole"), "whole")
+        row = shortest_write(out, vdd, longest=LOADING_LONGEST, name="row", array="row")
+        wwl, cells = trimmed_run.result()
+    trimmed = min(widths(wwl, vdd))
+    minimum = shortest_write(out, vdd, longest=LOADING_LONGEST, name="whole", array="whole",
+                             low=row - 0.1, tolerance=0.1, high=row)
+    print(f"trimmed_pulse_ns = {trimmed:.4f}")
+    print(f"trimmed_pulse_writes = {int(written(cells))}")
+    print(f"row_minimum_ns = {row:.4f}")
+    print(f"minimum_pulse_ns = {minimum:.4f}")
+    print(f"pulse_ratio = {trimmed / minimum:.4f}")
 
 
 def loading():
@@ -226,13 +364,13 @@ def sweep():
     from concurrent.futures import ThreadPoolExecutor
 
     def code_run(code):
-        wwl, cells = simulate(out / f"code{code}", deck("generator", trim=code))
+        wwl, cells = simulate(out / f"code{code}", deck("generator", trim=code, array="row"))
         return min(widths(wwl, vdd)), written(cells)
 
     with ThreadPoolExecutor(3) as pool:
         results = list(pool.map(code_run, range(8)))
     pulses = [p for p, _ in results]
-    minimum = shortest_write(out, vdd)
+    minimum = shortest_write(out, vdd, array="row")
     for code, pulse in enumerate(pulses):
         print(f"p{code}_ns = {pulse:.4f}")
     print(f"min_step_ratio = {min(pulses[k + 2] / pulses[k] for k in range(6)):.4f}")
@@ -255,14 +393,17 @@ def main():
     if sys.argv[1:] == ["loading"]:
         loading()
         return
+    if sys.argv[1:] == ["extracted"]:
+        extracted_margin()
+        return
     out = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     code = trim_code(out)
-    wwl, cells = simulate(out / "trimmed", deck("generator", trim=code))
+    wwl, cells = simulate(out / "trimmed", deck("generator", trim=code, array="row"))
     trimmed = min(widths(wwl, vdd))
     trimmed_writes = written(cells)
 
-    minimum = shortest_write(out, vdd)
+    minimum = shortest_write(out, vdd, longest=LOADING_LONGEST, array="row")
     print(f"trimmed_pulse_ns = {trimmed:.4f}")
     print(f"trimmed_pulse_writes = {int(trimmed_writes)}")
     print(f"minimum_pulse_ns = {minimum:.4f}")

@@ -111,3 +111,57 @@ def test_read_of_zero_that_rises_fails():
 def test_garbled_trace_fails():
     with pytest.raises(ValueError):
         read_access_post.read_traces("0 1 2\n", 18)
+
+
+def flat_array(swap_row=None, extra=""):
+    """A flat namra_array as Magic names it: MN1, MN4 and MN2 of every cell and four capacitors."""
+    ports = ([f"WWL{r}" for r in range(16)] + [f"RWL{r}" for r in range(16)] + [f"WBL{c}" for c in range(16)]
+             + [f"RBL{c}" for c in range(16)] + ["VDD", "VSS"])
+    lines = [".subckt namra_array " + " ".join(ports)]
+    count = 0
+    for r in range(16):
+        for c in range(16):
+            n1, n2 = f"xr{r}c{c}_n1", f"xr{r}c{c}_n2"
+            mn1 = f"WBL{c} WWL{r} {n1}" if r == swap_row else f"{n1} WWL{r} WBL{c}"
+            lines += [f"X{count} {mn1} VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1",
+                      f"X{count + 1} {n2} {n1} VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15",
+                      f"X{count + 2} RBL{c} RWL{r} {n2} VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15"]
+            count += 3
+    lines += ["Cw1 xr15c0_n1 xr14c0_n1 1e-15", "Cw2 xr14c0_n1 xr14c0_n2 2e-15", "Cw3 WBL0 xr3c0_n1 3e-15",
+              "Cw4 xr15c0_n2 WWL15 4e-15"]
+    return "\n".join(lines) + extra + "\n.ends\n"
+
+
+def test_array_row_keeps_the_row_and_the_other_mn1():
+    text = write_margin.array_row(flat_array(swap_row=3))
+    lines = text.splitlines()
+    assert lines[0].startswith(".subckt namra_array_row WWL0 ")
+    devices = [line for line in lines if line.startswith("X")]
+    # 16 cells of row 15 with three devices each, and MN1 of the 240 other cells
+    assert len(devices) == 16 * 3 + 240
+    assert not any("xr14" in line or "xr3c" in line for line in devices)
+    assert "X0 0 WWL0 WBL0 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1" in lines
+    # a swapped MN1, drain on WBL, keeps its WBL side
+    assert any(line.startswith("X") and line.split()[1:4] == ["WBL0", "WWL3", "0"] for line in lines)
+    assert "Cw1 xr15c0_n1 0 1e-15" in lines
+    assert not any(line.startswith("Cw2 ") for line in lines)
+    assert "Cw3 WBL0 0 3e-15" in lines
+    assert "Cw4 xr15c0_n2 WWL15 4e-15" in lines
+
+
+def test_array_row_refuses_what_it_cannot_read():
+    with pytest.raises(ValueError, match="no extracted namra_array"):
+        write_margin.array_row(".subckt namra_array WWL0\nX0 a b c d nfet\n.ends\n")
+    with pytest.raises(ValueError, match="unknown node"):
+        write_margin.array_row(flat_array(extra="\nCw9 WBL0 stray 1e-15"))
+    with pytest.raises(ValueError, match="cannot read"):
+        write_margin.array_row(flat_array(extra="\nR1 WBL0 WBL1 10"))
+    # one MN1 of another row missing
+    text = flat_array().replace("X0 xr0c0_n1 WWL0 WBL0 VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1\n", "")
+    with pytest.raises(ValueError, match="240 of MN1"):
+        write_margin.array_row(text)
+
+
+def test_deck_array_modes():
+    with pytest.raises(ValueError, match="array is one of"):
+        write_margin.deck("bench", width=5.0, header="h.spice", netlist="n.spice", array=True)

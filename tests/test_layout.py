@@ -25,12 +25,21 @@ def test_sizes_come_from_the_netlist():
     assert sizes["MP1"] == (0.42, 2.0)
     assert sizes["MP2"] == (0.5, 1.0)
     assert sizes["MN4"] == (6.0, 0.15)
+    assert "MN4_FINGERS" not in sizes
+
+
+def test_fingers_come_from_the_multiplier():
+    sizes = layout.cell_sizes(CELL.replace("w=6 l=0.15", "w=2.4 l=0.15 m=3"))
+    assert sizes["MN4"] == (2.4, 0.15)
+    assert sizes["MN4_FINGERS"] == 3
 
 
 def test_drawn_sizes_follow_the_cell():
     cell = layout.cell_sizes((ROOT / "spice" / "namra_bitcell.sp").read_text())
     assert (layout.MN1_W, layout.MN1_L) == cell["MN1"]
     assert (layout.MN4_W, layout.MN4_L) == cell["MN4"]
+    assert layout.MN4_FINGERS == cell.get("MN4_FINGERS", 1)
+    assert layout.Geometry().finger_width == cell["MN4"][0]
 
 
 def test_missing_device_fails():

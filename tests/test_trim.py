@@ -166,7 +166,7 @@ def stand_in_cell(monkeypatch, writes_from, flip_time=3.0):
     reads 0.1 ns more than the bench pulse."""
     asked = []
 
-    def attempt(folder, header, netlist, vdd, case, width, probes=()):
+    def attempt(folder, header, netlist, vdd, case, width, probes=(), array="row"):
         asked.append(width)
         return width, width >= writes_from
 
@@ -180,10 +180,11 @@ def stand_in_cell(monkeypatch, writes_from, flip_time=3.0):
     return asked
 
 
-@pytest.mark.parametrize("writes_from", [2.0, 0.6])
+@pytest.mark.parametrize("writes_from", [2.0, 0.6, 5.0])
 def test_shortest_write_known_answer(monkeypatch, tmp_path, writes_from):
     # 2.0 ns lies inside the first bracket; 0.6 ns lies below half the flip time, where a cell
-    # past its trip point flips after WWL falls, so the low bound must halve twice
+    # past its trip point flips after WWL falls, so the low bound must halve twice; 5.0 ns lies
+    # above the flip time plus 0.4 ns, so the high bound must double once
     asked = stand_in_cell(monkeypatch, writes_from)
     found = write_fit.shortest(tmp_path, "h", "n", 1.5, (0x0000, 0x8000, "rise"))
     assert writes_from + 0.1 <= found <= writes_from + 0.1 + write_fit.TOLERANCE

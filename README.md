@@ -28,20 +28,20 @@ The input latches are transparent while their own clocks are low. Each latch gro
 |---|---|---|
 | MN1 | write access, WBL to n1, gate WWL | 2.4/1 |
 | MN3 | n1 pull-down, source on WWL, gate n2 | 0.42/1 |
-| MP1 | n1 pull-up, gate n2 | 0.42/1 |
-| MN4 | n2 pull-down, gate n1, five fingers | 6/0.15 |
-| MP2 | n2 pull-up, gate n1 | 0.42/1 |
+| MP1 | n1 pull-up, gate n2 | 0.42/0.3 |
+| MN4 | n2 pull-down, gate n1, two fingers | 2 x 2.4/0.15 |
+| MP2 | n2 pull-up, gate n1 | 0.42/0.5 |
 | MN2 | read access, RBL to n2, gate RWL | 0.42/0.15 |
 
 MN1 is wide because the write 1 at the write corner (fs, 1.35 V, 0 C) is set by how fast n1 nears its ceiling while MN4 works near threshold. The gdstk script `layout/namra_array.py` draws the cell and the 16 x 16 array, with mirrored neighbours sharing MN3's source (WWL) on one side and MN4's source (VSS) on the other, a p tap and an n tap row on the cell edges, and word lines in met3 and bit lines in met2.
 
 | Figure | Value |
 |---|---|
-| Cell, drawn | 4.285 x 5.850 um, 25.07 um2 a bit |
-| Array with its supply straps | 6,679.5 um2, 26.09 um2 a bit |
-| Load on one RBL, 16 cells and wire, extracted | 20.4 to 21.5 fF over tt, ss and ff (limit 30 fF, own) |
+| Cell, drawn | 3.670 x 5.850 um, 21.47 um2 a bit |
+| Array with its supply straps | 5,752.5 um2, 22.47 um2 a bit |
+| Load on one RBL, 16 cells and wire, extracted | 20.1 to 21.2 fF over tt, ss and ff (limit 30 fF, own) |
 
-The plan's cell area of 12 um2 is missed by a factor of two. For the comparison with an 8T two-port cell, `layout/namra_ref8t.py` draws one under the same rules and drawing style, with eight 0.42/0.15 devices (`spice/namra_ref8t.sp`), at 2.280 x 3.680 um, 8.39 um2 a bit. The NAMRA cell is 2.99 times that, against the plan's 0.6 at most, so both area targets stay open in `signoff/pending`. Magic DRC and netgen LVS pass on the array and on a 2 x 2 tile of the 8T cell, and the planted layout fault (MN2's source contact left out) is caught by LVS (`signoff run signoff/namra_array.toml`).
+The plan's cell area of 12 um2 is missed by a factor of two. For the comparison with an 8T two-port cell, `layout/namra_ref8t.py` draws one under the same rules and drawing style, with eight 0.42/0.15 devices (`spice/namra_ref8t.sp`), at 2.280 x 3.680 um, 8.39 um2 a bit. The NAMRA cell is 2.56 times that, against the plan's 0.6 at most, so both area targets stay open in `signoff/pending`. Magic DRC and netgen LVS pass on the array and on a 2 x 2 tile of the 8T cell, and the planted layout fault (MN2's source contact left out) is caught by LVS (`signoff run signoff/namra_array.toml`).
 
 ![Lower left 2 x 2 cells of the drawn array](doc/array.png)
 

@@ -108,12 +108,12 @@ The read noise margin is taken on one schematic cell with the RWL on and the RBL
 
 | Item | Value | Source |
 |---|---|---|
-| Cell, drawn | 4.285 x 5.850 um, 25.07 um2 | layout/namra_array.py |
-| Array with its taps and supply straps, drawn | 6,679.5 um2, 26.09 um2 a bit | layout/namra_array.py |
+| Cell, drawn | 3.670 x 5.850 um, 21.47 um2 | layout/namra_array.py |
+| Array with its taps and supply straps, drawn | 5,752.5 um2, 22.47 um2 a bit | layout/namra_array.py |
 | 8T two-port cell under the same rules, for comparison | 2.280 x 3.680 um, 8.39 um2 | layout/namra_ref8t.py |
 | Periphery | not drawn | |
 
-The cell misses the plan's 12 um2 by a factor of two, set by the wide MN1 and MN4 that the write 1 at fs needs. It is 2.99 times the 8T cell drawn beside it with minimum devices, against the plan's 0.6 at most. The 8T cell is an area reference only and has not been simulated.
+The cell misses the plan's 12 um2 by a factor of two, set by the wide MN1 and MN4 that the write 1 at fs needs. It is 2.56 times the 8T cell drawn beside it with minimum devices, against the plan's 0.6 at most. The 8T cell is an area reference only and has not been simulated.
 
 ## Model
 

@@ -137,3 +137,11 @@ At fs, 1.35 V, 0 C the write fit gave 7.14 ns for a lone write 1 and 8.97 ns for
 ## Sign-off run failed on the project's CI, passed in a clean clone
 
 The project's CI run of commit 5d09950 ended `SIGNOFF FAIL` on its spec check after 5,797 s, and the part of its log that was kept shows no failing item. A clean-clone run of the same commit here (`HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores) passed in 5,523 s with every figure as before. Its bench folders show what was closest to a limit: the model bench at ff took 25 of its 30 minutes and at ss 22, most of it waiting for a macro slot, and the march at fs waited 38 minutes for its first slot and ended after 72 of its 90. The slots were taken by whichever waiter polled first, so a deck that asked early could be passed over again and again. A time-out of a queued macro bench is therefore the likely cause, but the failing item was not seen, so it is not proven. Fix: the slots are given first come first served by a ticket queue (tests/test_slots.py), every bench with a macro deck has 90 minutes as the march has, and `.ci/run` repeats the failing lines at its end so that a cut log still names the item. A clean-clone run with these changes, of commit 54807f0, passed in 5,143 s with the same figures, and its spec check took 4,780 s against 5,232 s before.
+
+## Schematic MN4 was not the drawn MN4
+
+A first write_margin run on row 15 of the whole extracted array at fs wrote no 1 at all, even with a 13 ns bench pulse, while the schematic row wrote with 7.28 ns. The first node that differed was n2: after WWL rose it fell from 1.61 V to 1.08 V in 4 ns on the extracted row against 1.52 V to 0.64 V on the schematic row, with n1 at the same 0.63 V. The schematic had MN4 as one 6 um device, and the layout script drew it as five fingers of 1.2 um, which LVS passes as one parallel device. The kit's models are binned by finger width, and near threshold (fs, 0 C, VGS 0.6 V, VDS 0.7 V) five 1.2 um fingers carry 0.28 uA against 1.02 uA for one 6 um device, so every schematic figure of the write 1 was for a device that was not drawn. Fix: the cell netlist gives MN4 as fingers (w=2.4 m=2), the layout script draws one finger for each of m, and the drawn cell matches the simulated one. On a schematic row at fs, 1.35 V, 0 C, bench pulses gave shortest writes of 8.5 to 9 ns with two 2.4 um fingers (n2 on the shared middle diffusion), 10 to 11 ns with three and 9 to 10 ns with one, so two were drawn. The extracted row is still slower than the schematic row: with two fingers a 12 ns pulse left one cell unwritten (dev runs, fs), since the drawn wiring adds 2.8 fF to n2 and 1.8 fF to n1, 0.3 fF of it between them. A run with every capacitor on n1 and n2 of row 15 left out wrote the loaded word 0x8000 at fs in 8.98 ns against 13.04 ns with them, and one without only the 0.3 fF between n1 and n2 of each cell in 11.48 ns (bisections on the extracted row at fs). The wiring was not what could be cut most. MP1's gate is the largest load on n2 (0.42 x 1 um), and once n2 starts to fall MP1 lifts n1. With MP1 at 0.42/0.5 the loaded word wrote in 10.01 ns and at 0.42/0.3 in 8.32 ns, while MP2 at 0.42/2 (14.13 ns) and MN3 at 0.42/0.5 (13.28 ns) were slower. MP1 is now 0.42/0.3. Its drain then sits left of MN3's, so an li bar joins them, and MN3's wide gate stops short of MP1's diffusion. A stronger MP1 slowed the write 0 at ff, where n2 must rise through MP2 before WWL falls or MP1 lifts n1 back. The cut row's shortest write at ff went from 0.41 ns (MP1 0.42/1) to 0.55 ns, set by the 1-to-0 cells, and MP2 at 0.42/0.5 brought it to 0.36 ns with 9.34 ns at fs (both with every word of write_margin, devices changed in the extracted row). The write window at fs is then 126 mV (write_window, fs), and the cell is 3.670 x 5.850 um (21.47 um2), its width set by MP2's distance from the RWL stack. write_margin now writes row 15 cut from the extracted array, and write_margin_extracted checks that cut against the whole array at fs: both read a shortest write of 13.03 ns there before the MP1 change (dev runs).
+
+## Trim on schematic cells too low for the drawn row at ff
+
+With the drawn cell's MN4 and the shorter MP1, the trim at ff (1.5 V, 27 C on the model) found code 2 passing and chose code 4. At ff, 1.65 V, 70 C that code gives a far-end pulse of 0.317 ns, which left 14 cells of row 15 cut from the extracted array unwritten, while its shortest write lay between 0.33 and 0.47 ns (write_margin, ff, dev run). The model's write side had been fitted on schematic cells, whose writes are shorter than the drawn row's, so the trim chose a code that the drawn cells cannot use. The write fit now runs on the cut row, as write_margin does. Its first run on the cut row stopped at tt with "no passing bound": the far-end cell's n1 fell 0.13 ns after WWL rose in a write 0, yet a 0.53 ns pulse left the cell at 1, because n2 had not risen before WWL fell and the stronger MP1 lifted n1 back, and 0.8 ns wrote it. The bisection's high bound now doubles until it passes, with a known-answer test.
