@@ -33,7 +33,7 @@ The input latches are transparent while their own clocks are low. Each latch gro
 | MP2 | n2 pull-up, gate n1 | 0.42/0.5 |
 | MN2 | read access, RBL to n2, gate RWL | 0.42/0.15 |
 
-MN1 is wide because the write 1 at the write corner (fs, 1.35 V, 0 C) is set by how fast n1 nears its ceiling while MN4 works near threshold. The gdstk script `layout/namra_array.py` draws the cell and the 16 x 16 array, with mirrored neighbours sharing MN3's source (WWL) on one side and MN4's source (VSS) on the other, a p tap and an n tap row on the cell edges, and word lines in met3 and bit lines in met2.
+MN1 is wide because the write 1 at the write corner (fs, 1.35 V, 0 C) is set by how fast n1 nears its ceiling while MN4 works near threshold. The cell netlist gives MN4 as the two fingers that are drawn, because the kit's models are binned by finger width and a 1.2 um finger carries about half the current per um of a 2.4 um one near threshold. MP1 is short because its gate is the largest load on n2 and it lifts n1 once n2 starts to fall, and MP2 is 0.5 um long so that n2 rises in a write 0 at ff before WWL falls. The layout script reads every size, and MN4's finger count, from the cell netlist. The gdstk script `layout/namra_array.py` draws the cell and the 16 x 16 array, with mirrored neighbours sharing MN3's source (WWL) on one side and MN4's source (VSS) on the other, a p tap and an n tap row on the cell edges, and word lines in met3 and bit lines in met2.
 
 | Figure | Value |
 |---|---|
@@ -47,7 +47,7 @@ The plan's cell area of 12 um2 is missed by a factor of two. For the comparison 
 
 ## Clock
 
-The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inputs are captured at the rising edge and must change no earlier than the hold time after it. The write pulse ends with the falling clock at the latest. At fs, 1.35 V, 0 C the code-5 pulse would run 23.8 ns on its own delay (write_pulse_idle, fs), so the clock cuts it at 14.4 ns, which is 1.98 times the loaded row's shortest write of 7.28 ns (write_margin, fs). That passes the largest guard the trim can give, 0.9 P(k+2)/P(k-1) or about 1.56, by 27%. How much of that the array's wiring takes is not measured yet, because write_margin runs on schematic cells. The low phase holds the RBL precharge (0.96 ns at ss) and the output flip-flops.
+The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inputs are captured at the rising edge and must change no earlier than the hold time after it. The write pulse ends with the falling clock at the latest. At fs, 1.35 V, 0 C codes 4 to 7 would run past the falling clock on their own delay, so the clock cuts the trimmed code-6 pulse at 14.4 ns, which is 1.59 times the shortest write of row 15 cut from the extracted array, 9.06 ns (write_margin, fs, CI). The low phase holds the RBL precharge (0.96 ns at ss) and the output flip-flops.
 
 | Input timing, inputs through kit buffers | ss (1.35 V, 70 C) | ff (1.65 V, 70 C) |
 |---|---|---|
@@ -60,34 +60,35 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" in the table below means the clean-clone CI run of commit 54807f0 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/namra.toml`), read from its bench logs and values. It passed in 5,143 s on 8 cores, ending `SIGNOFF OPEN` for namra, with loaded_write_fs its only failing row, and `SIGNOFF PASS` for namra_array. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at the commit named, or, without one, at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8). The circuits are the same in all of these commits. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
+"CI" in the table below means the clean-clone CI run of commit a7141d3 (`.ci/run` in a fresh clone with an empty HOME, which runs `signoff run signoff/namra.toml`), read from its bench logs and values. It passed in 5,972 s on 8 cores, ending `SIGNOFF OPEN` for namra, with loaded_write_fs its only failing row, and `SIGNOFF PASS` for namra_array. The other figures come from `signoff sim signoff/namra.toml BENCH --corner CORNER` at commit c5a24b8 (latch_timing at tt, fs and sf at c0fa2c8), with the previous cell sizes; the input timing does not depend on the cell. The macro benches simulate the transistor periphery from its schematics with junction areas over the array that Magic extracts from the drawn layout with its capacitance. Every bench that rests on the trimmed code (march, write_margin, write_mismatch, energy) first runs the trim at its corner's process, 1.5 V and 27 C. Rows that are not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
 | Bit errors on the full pattern, 1,024 bits, trimmed code | 0 | tt, ss, ff, fs, sf | 0 at each | extracted array | march, CI |
-| Highest unaddressed word line during the march | 200 mV (own) | tt, ss, ff, fs, sf | 47.7, 43.4, 65.3, 39.8, 40.3 mV | extracted array | march, CI |
-| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.746 ns | extracted array | read_access, CI |
-| Energy per simultaneous read-and-write cycle, trimmed code 5 | 8 pJ (stretch 4 pJ) | tt | 7.01 pJ (stretch missed) | extracted array | energy, CI |
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | tt, ss, ff, fs, sf | 2.52, 4.93, 1.87, 1.98, 4.64 (codes 5, 6, 5, 5, 6) | schematic row | write_margin, CI |
-| Model read access against the transistors | 15% | tt, ss, ff, fs, sf | 3.32, 3.12, 3.19, 3.30, 3.86% | model against extracted array | model, CI |
+| Highest unaddressed word line during the march | 200 mV (own) | tt, ss, ff, fs, sf | 43.4, 38.7, 62.4, 35.4, 37.0 mV | extracted array | march, CI |
+| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.737 ns | extracted array | read_access, CI |
+| Energy per simultaneous read-and-write cycle, trimmed code 5 | 8 pJ (stretch 4 pJ) | tt | 7.07 pJ (stretch missed) | extracted array | energy, CI |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | tt, ss, ff, fs, sf | 2.16, 2.34, 1.60, 1.59, 4.15 (codes 5, 5, 5, 6, 6) | row 15 cut from the extracted array | write_margin, CI |
+| Model read access against the transistors | 15% | tt, ss, ff, fs, sf | 1.80, 1.54, 2.33, 1.70, 2.35% | model against extracted array | model, CI |
 | Self-test engine, failed checks and unknown outputs after reset | 0, 0 | | 0, 0 | model in Icarus | bist, CI |
 | Self-test engine after the stock flow, setup and hold slack, routing violations | 0 ns, 0 ns, 0 | slow and fast Liberty | 3.05 ns, 0.130 ns, 0 | sky130hd | bist_flow, CI |
-| Cells of a row left unwritten, 16 mismatch samples, each trimmed | 0 (own) | fs | 0 of 256 | schematic row | write_mismatch, CI |
+| Cells of a row left unwritten, 16 mismatch samples, each trimmed | 0 (own) | fs | 0 of 256 | row 15 cut from the extracted array | write_mismatch, CI |
+| Trimmed pulse over the shortest write, whole extracted array (stretch, own) | 1.2 | fs | 1.59 (shortest write 9.05 ns against 9.06 ns on the cut row) | extracted array | write_margin_extracted, CI |
 | Cells wrong after writes into the row being read | 0 (own) | fs, sf | 0, 0 | extracted array | same_row, CI |
 | Bits of Q changed through a cycle with RE low | 0 (own) | tt, ss, ff | 0, 0, 0 | extracted array | q_hold, CI |
-| Loaded write over lone write, far-end 1 of 0x8000 | 1.10 (own) | fs | 1.30 (open) | schematic row | write_loading, CI |
+| Loaded write over lone write, far-end 1 of 0x8000 | 1.10 (own) | fs | 1.28 (open) | schematic row | write_loading, CI |
 | Input hold | 0.5 ns (own) | tt, ss, ff, fs, sf | 0.130, 0.192, 0.094, 0.166, 0.166 ns | schematic | latch_timing |
-| Read noise margin, worst of 100 mismatch samples | 80 mV | sf, ss | 356, 416 mV | schematic | rnm |
-| Array standby leakage | 1.5 uA | ff | 0.032 uA | schematic | leakage, ff |
-| Write-1 window, n1 ceiling minus MN4/MP2 trip | 60 mV (own) | fs | 175 mV | schematic | write_window, fs |
-| Write-0 margin | 100 mV (own) | sf, ff | 311, 395 mV | schematic | write_window |
-| Read current, MN2 and MN4 | 15 uA (own) | ss | 60.6 uA | schematic | read_column, ss |
-| WWL far-end droop, 8 cells writing 0 | 30 mV (own) | fs | 11.2 mV | schematic | row_decoder, fs |
+| Read noise margin, worst of 100 mismatch samples | 80 mV | sf, ss | 381, 442 mV | schematic | rnm, CI |
+| Array standby leakage | 1.5 uA | ff | 0.030 uA | schematic | leakage, CI |
+| Write-1 window, n1 ceiling minus MN4/MP2 trip | 60 mV (own) | fs | 126 mV | schematic | write_window, CI |
+| Write-0 margin | 100 mV (own) | sf, ff | 356, 462 mV | schematic | write_window, CI |
+| Read current, MN2 and MN4 | 15 uA (own) | ss | 59.8 uA | schematic | read_column, CI |
+| WWL far-end droop, 8 cells writing 0 | 30 mV (own) | fs | 11.4 mV | schematic | row_decoder, CI |
 | CLK to RWL 50% at the far end | 1.5 ns (own) | ss | 0.644 ns | schematic | row_decoder, ss |
-| Pulse change after a 1 us period and an idle cycle | 10% (own) | tt, fs | 0.5%, 5.6% | schematic | write_pulse_idle |
-| Pulse law, least P(k+2)/P(k) | 1.35 (own) | tt | 1.52 | schematic row | trim_sweep, tt |
+| Pulse change after a 1 us period and an idle cycle | 10% (own) | tt, fs | 0.1%, 5.5% | schematic | write_pulse_idle, CI |
+| Pulse law, least P(k+2)/P(k) | 1.35 (own) | tt | 1.52 | row 15 cut from the extracted array | trim_sweep, CI |
 
-In the CI run's write_mismatch every one of the 256 cells was written; the trim chose code 5 in 13 samples and code 6 in 3, and took 270 to 424 s of CPU in each. An earlier clean-clone run, of commit 3114ee4, had failed that bench on the trim's reading of a mismatch header and on the pulse law's fit (see the design failures).
+In the CI run's write_mismatch every one of the 256 cells of the cut row was written; the trim chose code 5 in 6 samples and code 6 in 10, and took 484 to 655 s of CPU in each. An earlier clean-clone run, of commit 3114ee4, had failed that bench on the trim's reading of a mismatch header and on the pulse law's fit (see the design failures).
 
 The same macro benches on the schematic array (`--schematic`, commit c5a24b8, code 5) read 0.430 ns of read access at ss, 6.07 pJ a cycle at tt and a 3.1 mV glitch at tt. That array has junction areas but no wire load, so it is the optimistic one.
 
@@ -95,26 +96,26 @@ The ratio current of a cell writing 0 over a stored 0 is 29.3 uA at tt (write_wi
 
 ### Trim
 
-The trim procedure (`namra/trim.py`) fits the model at the part's process, 1.5 V and 27 C from block runs, steps TRIM up from 0, runs the full march pattern and the loaded words 0x8000 and 0x0001 written over stored 0s on the model in Icarus, and keeps the first passing code plus two, capped at 7. In the CI run it chose these codes (march bench of each corner):
+The trim procedure (`namra/trim.py`) fits the model at the part's process, 1.5 V and 27 C from block runs (its write side on row 15 cut from the extracted array), steps TRIM up from 0, runs the full march pattern and the loaded words 0x8000 and 0x0001 written over stored 0s on the model in Icarus, and keeps the first passing code plus two, capped at 7. In the CI run it chose these codes (march bench of each corner):
 
 | Process | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| First passing code at 1.5 V, 27 C | 3 | 4 | 3 | 3 | 4 |
-| Trimmed code | 5 | 6 | 5 | 5 | 6 |
+| First passing code at 1.5 V, 27 C | 3 | 3 | 3 | 4 | 4 |
+| Trimmed code | 5 | 5 | 5 | 6 | 6 |
 
-One trim took 270 to 424 s of CPU in the CI run, nearly all of it the write fit's row decks, which spend most of their time loading the kit's models.
+One trim took 468 to 595 s of CPU in the CI run, nearly all of it the write fit's row decks. A cut row deck takes about twice the time of a row of 16 schematic cells, for its 240 other MN1 and 8,580 capacitors.
 
 ### Model
 
-`model/namra_macro.sv` is a real-number SystemVerilog model with the macro's ports. The model bench fits it at each corner from block runs (the read column with its extracted RBL wire, the row decoder, the write pulse generator's sweep of codes 0 to 7 and the shortest writes of a row of cells), runs it in Icarus, and compares its read access with the whole transistor macro on the extracted array at the same corner (CI run):
+`model/namra_macro.sv` is a real-number SystemVerilog model with the macro's ports. The model bench fits it at each corner from block runs (the read column with its extracted RBL wire, the row decoder, the write pulse generator's sweep of codes 0 to 7 and the shortest writes of row 15 cut from the extracted array), runs it in Icarus, and compares its read access with the whole transistor macro on the extracted array at the same corner (CI run):
 
 | Corner | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|
-| Model read access (ns) | 0.407 | 0.722 | 0.249 | 0.658 | 0.437 |
-| Transistors, extracted array (ns) | 0.421 | 0.746 | 0.257 | 0.681 | 0.454 |
-| Error (limit 15%) | 3.32% | 3.12% | 3.19% | 3.30% | 3.86% |
+| Model read access (ns) | 0.408 | 0.726 | 0.249 | 0.662 | 0.439 |
+| Transistors, extracted array (ns) | 0.416 | 0.737 | 0.255 | 0.673 | 0.449 |
+| Error (limit 15%) | 1.80% | 1.54% | 2.33% | 1.70% | 2.35% |
 
-The read current comes from the column block's own discharge, since the DC integral counted the sense inverter's Miller peak as RBL load and read 19% slow at sf (see the design failures). The write side is still fitted on a row of schematic cells, not on the extracted array (open in `signoff/pending`).
+The read current comes from the column block's own discharge, since the DC integral counted the sense inverter's Miller peak as RBL load and read 19% slow at sf (see the design failures).
 
 ### Self-test engine
 
@@ -122,13 +123,13 @@ The read current comes from the column block's own discharge, since the DC integ
 
 ### Pulse law
 
-The trim sweep at tt, 1.5 V, 27 C gives these far-end WWL widths (trim_sweep, tt):
+The trim sweep at tt, 1.5 V, 27 C gives these far-end WWL widths on row 15 cut from the extracted array (trim_sweep, CI):
 
 | TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | P (ns) | 0.54 | 0.66 | 0.82 | 1.01 | 1.52 | 2.13 | 3.89 | 13.37 |
 
-The shortest pulse that writes the row (0x0F0F over 0x00FF, then the single 1 of 0x8000 at the far end) is 0.85 ns, and the first code that writes the row is 3, as the trim also finds on the model. At fs the trimmed pulse over the shortest write is 1.98 at 1.35 V, 0 C against 2.44 at the trim point (fs, 1.5 V, 27 C), a tracking of 0.81 against the plan's 0.9, because the clock cuts the pulse there (write_margin, open in `signoff/pending`).
+The shortest pulse that writes row 15 cut from the extracted array (every word of write_margin) is 0.98 ns, and the first code that writes the row is 3, as the trim also finds on the model. At fs, 1.35 V, 0 C the clock cuts the trimmed pulse, so its ratio to the shortest write there does not follow the trim, and its tracking from the trim point is open in `signoff/pending`.
 
 ### Crossings
 
@@ -159,9 +160,9 @@ The full pattern is 65 cycles of 20 ns, split into two decks that start from the
 | same_row | fs, sf | 89, 79 s | 1,374, 1,358 |
 | q_hold | tt, ss, ff | 103, 105, 225 s | 2,081, 1,987, 2,123 |
 
-The trim, the model bench and the self-test flow add to this. In the CI run each trim took 270 to 424 s of CPU, which every march, write_margin and energy corner and each of the 16 write_mismatch samples pays, and each model bench corner adds a macro deck of 285 to 310 s of transient CPU beside its fits. The march decks took 520 to 620 s of transient CPU each under that load. The whole run took 5,143 s on 8 cores and 26,826 s of CPU (user and system, every process it started). The macro decks bound it: about 40 of them queue for the three slots, so in the clean-clone run of commit 5d09950 (5,523 s, 30,642 s of CPU, the same figures), before the slots were given in turn, the march at fs waited 38 minutes for its first slot and the model bench at ff took 25 minutes, most of it queued. The slots are therefore given first come first served, and every bench with a macro deck has 90 minutes for its run, as the march has.
+The trim, the model bench and the self-test flow add to this. In the CI run of a7141d3 each trim took 468 to 655 s of CPU on row 15 cut from the extracted array, which every march, write_margin, write_margin_extracted and energy corner and each of the 16 write_mismatch samples pays, and each model bench corner adds a macro deck of about 250 to 265 s of transient CPU beside its fits. The whole run took 5,972 s on 8 cores and 37,090 s of CPU (user and system, every process it started), against 5,143 s and 26,826 s for commit 54807f0, whose write benches and trim ran on rows of schematic cells. The macro decks bound it: about 40 of them queue for the three slots, which are given first come first served, and every bench with a macro deck has 90 minutes for its run, as the march has.
 
-Before the trim, the model and the engine were added, whole CI runs of commits 5fc52d0 and bf441b6 with the same circuits took 4,084 and 3,076 s on 8 cores (17,377 and 12,697 s of CPU). With them a run needs 26,826 s of CPU, so on 2 cores it cannot take less than about 224 minutes, beyond CI's limit of 120 minutes. Both the 30 minutes on 8 cores and the 90 minutes on 2 are missed and stay open in `signoff/pending`.
+Before the trim, the model and the engine were added, whole CI runs of commits 5fc52d0 and bf441b6 with the same circuits took 4,084 and 3,076 s on 8 cores (17,377 and 12,697 s of CPU). With them a run needs 37,090 s of CPU, so on 2 cores it cannot take less than about 309 minutes, beyond CI's limit of 120 minutes. Both the 30 minutes on 8 cores and the 90 minutes on 2 are missed and stay open in `signoff/pending`.
 
 A simultaneous cycle at tt on the schematic array (`make plots`), writing 0x5555 into row 1 while row 0 (all ones) is read:
 

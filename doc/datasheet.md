@@ -4,7 +4,7 @@ NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) 
 
 A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit 54807f0, `signoff run signoff/namra.toml`, 5,143 s on 8 cores, the same figures as the run of 5d09950) or from `signoff sim signoff/namra.toml BENCH --corner CORNER` runs of single benches at commits c0fa2c8 to ba9432d. The circuits are the same in all of these commits and in c5a24b8.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit a7141d3, `signoff run signoff/namra.toml`, 5,972 s on 8 cores) or from `signoff sim signoff/namra.toml BENCH --corner CORNER` runs of single benches at commits c0fa2c8 to ba9432d, which had the previous cell sizes (MN4 as one 6 um device, MP1 and MP2 0.42/1) and are marked where they matter.
 
 ## Corners
 
@@ -43,14 +43,14 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 | Hold, read inputs (ns) | 0.107 | 0.148 | 0.078 | 0.127 | 0.140 | latch_timing, schematic |
 | Hold, write inputs (ns) | 0.130 | 0.192 | 0.094 | 0.166 | 0.166 | latch_timing, schematic |
 | CLK to far-end RWL 50% (ns) | 0.422 | 0.644 | 0.304 | 0.555 | 0.531 | model bench read fit, schematic |
-| Read access (ns) | 0.421 | 0.746 | 0.257 | 0.681 | 0.454 | model bench, extracted array |
+| Read access (ns) | 0.416 | 0.737 | 0.255 | 0.673 | 0.449 | model bench, extracted array |
 | RBL precharge to 95% of VDD (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | read_column, schematic |
-| Clock high, needed by the trimmed write (ns) | 3.6 (code 5) | 12.8 (code 6) | 1.6 (code 5) | 16.4, cut (code 5) | 5.8 (code 6) | model bench write fit, schematic row |
+| Clock high, needed by the trimmed write (ns) | 3.6 (code 5) | 7.9 (code 5) | 1.6 (code 5) | 16.4, cut (code 6) | 5.8 (code 6) | model bench write fit, row 15 cut from the extracted array |
 | Shortest period run | 20 | 20 | 20 | 20 | 20 | march, extracted array |
 
 The setup and hold at ss and ff come from runs at commit c5a24b8, the others from single-bench runs at commit c0fa2c8. The RWL delay, read access and clock high come from the model bench of the CI run. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
 
-The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C the code-5 pulse would run 23.8 ns on its own delay (write_pulse_idle, fs), so the falling clock ends it at about 14.4 ns. That cut pulse is still 1.98 times the shortest write of the loaded word 0x8000 (write_margin, fs, schematic row). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-6 pulse at about 14.4 ns. That cut pulse is 1.59 times the shortest write of row 15 cut from the extracted array (write_margin, fs), and the whole extracted array gives the same 1.59 (write_margin_extracted, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
 
 ## Write pulse and trim
 
@@ -59,25 +59,26 @@ The write pulse at TRIM code k follows P(k) = F + S / (a + 7 - k), because the e
 | Process | First passing code | Trimmed code | Run |
 |---|---|---|---|
 | tt | 3 | 5 | march, tt |
-| ss | 4 | 6 | march, ss |
+| ss | 3 | 5 | march, ss |
 | ff | 3 | 5 | march, ff |
-| fs | 3 | 5 | march, fs |
+| fs | 4 | 6 | march, fs |
 | sf | 4 | 6 | march, sf |
 
-The pulse law measured at each corner's own supply and temperature, at the far-end WWL of a row of 16 schematic cells:
+The pulse law measured at each corner's own supply and temperature, at the far-end WWL of row 15 cut from the extracted array (model bench write fit):
 
 ![Pulse law at each corner](pulse_law.png)
 
-At ff, 1.65 V, 70 C codes 0 to 2 give no WWL pulse at all, because the starved delay ends before the start stage that cancels the fixed delay. Those codes are below the shortest write anyway, so the trim's search still starts from a failure there.
+At ff, 1.65 V, 70 C codes 0 to 3 give no WWL pulse at all, because the starved delay ends before the start stage that cancels the fixed delay. Those codes are below the shortest write anyway, so the trim's search still starts from a failure there.
 
 | Figure | Limit | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|---|
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.52 | 4.93 | 1.87 | 1.98 | 4.64 | write_margin at the trimmed code, schematic row (CI run) |
-| Shortest write, 0 to 1, lone cell (ns) | | 0.751 | 2.701 | 0.257 | 7.137 | 0.956 | model bench write fit, schematic row |
-| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.996 | 3.221 | 0.319 | 8.965 | 1.203 | model bench write fit, schematic row |
-| Shortest write, 1 to 0 (ns) | | 0.294 | 0.363 | 0.226 | 0.360 | 0.272 | model bench write fit, schematic row |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.16 | 2.34 | 1.60 | 1.59 | 4.15 | write_margin at the trimmed code, row 15 cut from the extracted array (CI run) |
+| Shortest write of the row, every word of write_margin (ns) | | 0.983 | 2.508 | 0.352 | 9.055 | 1.001 | write_margin, row 15 cut from the extracted array (CI run) |
+| Shortest write, 0 to 1, lone cell (ns) | | 0.775 | 2.349 | 0.294 | 8.044 | 0.865 | model bench write fit, cut extracted row |
+| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 1.007 | 2.792 | 0.340 | 10.154 | 1.070 | model bench write fit, cut extracted row |
+| Shortest write, 1 to 0 (ns) | | 0.283 | 0.487 | 0.258 | 0.445 | 0.348 | model bench write fit, cut extracted row |
 
-The write fit's shortest writes at fs (7.14 ns lone, 8.97 ns loaded) are longer than those of write_loading at fs (5.62 and 7.30 ns), whose bisection runs inside the full write sequence. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, so it takes a slow completed write for a failure and reads long. The trimmed pulse at fs (14.4 ns, cut) exceeds both. A fit that checks at the end of the cycle reads 5.62 and 7.30 ns at fs, as write_loading does, but it also reads the ff trim point's loaded write shorter, so the trim picks code 4 at ff. At ff, 1.65 V, 70 C that code's pulse is only 1.04 times the row's shortest write (write_margin, ff, clean-clone run of 6896aa5), because the low codes lose their pulse there. The fit therefore keeps the early check until the pulse generator's start stage tracks its starved delay (see the design failures).
+The write fit's loaded write at fs (10.15 ns) is longer than the row's shortest write in write_margin at fs (9.06 ns), on the same cut row. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, and write_margin checks it at the end of the cycle, so the fit takes a slow completed write for a failure and reads long. The trimmed pulse at fs (14.4 ns, cut) exceeds both. A fit that checked at the end of the cycle moved the ff trim to a code whose pulse at ff, 1.65 V, 70 C missed the 1.2 ratio with the previous cell (write_margin, ff, clean-clone run of 6896aa5), because the low codes lose their pulse there, so the fit keeps the early check until the pulse generator's start stage tracks its starved delay (see the design failures).
 
 The replica bias is always on and settles within 1% of its final level 226 ns after the supply ramp at tt, 530 ns at ss and 912 ns at fs (`python3 doc/wakeup.py tt fs ss`, schematic). The first write should therefore come at least 1 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.5% at tt and 5.6% at fs (write_pulse_idle).
 
@@ -85,11 +86,11 @@ The replica bias is always on and settles within 1% of its final level 226 ns af
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.01 pJ | tt | energy, extracted array, trimmed code 5 (CI run) |
-| Energy per cycle, same bench | | 6.07 pJ | tt | energy, schematic array, code 5 (commit c5a24b8) |
-| Array standby leakage, clock stopped low | 1.5 uA | 0.032 uA | ff | leakage, schematic (build/ds runs at commit ba9432d) |
-| Array standby leakage | | 0.0035, 0.0037, 0.0028, 0.019 uA | tt, ss, fs, sf | leakage, schematic |
-| Whole macro standby current, clock stopped low | | 34.9 uA | ff | `python3 doc/standby.py ff`, schematic |
+| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.07 pJ | tt | energy, extracted array, trimmed code 5 (CI run) |
+| Energy per cycle, same bench | | 6.07 pJ | tt | energy, schematic array of the previous cell sizes, code 5 (commit c5a24b8) |
+| Array standby leakage, clock stopped low | 1.5 uA | 0.030 uA | ff | leakage, schematic (CI run) |
+| Array standby leakage | | 0.0035, 0.0037, 0.0028, 0.019 uA | tt, ss, fs, sf | leakage, schematic, with MP1 0.42/1 and MP2 0.42/1 (build/ds runs at commit ba9432d, not rerun) |
+| Whole macro standby current, clock stopped low | | 34.9 uA | ff | `python3 doc/standby.py ff`, schematic, previous cell sizes (not rerun) |
 
 The whole macro draws about a thousand times the array's standby current. The always-on replica bias and the leaker on the starved stage's foot node of the write pulse generator draw current by design (2.9 uA with CLK low at tt, write_pulse_idle), but the split of the rest between the blocks has not been measured.
 
@@ -99,8 +100,8 @@ The read noise margin is taken on one schematic cell with the RWL on and the RBL
 
 | Corner | Worst | Best | Limit | Source |
 |---|---|---|---|---|
-| sf | 356 mV | 382 mV | 80 mV | rnm, 100 samples, schematic |
-| ss | 416 mV | 439 mV | 80 mV | rnm, 100 samples, schematic |
+| sf | 381 mV | 420 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
+| ss | 442 mV | 481 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
 
 ![Read noise margin over mismatch](rnm.png)
 
@@ -117,19 +118,18 @@ The cell misses the plan's 12 um2 by a factor of two, set by the wide MN1 and MN
 
 ## Model
 
-model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports. A write completes in a cell only if the pulse P(TRIM), cut at the falling clock, reaches that cell's shortest writing pulse. A 1 written over a 0 needs longer the more cells of the word are written 0, since their ratio currents droop the word line. The read access is the RWL delay, then the RBL discharge C dV / I from the fitted RBL capacitance, read and keeper currents down to the sense trip, then the sense delay. The model bench (namra/model_run.py) fits these parameters at each corner from block runs of the read column, the row decoder, the write pulse generator with its trim sweep and a row of cells, runs the model in Icarus, and compares its read access with the transistor macro on the extracted array at the same corner. No model parameter is taken from the read access that it is compared with.
+model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports. A write completes in a cell only if the pulse P(TRIM), cut at the falling clock, reaches that cell's shortest writing pulse. A 1 written over a 0 needs longer the more cells of the word are written 0, since their ratio currents droop the word line. The read access is the RWL delay, then the RBL discharge C dV / I from the fitted RBL capacitance, read and keeper currents down to the sense trip, then the sense delay. The model bench (namra/model_run.py) fits these parameters at each corner from block runs of the read column, the row decoder, the write pulse generator with its trim sweep and row 15 cut from the extracted array, runs the model in Icarus, and compares its read access with the transistor macro on the extracted array at the same corner. No model parameter is taken from the read access that it is compared with.
 
 | Corner | Model read access | Transistors, extracted array | Error | Limit |
 |---|---|---|---|---|
-| tt | 0.407 ns | 0.421 ns | 3.32% | 15% |
-| ss | 0.722 ns | 0.746 ns | 3.12% | 15% |
-| ff | 0.249 ns | 0.257 ns | 3.19% | 15% |
-| fs | 0.658 ns | 0.681 ns | 3.30% | 15% |
-| sf | 0.437 ns | 0.454 ns | 3.86% | 15% |
+| tt | 0.408 ns | 0.416 ns | 1.80% | 15% |
+| ss | 0.726 ns | 0.737 ns | 1.54% | 15% |
+| ff | 0.249 ns | 0.255 ns | 2.33% | 15% |
+| fs | 0.662 ns | 0.673 ns | 1.70% | 15% |
+| sf | 0.439 ns | 0.449 ns | 2.35% | 15% |
 
 ![Read access over the corners](read_access.png)
 
-The write fit still runs on a row of schematic cells, not on the extracted array (open in signoff/pending).
 
 ## Self-test engine
 
