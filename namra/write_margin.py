@@ -9,9 +9,11 @@ taken at 50% of the far-end WWL: the trimmed one from the write pulse generator,
 one from a bench pulse on the decoder's enable whose width a bracketing bisection sets.
 
 Three rows can be written. write_margin, write_mismatch, trim_sweep and the trim's fit write
-row 15 cut from the extracted array that signoff supplies: its 16 drawn cells with every wire
-capacitance of the extraction, the other rows' MN1 kept as the junction load on WBL, and every
-other node of those rows, which holds still, taken as ground for the capacitance to it.
+row 15 cut from the extracted array that signoff supplies: its 16 drawn cells with every
+extracted capacitor that touches them or the array's lines, the other rows' MN1 kept as the
+junction load on WBL, and every other node of those rows, which holds still, taken as ground for
+the capacitance to it. The cut and the whole array agree at fs (write_margin_extracted); no other
+corner compares them.
 write_margin_extracted writes row 15 of the whole extracted array (the other rows holding a
 checkerboard), at about 240 s and 3.2 GB a deck. write_loading writes a row of schematic cells.
 """
@@ -56,9 +58,9 @@ def cell(column, array=False):
 def array_row(cells, row=ROW):
     """namra_array_row: the flat namra_array of a signoff netlist cut down to one row.
 
-    The row's devices and every capacitor stay. Of the other rows only MN1 stays, gate on its WWL,
-    drain on WBL and n1 at ground; their other nodes hold still in a write, so a capacitor to them
-    goes to ground, and one between two of them is left out.
+    The row's devices and every capacitor on the row or the array's lines stay. Of the other rows
+    only MN1 stays, gate on its WWL, drain on WBL and n1 at ground; their other nodes hold still in
+    a write, so a capacitor to them goes to ground, and one between two of them is left out.
     """
     match = re.search(r"^\.subckt\s+namra_array\b(.*?)^\.ends", cells, re.I | re.M | re.S)
     if not match or not macro_run.extracted_array(cells):
