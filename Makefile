@@ -3,10 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march trim model sizing netlists plots gds crossings bist flow
+.PHONY: test pytest generated signoff march trim model sizing netlists plots gds extraction crossings bist flow
 
 GDS := build/gds/namra_array.gds
 REF8T_GDS := build/gds/namra_ref8t.gds
+REDUCED := build/reduced/namra_array.spice
 # sign-off jobs follow the machine, at most six
 JOBS := $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 
@@ -23,12 +24,9 @@ generated:
 	diff -q $$tmp/namra_array.sp spice/namra_array.sp && \
 	diff -q $$tmp/read_access.sp benches/read_access.sp && \
 	diff -q $$tmp/energy.sp benches/energy.sp && \
-	diff -q $$tmp/same_row.sp benches/same_row.sp && \
-	$(PYTHON) benches/q_hold.py $$tmp/q_hold.sp && \
-	diff -q $$tmp/q_hold.sp benches/q_hold.sp && \
 	rm -rf $$tmp && echo "generated files match their generators"
 
-signoff: gds
+signoff: gds extraction
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -37,12 +35,21 @@ gds: $(GDS) $(REF8T_GDS)
 $(GDS): layout/namra_array.py spice/namra_bitcell.sp
 	$(PYTHON) layout/namra_array.py $@
 
+# the reduced extraction that namra.toml signs off on
+extraction: $(REDUCED)
+
+# Magic's extraction comes from the array's own configuration, because namra.toml's extract
+# returns the reduced netlist once its namra_array names it
+$(REDUCED): $(GDS) namra/extraction.py
+	signoff extract signoff/namra_array.toml namra_array
+	$(PYTHON) namra/extraction.py build/extracted/namra_array.spice $@
+
 # 8T two-port cell drawn under the same rules, the area reference
 $(REF8T_GDS): layout/namra_ref8t.py layout/namra_array.py spice/namra_bitcell.sp
 	$(PYTHON) layout/namra_ref8t.py $@
 
-# the march runs about 15 minutes; its decks report their start and end in progress.log
-march:
+# the march runs about 20 minutes, its trim and then one deck that reports its start and end in progress.log
+march: extraction
 	@rm -rf build/march
 	@signoff sim signoff/namra.toml march --corner tt --out build/march & sim=$$!; \
 	tail -n +1 -F --pid=$$sim build/march/spec/march/tt/progress.log 2>/dev/null; wait $$sim
@@ -53,16 +60,15 @@ bist:
 flow:
 	signoff sim signoff/namra.toml bist_flow --out build/bist_flow
 
-trim:
+trim: extraction
 	signoff sim signoff/namra.toml trim --corner tt --out build/trim_tt
 
-model: gds
+model: extraction
 	signoff sim signoff/namra.toml model --corner tt --out build/model_tt
 
 netlists:
 	$(PYTHON) spice/namra_array.py
 	$(PYTHON) namra/decks.py
-	$(PYTHON) benches/q_hold.py
 
 sizing:
 	$(PYTHON) sizing/gmid.py

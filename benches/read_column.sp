@@ -1,6 +1,6 @@
 * read_column: one column of 16 cells with its read column and write driver
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * rows 1 to 14 store fill, row 0 stores 0 and row 15 stores 1
 .param fill=0

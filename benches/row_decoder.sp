@@ -1,6 +1,6 @@
 * row_decoder: read and write row decoders behind the input latches, with word-line loads
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {vdd}
 

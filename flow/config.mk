@@ -17,5 +17,5 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v35.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v65.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-export NUM_CORES = 2
+export NUM_CORES := $(shell nproc)
 export OR_SEED   = 1

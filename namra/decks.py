@@ -24,6 +24,13 @@ SEED = 7             # fixed stand-in for the unknown power-up contents
 # point from 378 s to 130 s and 5 ns of transient from 7.1 s to 2.7 s against Sparse 1.3.
 OP_OPTIONS = "option gminsteps=0 klu"
 
+# The macro benches skip the operating point and start the transient from .ic (tran ... uic).
+# Every bistable node is set, and every node of the write pulse from its own operating point
+# (bias.spice, written by namra/macro_run.py), since the replica bias's 1 pF settles over
+# microseconds from 0 V.
+START_OPTIONS = "option klu"
+BIAS_INCLUDE = ".include bias.spice"
+
 
 def rise(cycle):
     return LOW_FIRST + PERIOD * cycle
@@ -58,10 +65,11 @@ def random_contents(seed=SEED):
     return {row: rng.getrandbits(vectors.WIDTH) for row in range(vectors.ROWS)}
 
 
-def stimulus(cycles, contents, trim=TRIM_CODE):
-    """Clock, inputs through kit buffers, the macro on its own supply, and .ic for the cells.
+def stimulus(cycles, contents, trim=TRIM_CODE, bias=False):
+    """Clock, inputs through kit buffers, the macro on its own supply, and .ic for every bistable node.
 
-    An idle cycle follows the table, so the last rising edge reads and writes nothing.
+    An idle cycle follows the table, so the last rising edge reads and writes nothing. With bias the
+    deck also takes the write pulse's .ic from bias.spice, as a deck run with uic needs.
     """
     driven = list(cycles) + [vectors.Cycle(None, None, None)]
     count = len(driven)
@@ -121,6 +129,7 @@ def stimulus(cycles, contents, trim=TRIM_CODE):
     lines += [f"Cq{b} q{b} 0 5f" for b in range(vectors.WIDTH)]
     lines.append("")
 
+    lines.append("* cells")
     ic = []
     for row in range(vectors.ROWS):
         for bit in range(vectors.WIDTH):
@@ -128,17 +137,64 @@ def stimulus(cycles, contents, trim=TRIM_CODE):
             ic.append(f"v(xm.xarr.xr{row}c{bit}.n1)={level(one)} v(xm.xarr.xr{row}c{bit}.n2)={level(not one)}")
     for start in range(0, len(ic), 4):
         lines.append(".ic " + " ".join(ic[start:start + 4]))
+    lines += start_state({name: values[0] for name, values in inputs.items()})
+    if bias:
+        lines.append("* write pulse and its replica bias, from their own operating point")
+        lines.append(BIAS_INCLUDE)
     lines.append("")
     return lines, rise(count) - 1.0
 
 
-PARTS = [(0, 32), (32, 65)]
+LATCHES = {"we": "xclk.xlwe", "re": "xclk.xlre",
+           **{f"wa{bit}": f"xclk.xlwa{bit}" for bit in range(4)},
+           **{f"ra{bit}": f"xclk.xlra{bit}" for bit in range(4)},
+           **{f"wd{bit}": f"xwd{bit}" for bit in range(vectors.WIDTH)}}
+
+
+def start_state(first):
+    """.ic of the latches, output flip-flops, sense and keeper nodes before the first edge.
+
+    first: level of each input in the first cycle. The latches are open while CLK is low, so they hold
+    their inputs; each flip-flop holds Q low, and each RBL is precharged with its sense output low.
+    """
+    lines = ["* input and data latches, open before the first edge"]
+    for name, path in LATCHES.items():
+        bit = first[name]
+        lines.append(f".ic v(xm.{path}.store)={level(bit)} v(xm.{path}.store_b)={level(not bit)} "
+                     f"v(xm.{path}.feedback)={level(bit)}")
+    lines.append("* output flip-flops holding Q low, RBL precharged and kept")
+    for column in range(vectors.WIDTH):
+        flop = f"xm.xrc{column}"
+        lines.append(f".ic v({flop}.master)=0 v({flop}.master_b)={{vdd}} v({flop}.master_f)=0 "
+                     f"v({flop}.slave)={{vdd}} v({flop}.slave_b)=0 v({flop}.slave_f)={{vdd}}")
+        lines.append(f".ic v(xm.rbl{column})={{vdd}} v({flop}.sense)=0")
+    return lines
+
+
 MARCH_STEP = "200p"     # largest time step; 500p took fewer points but more CPU at tt
 WORDLINES = [f"wwl{r}" for r in range(vectors.ROWS)] + [f"rwl{r}" for r in range(vectors.ROWS)]
 
+# Cycles run after the march and its compare of every cell, for the output flip-flops and the
+# same-row write. The march leaves the checkerboard, so the two reads around the cycle with RE low
+# return complementary words, row 6 is cleared so that 0x8000 goes over zeros, and the same-row
+# write of row 5 flips every cell.
+Q_HOLD = [
+    vectors.Cycle(7, 0x0F0F, 3),
+    vectors.Cycle(9, 0xF0F0, None),
+    vectors.Cycle(None, None, 12),
+]
+SAME_ROW_TAIL = [
+    vectors.Cycle(6, 0x0000, None),
+    vectors.Cycle(5, 0x5555, 5),
+    vectors.Cycle(6, 0x8000, 6),
+    vectors.Cycle(None, None, 5),
+    vectors.Cycle(None, None, 6),
+]
+IDLE = vectors.Cycle(None, None, None)
+
 
 def wordline_busy(part):
-    """Local cycles that address each word line of a deck."""
+    """Cycles that address each word line."""
     busy = {name: [] for name in WORDLINES}
     for local, cycle in enumerate(part):
         if cycle.write_row is not None:
@@ -149,54 +205,72 @@ def wordline_busy(part):
 
 
 def edges(part):
-    """Rising CLK edges of a deck's cycles and of the idle cycle after them."""
+    """Rising CLK edges of the cycles and of the idle cycle after them."""
     return [rise(local) for local in range(len(part) + 1)]
 
 
-def contents_before(cycles, first):
-    """Expected contents at the start of cycle first; the power-up pattern before any write."""
-    contents = random_contents()
-    for cycle in cycles[:first]:
-        if cycle.write_row is not None:
-            contents[cycle.write_row] = cycle.write_data
-    return contents
+def march_table(cycles):
+    """The march, its idle cycle, the Q-hold cycles and the same-row cycles, with the first cycle of each."""
+    table = list(cycles) + [IDLE] + Q_HOLD + SAME_ROW_TAIL
+    marks = {"q_hold": len(cycles) + 1, "same_row": len(cycles) + 1 + len(Q_HOLD)}
+    vectors.check(table, same_row=True)
+    return table, marks
 
 
-def march_part(cycles, first, last, trim=TRIM_CODE):
-    """One deck of the march: cycles first..last-1, started from the expected contents by .ic.
+def march_compare_time(cycles):
+    """When every cell is compared after the march: late in its idle cycle, as at the end of a deck."""
+    return rise(len(cycles) + 1) - 1.5
 
-    It samples Q of every read and, at its end, n1 of every cell, so a write or a disturb that
-    fails late in the deck is caught here and not hidden by the next deck's .ic.
+
+def held_window(marks):
+    """Q must keep the first Q-hold read from just after its falling edge to the third falling edge."""
+    first = marks["q_hold"]
+    return rise(first) + HIGH + 4, rise(first + 2) + HIGH
+
+
+def march_deck(cycles, trim=TRIM_CODE):
+    """The whole march in one deck from the power-up contents by .ic, then the Q-hold and same-row cycles.
+
+    Q of every read is sampled, every n1 is sampled after the march's idle cycle and again at the
+    end, and Q is bounded through the cycle with RE low.
     """
-    reads, _ = vectors.expected(cycles)
-    part = cycles[first:last]
-    head = [f"* march cycles {first} to {last - 1}: whole macro, simultaneous read and write",
-            "* generated by namra/decks.py from the cycle table in namra/vectors.py", ""]
-    body, stop = stimulus(part, contents_before(cycles, first), trim)
+    table, marks = march_table(cycles)
+    reads, _ = vectors.expected(table, same_row=True)
+    head = ["* march: whole macro, simultaneous read and write over the full pattern, then Q hold and same-row writes",
+            "* generated by namra/decks.py from the cycle tables in namra/vectors.py and namra/decks.py", ""]
+    body, stop = stimulus(table, random_contents(), trim, bias=True)
     lines = head + body
     q = " ".join(f"q{b}" for b in range(vectors.WIDTH))
-    lines += [".control", "set num_threads=1", "option method=gear reltol=2e-3", OP_OPTIONS,
-              "save vdd clk " + q + " " + " ".join(f"xm.wwl{r} xm.rwl{r}" for r in range(vectors.ROWS))
-              + " " + " ".join(f"xm.xarr.xr{r}c{b}.n1" for r in range(vectors.ROWS) for b in range(vectors.WIDTH)),
-              f"tran {MARCH_STEP} {stop:g}n", "rusage tranpoints trantime", ""]
+    cells = " ".join(f"xm.xarr.xr{r}c{b}.n1" for r in range(vectors.ROWS) for b in range(vectors.WIDTH))
+    lines += [".control", "set num_threads=1", "option method=gear reltol=2e-3", START_OPTIONS,
+              "save vdd clk " + q + " " + " ".join(f"xm.wwl{r} xm.rwl{r}" for r in range(vectors.ROWS)) + " " + cells,
+              f"tran {MARCH_STEP} {stop:g}n uic", "rusage tranpoints trantime", ""]
 
     # read data, sampled late in the next cycle's high phase; Q changes after the falling edge
     lines.append("* read data")
     lines.append("meas tran vdd_level find v(vdd) at=1n")
     lines.append("echo \"vdd $&vdd_level\" > levels.txt")
-    for local, cycle in enumerate(range(first, last)):
-        if reads[cycle] is None:
+    for cycle, word in enumerate(reads):
+        if word is None:
             continue
-        t = rise(local) + PERIOD * 1.4
+        t = rise(cycle) + PERIOD * 1.4
         for bit in range(vectors.WIDTH):
             lines.append(f"meas tran q_{cycle}_{bit} find v(q{bit}) at={t:g}n")
             lines.append(f"echo \"q {cycle} {bit} $&q_{cycle}_{bit}\" >> levels.txt")
 
-    lines.append("* contents at the end of the deck")
-    for row in range(vectors.ROWS):
-        for bit in range(vectors.WIDTH):
-            lines.append(f"meas tran c_{row}_{bit} find v(xm.xarr.xr{row}c{bit}.n1) at={stop - 0.5:g}n")
-            lines.append(f"echo \"n1 {row} {bit} $&c_{row}_{bit}\" >> levels.txt")
+    lines.append("* Q through the cycle with RE low")
+    held_from, held_to = held_window(marks)
+    for bit in range(vectors.WIDTH):
+        lines.append(f"meas tran qmin_{bit} min v(q{bit}) from={held_from:g}n to={held_to:g}n")
+        lines.append(f"meas tran qmax_{bit} max v(q{bit}) from={held_from:g}n to={held_to:g}n")
+        lines.append(f"echo \"held {bit} $&qmin_{bit} $&qmax_{bit}\" >> levels.txt")
+
+    for label, t in (("n1", march_compare_time(cycles)), ("end", stop - 0.5)):
+        lines.append(f"* every cell at {t:g} ns")
+        for row in range(vectors.ROWS):
+            for bit in range(vectors.WIDTH):
+                lines.append(f"meas tran {label}_{row}_{bit} find v(xm.xarr.xr{row}c{bit}.n1) at={t:g}n")
+                lines.append(f"echo \"{label} {row} {bit} $&{label}_{row}_{bit}\" >> levels.txt")
 
     # word lines for the glitch measure, which follows each line's own pulse
     lines.append("wrdata wordlines.txt " + " ".join(f"xm.{name}" for name in WORDLINES))
@@ -212,9 +286,9 @@ READ_ACCESS = [
 ]
 
 
-def read_access_windows():
-    """(start, end, bit, cycle) of each read in the read_access deck, one window per high phase."""
-    reads, _ = vectors.expected(READ_ACCESS, read_access_contents())
+def read_access_windows(cycles=READ_ACCESS):
+    """(start, end, bit, cycle) of each read in a read_access deck, one window per high phase."""
+    reads, _ = vectors.expected(cycles, read_access_contents())
     windows = []
     for cycle, word in enumerate(reads):
         if word is not None:
@@ -227,15 +301,27 @@ def read_access_contents():
     return {row: 0x0000 if row == 0 else 0xFFFF for row in range(vectors.ROWS)}
 
 
-def read_access():
-    head = ["* read_access: whole macro, reads of 1 from the far row timed each in its own window",
-            "* generated by namra/decks.py, do not edit", ""]
-    body, stop = stimulus(READ_ACCESS, read_access_contents())
+def read_access(cycles=READ_ACCESS, title="read_access: whole macro, reads of 1 from the far row timed each in its own window",
+                end=None):
+    """The read_access deck of cycles, run to end (ns) or through the idle cycle after them."""
+    head = [f"* {title}", "* generated by namra/decks.py, do not edit", ""]
+    body, stop = stimulus(cycles, read_access_contents(), bias=True)
+    stop = end or stop
     senses = " ".join(f"xm.xrc{c}.sense" for c in range(vectors.WIDTH))
-    lines = head + body + [".control", "set num_threads=1", "option method=gear", OP_OPTIONS,
-                           f"save xm.rwl0 xm.rwl15 {senses}", f"tran 20p {stop:g}n", "rusage tranpoints trantime",
+    lines = head + body + [".control", "set num_threads=1", "option method=gear", START_OPTIONS,
+                           f"save xm.rwl0 xm.rwl15 {senses}", f"tran 20p {stop:g}n uic", "rusage tranpoints trantime",
                            f"wrdata access.txt xm.rwl0 xm.rwl15 {senses}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# The model bench's transistor read: a read of 0 that must hold, then the read of 1 from the far row,
+# run to just past the last read's window.
+MODEL_ACCESS = READ_ACCESS[:2]
+
+
+def model_access():
+    end = read_access_windows(MODEL_ACCESS)[-1][1] + 0.5
+    return read_access(MODEL_ACCESS, "model read: whole macro, a read of 0, then a read of 1 from the far row", end)
 
 
 ENERGY_WARMUP = 2
@@ -252,12 +338,12 @@ def energy():
     head = ["* energy: whole macro, simultaneous read and write on the checkerboard, VDD energy over eight cycles",
             "* generated by namra/decks.py, do not edit", ""]
     contents = {row: vectors.checkerboard(row) for row in range(vectors.ROWS)}
-    body, stop = stimulus(energy_cycles(), contents, trim=None)
+    body, stop = stimulus(energy_cycles(), contents, trim=None, bias=True)
     start = rise(ENERGY_WARMUP) - 1.0
     end = start + PERIOD * ENERGY_CYCLES
     lines = head + body
-    lines += [".control", "set num_threads=1", "option method=gear", OP_OPTIONS,
-              "save i(vddm) vdd", f"tran 100p {end + 1:g}n", "rusage tranpoints trantime",
+    lines += [".control", "set num_threads=1", "option method=gear", START_OPTIONS,
+              "save i(vddm) vdd", f"tran 100p {end + 1:g}n uic", "rusage tranpoints trantime",
               f"meas tran charge integ i(vddm) from={start:g}n to={end:g}n",
               "meas tran supply find v(vdd) at=1n",
               f"let e_pj = -1e12*charge*supply/{ENERGY_CYCLES}",
@@ -265,63 +351,10 @@ def energy():
     return "\n".join(lines)
 
 
-SAME_ROW = [
-    vectors.Cycle(5, 0xAAAA, 5),
-    vectors.Cycle(6, 0x8000, 6),
-    vectors.Cycle(None, None, 5),
-    vectors.Cycle(None, None, 6),
-]
-
-
-def same_row_contents():
-    # row 5 flips every cell, row 6 takes a single 1 over zeros, the slowest word to write
-    contents = {row: vectors.checkerboard(row) for row in range(vectors.ROWS)}
-    contents[6] = 0x0000
-    return contents
-
-
-def same_row():
-    """Whole macro: two cycles that read the row they write, then reads of both rows and every cell checked.
-
-    The read data of a same-row cycle is undefined, so only the later reads and the contents count.
-    """
-    head = ["* same_row: whole macro, writes into the row being read, then every cell checked",
-            "* generated by namra/decks.py, do not edit", ""]
-    reads, contents = vectors.expected(SAME_ROW, same_row_contents(), same_row=True)
-    body, stop = stimulus(SAME_ROW, same_row_contents())
-    q = " ".join(f"q{b}" for b in range(vectors.WIDTH))
-    lines = head + body + [".control", "set num_threads=1", "option method=gear reltol=2e-3", OP_OPTIONS,
-                           "save vdd " + q + " " + " ".join(f"xm.xarr.xr{r}c{b}.n1" for r in range(vectors.ROWS) for b in range(vectors.WIDTH)),
-                           f"tran 100p {stop:g}n", "rusage tranpoints trantime",
-                           "meas tran vdd_level find v(vdd) at=1n",
-                           "let read_errors = 0", "let cell_errors = 0"]
-
-    # reads after the same-row cycles
-    for cycle, word in enumerate(reads):
-        if word is None:
-            continue
-        t = rise(cycle) + PERIOD * 1.4
-        for bit in range(vectors.WIDTH):
-            name = f"q_{cycle}_{bit}"
-            lines.append(f"meas tran {name} find v(q{bit}) at={t:g}n")
-            lines.append(f"let read_errors = read_errors + ({name} {'lt 0.7' if (word >> bit) & 1 else 'gt 0.3'}*vdd_level)")
-
-    # every cell at the end
-    for row in range(vectors.ROWS):
-        for bit in range(vectors.WIDTH):
-            name = f"c_{row}_{bit}"
-            lines.append(f"meas tran {name} find v(xm.xarr.xr{row}c{bit}.n1) at={stop - 0.5:g}n")
-            lines.append(f"let cell_errors = cell_errors + ({name} {'lt 0.7' if (contents[row] >> bit) & 1 else 'gt 0.3'}*vdd_level)")
-    lines += ["echo \"figure read_errors = $&read_errors\"", "echo \"figure cell_errors = $&cell_errors\"",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def main():
     benches = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parents[1] / "benches"
     (benches / "read_access.sp").write_text(read_access())
     (benches / "energy.sp").write_text(energy())
-    (benches / "same_row.sp").write_text(same_row())
 
 
 if __name__ == "__main__":

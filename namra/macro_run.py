@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import slots  # noqa: E402
+from namra import decks, slots  # noqa: E402
 
 LIMIT_S = 40 * 60
 FIGURE = re.compile(r"^figure\s+(\S+)\s*=\s*(\S+)\s*$")
@@ -47,7 +47,10 @@ def cell_nodes(text, flat):
 
 
 def write_deck(folder, body):
-    """The deck with signoff's header and leaf cells after its title line and the macro typed in."""
+    """The deck with signoff's header and leaf cells after its title line and the macro typed in.
+
+    A deck that includes bias.spice gets it here, from the write pulse's own operating point.
+    """
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     flat = extracted_array(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     text = body.replace(".include spice/namra_macro.sp", netlist_text()).replace("$PDK_ROOT", pdk)
@@ -55,6 +58,76 @@ def write_deck(folder, body):
     deck = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
+    if any(line.strip() == decks.BIAS_INCLUDE for line in lines):
+        levels = write_pulse_levels(folder / "bias", trim_lines(lines), float(os.environ["SIGNOFF_VDD"]))
+        ic = [f"v(xm.xwp.{node})={volts:.6g}" for node, volts in sorted(levels.items())]
+        text = ["* write pulse at its operating point, solved alone by namra/macro_run.py"]
+        text += [".ic " + " ".join(ic[start:start + 4]) for start in range(0, len(ic), 4)]
+        (folder / "bias.spice").write_text("\n".join(text) + "\n")
+
+
+# The replica bias settles over microseconds, and the nodes around it kick it through the starving
+# gates, so a deck started by uic takes every node of the write pulse from its own operating point.
+BIAS_NODES = ("vrep", "sink", "vx", "sout")
+NODE_LINE = re.compile(r"^xwp\.([a-z][\w.]*)\s*=\s*(\S+)\s*$", re.I)
+TRIM_LINE = re.compile(r"^(\.param trim_code=|Vtrim\d )", re.I)
+
+
+def trim_lines(lines):
+    """The deck's trim sources, so the write pulse alone sees the same code."""
+    found = [line for line in lines if TRIM_LINE.match(line)]
+    if sum(line.lower().startswith("vtrim") for line in found) != 3:
+        raise ValueError("the deck has no three trim sources")
+    return found
+
+
+def bias_deck(header, netlist, trims):
+    """namra_write_pulse alone with the deck's code, CLK and WE low as before a macro deck's first edge."""
+    lines = ["* write pulse alone, operating point", f".include {header}", f".include {netlist}",
+             "Vdd vdd 0 {vdd}", *trims, "Xwp 0 0 trim0_s trim1_s trim2_s wpulse vdd 0 namra_write_pulse",
+             ".control", "set num_threads=1", "op", "print all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_bias(output, vdd):
+    """Node levels of the write pulse from 'xwp.NODE = VOLTS'; device-internal nodes are left out.
+
+    A level off the rails, a node printed twice, or a missing node of BIAS_NODES fails.
+    """
+    levels = {}
+    for line in output.splitlines():
+        if not line.lower().startswith("xwp.") or "#" in line:
+            continue
+        match = NODE_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"cannot read {line!r}")
+        node = match.group(1).lower()
+        try:
+            volts = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"cannot read {line!r}") from None
+        if node in levels or not -0.01 * vdd <= volts <= 1.01 * vdd:
+            raise ValueError(f"{line.strip()!r}: repeated or off the rails")
+        levels[node] = volts
+    missing = [node for node in BIAS_NODES if node not in levels]
+    if missing:
+        raise ValueError(f"no level for {', '.join(missing)}")
+    if not 0 < levels["vrep"] < vdd:
+        raise ValueError(f"vrep at {levels['vrep']:g} V")
+    return levels
+
+
+def write_pulse_levels(folder, trims, vdd):
+    """Operating point of the write pulse at the deck's corner and code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(bias_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], trims))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    output = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
+    if done.returncode != 0 or errors:
+        raise RuntimeError(f"write pulse alone: ngspice failed ({done.returncode}): {errors[:3]}")
+    return parse_bias(done.stdout, vdd)
 
 
 def report(folder, message):

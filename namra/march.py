@@ -1,5 +1,6 @@
 """Bit errors of a march run from sampled read data and the final cell contents."""
 import math
+from dataclasses import dataclass, field
 
 from namra.timing import crossings
 
@@ -50,9 +51,46 @@ def content_errors(contents, cells, vdd, width=16):
     return errors
 
 
+def half_errors(word, levels, vdd, width=16):
+    """Bits of word on the wrong side of VDD/2, as Q is judged around the cycle with RE low."""
+    if len(levels) != width:
+        raise ValueError(f"{len(levels)} levels for a {width}-bit word")
+    errors = 0
+    for bit in range(width):
+        if not math.isfinite(levels[bit]) or (levels[bit] > vdd / 2) != bool((word >> bit) & 1):
+            errors += 1
+    return errors
+
+
+def held_errors(word, held, vdd, width=16):
+    """Bits of Q that cross VDD/2 while they should hold word; held: {bit: (lowest, highest)}."""
+    errors = 0
+    for bit in range(width):
+        if bit not in held:
+            raise ValueError(f"no held level for Q{bit}")
+        lowest, highest = held[bit]
+        if not (math.isfinite(lowest) and math.isfinite(highest)):
+            errors += 1
+        elif (word >> bit) & 1:
+            errors += lowest < vdd / 2
+        else:
+            errors += highest > vdd / 2
+    return errors
+
+
+@dataclass
+class Levels:
+    words: dict = field(default_factory=dict)     # {cycle: [Q0 volts, ...]}
+    cells: dict = field(default_factory=dict)     # n1 after the march, {(row, bit): volts}
+    final: dict = field(default_factory=dict)     # n1 at the end of the deck
+    held: dict = field(default_factory=dict)      # {bit: (lowest, highest)} through the cycle with RE low
+    vdd: float = None
+
+
 def parse_levels(text):
-    """Lines 'q CYCLE BIT VOLTS', 'n1 ROW BIT VOLTS' and 'vdd VOLTS', as a march deck writes them."""
-    samples, cells, vdd = {}, {}, None
+    """Lines 'q CYCLE BIT VOLTS', 'n1 ROW BIT VOLTS', 'end ROW BIT VOLTS', 'held BIT LOW HIGH' and 'vdd VOLTS'."""
+    found = Levels()
+    samples = {}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -61,22 +99,24 @@ def parse_levels(text):
             if fields[0] == "q" and len(fields) == 4:
                 cycle, bit, volts = int(fields[1]), int(fields[2]), float(fields[3])
                 samples.setdefault(cycle, {})[bit] = volts
-            elif fields[0] == "n1" and len(fields) == 4:
+            elif fields[0] in ("n1", "end") and len(fields) == 4:
+                cells = found.cells if fields[0] == "n1" else found.final
                 cells[(int(fields[1]), int(fields[2]))] = float(fields[3])
+            elif fields[0] == "held" and len(fields) == 4:
+                found.held[int(fields[1])] = (float(fields[2]), float(fields[3]))
             elif fields[0] == "vdd" and len(fields) == 2:
-                vdd = float(fields[1])
+                found.vdd = float(fields[1])
             else:
                 raise ValueError
         except ValueError:
             raise ValueError(f"line {number}: cannot read {line!r}") from None
-    if vdd is None or not math.isfinite(vdd):
+    if found.vdd is None or not math.isfinite(found.vdd):
         raise ValueError("no supply level")
-    words = {}
     for cycle, bits in samples.items():
         if sorted(bits) != list(range(len(bits))):
             raise ValueError(f"cycle {cycle}: bits missing")
-        words[cycle] = [bits[b] for b in range(len(bits))]
-    return words, cells, vdd
+        found.words[cycle] = [bits[b] for b in range(len(bits))]
+    return found
 
 
 def own_pulse_end(times, trace, start, cap, vdd):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import macro_run, model_sim, read_access_post, read_fit, write_fit  # noqa: E402
+from namra import decks, macro_run, model_sim, read_access_post, read_fit, timing, vectors, write_fit  # noqa: E402
 
 
 def write_side(folder, header, netlist, vdd):
@@ -15,15 +15,28 @@ def write_side(folder, header, netlist, vdd):
     return write_fit.fit(folder, header, netlist, vdd, extracted=True)
 
 
-def transistor_access(folder, vdd):
-    deck = ROOT / "benches" / "read_access.sp"
-    macro_run.write_deck(folder, deck.read_text())
-    macro_run.run(folder)
-    times, columns = read_access_post.read_traces((folder / "access.txt").read_text(), 2 + 16)
-    worst, _ = read_access_post.worst_access(times, columns, vdd)
+def slowest_read(times, columns, vdd, cycles=decks.MODEL_ACCESS):
+    """Slowest read of 1 of a read_access deck of cycles; a read of 0 that does not hold fails."""
+    wordlines = {0: columns[0], 15: columns[1]}
+    worst = 0.0
+    for start, end, word, cycle in decks.read_access_windows(cycles):
+        row = cycles[cycle].read_row
+        for column in range(vectors.WIDTH):
+            window = (start, end, (word >> column) & 1)
+            found, _ = timing.access_time(times, wordlines[row], columns[2 + column], window, vdd)
+            if found is not None:
+                worst = max(worst, found)
     if worst <= 0:
         raise RuntimeError("the transistor read access has no read of 1")
     return worst
+
+
+def transistor_access(folder, vdd):
+    """The read of 1 from the far row on the whole transistor macro, after a read of 0."""
+    macro_run.write_deck(folder, decks.model_access())
+    macro_run.run(folder)
+    times, columns = read_access_post.read_traces((folder / "access.txt").read_text(), 2 + vectors.WIDTH)
+    return slowest_read(times, columns, vdd)
 
 
 def error_pct(model, transistor):

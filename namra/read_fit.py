@@ -251,7 +251,7 @@ def fit_column(folder, header, netlist, vdd, wire_ff):
 
 def fit_decoder(folder, header, netlist):
     lines = (ROOT / "benches" / "row_decoder.sp").read_text().splitlines()
-    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]).replace("/opt/pdk", PDK_ROOT) + "\n"
+    deck = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     output = run_deck(folder, "row_decoder", deck)
     return echoed(output, ["clk_to_wl_ns"])["clk_to_wl_ns"]
 

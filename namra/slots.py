@@ -23,7 +23,8 @@ def count(memory_gb=None, cores=None):
     """One slot per core, as long as the decks leave SPARE_GB of the machine's memory."""
     if memory_gb is None:
         memory_gb = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2**30
-    cores = cores or os.cpu_count() or 1
+    # the cores this process may run on, so a run under taskset gets fewer slots
+    cores = cores or len(os.sched_getaffinity(0)) or 1
     return max(1, min(cores, int((memory_gb - SPARE_GB) / DECK_GB)))
 
 

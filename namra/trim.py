@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import vectors, write_fit  # noqa: E402
+from namra import vectors, write_fit, write_margin  # noqa: E402
 
 TRIM_VDD = 1.5
 TRIM_TEMP = 27
@@ -18,15 +18,19 @@ TOP = 7
 LOADED_WORDS = [0x8000, 0x0001]
 
 
+class NoCode(RuntimeError):
+    pass
+
+
 def search(passes, codes=range(8)):
     """First passing code plus the guard, capped at 7; no pass, or a pass at the first code, fails."""
     codes = list(codes)
     for code in codes:
         if passes(code):
             if code == codes[0]:
-                raise RuntimeError(f"code {code} passes, so the search has no failing code to start from")
+                raise NoCode(f"code {code} passes, so the search has no failing code to start from")
             return min(code + GUARD, TOP)
-    raise RuntimeError(f"no code from {codes[0]} to {codes[-1]} passes")
+    raise NoCode(f"no code from {codes[0]} to {codes[-1]} passes")
 
 
 def trim_header(text):
@@ -86,8 +90,18 @@ def read_side(folder, header, netlist):
     return read_fit.fit(folder / "read_fit", header, netlist, TRIM_VDD)
 
 
-def run(folder):
-    """Trim at the corner's process, 1.5 V and 27 C; prints and returns the code."""
+def step_ratio(pulses, cut):
+    """Least P(k+2)/P(k) of the fit's far-end WWL widths; a missing or clock-cut pulse fails."""
+    for code, (pulse, clocked) in enumerate(zip(pulses, cut)):
+        if pulse <= 0 or clocked:
+            raise ValueError(f"code {code} has {'a pulse cut by CLK' if clocked else 'no pulse'}, so the law has no step ratio")
+    return write_margin.step_ratio(pulses)
+
+
+def run(folder, law=False):
+    """Trim at the corner's process, 1.5 V and 27 C; prints and returns the code.
+
+    With law set, the least step ratio of the fit's pulse widths is printed before the search."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -95,7 +109,9 @@ def run(folder):
     header.write_text(trim_header(source))
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    params = write_fit.fit(folder / "write_fit", header, netlist, TRIM_VDD, True)
+    params, pulses, cut = write_fit.measure(folder / "write_fit", header, netlist, TRIM_VDD, True)
+    if law:
+        print(f"fit_step_ratio = {step_ratio(pulses, cut):.4f}", flush=True)
     params.update(read_side(folder, header, netlist))
     passes = model_passes(params, folder / "model")
     outcomes = {}
@@ -114,7 +130,13 @@ def run(folder):
 
 
 def main():
-    run(Path(os.environ["SIGNOFF_DIR"]) / "trim")
+    # The trim bench's row judges the fit's pulse law, printed before the search. A search that
+    # finds no code is reported here and not raised, since a failed command would void that figure.
+    # The benches that need the code still fail on it.
+    try:
+        run(Path(os.environ["SIGNOFF_DIR"]) / "trim", law=True)
+    except NoCode as error:
+        print(f"trim search found no code: {error}")
 
 
 if __name__ == "__main__":

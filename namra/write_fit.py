@@ -103,14 +103,12 @@ def pulse_edges(times, wwl, clk, vdd, count):
     return pulses, delays, cut
 
 
-def attempt(folder, header, netlist, vdd, case, width, probes=(), array="row"):
+def attempt(row, case, width, tag, probes=()):
     start, word, _ = case
     # The cell must reach its level 3.5 ns after the pulse. Checked at the end of the cycle, the fit
     # matches write_loading at fs, but the ff trim then drops to code 4, whose pulse at ff, 1.65 V,
     # 70 C is only 1.04 times the row's shortest write.
-    text = write_margin.deck("bench", width=width, start=start, words=[word], first=FIRST, tail=width + 4.5,
-                             probes=probes, header=header, netlist=netlist, array=array)
-    wwl_text, cells_text = write_margin.simulate(folder, text)
+    wwl_text, cells_text = row.run(tag, width=width, tail=width + 4.5, probes=probes)
     return wwl_text, write_margin.written(cells_text, [word])
 
 
@@ -118,10 +116,16 @@ def shortest(folder, header, netlist, vdd, case, array="row"):
     """Far-end WWL width of the shortest bench pulse that writes the case.
 
     A long pulse first times the far-end cell's flip from the WWL rise, which brackets the
-    bisection to a few runs.
+    bisection to a few runs. All runs of a case share one ngspice session.
     """
-    wwl_text, done = attempt(folder / "long", header, netlist, vdd, case, LONG_PULSE,
-                             (write_margin.cell(FAR, array),), array)
+    start, word, _ = case
+    with write_margin.Runs(folder, vdd, source="bench", start=start, words=[word], first=FIRST, header=header,
+                           netlist=netlist, array=array) as row:
+        return search(row, folder, vdd, case, array)
+
+
+def search(row, folder, vdd, case, array):
+    wwl_text, done = attempt(row, case, LONG_PULSE, "long", (write_margin.cell(FAR, array),))
     if not done:
         raise RuntimeError(f"{folder.name}: a {LONG_PULSE:g} ns pulse does not write")
     times, (wwl, cell) = traces(wwl_text, 2)
@@ -134,8 +138,7 @@ def shortest(folder, header, netlist, vdd, case, array="row"):
 
     def passes(width):
         if width not in results:
-            text, results[width] = attempt(folder / f"bench_{width:.4f}", header, netlist, vdd, case, width,
-                                           array=array)
+            text, results[width] = attempt(row, case, width, f"{width:.4f}")
             if results[width]:
                 runs[width] = write_margin.widths(text, vdd, [case[1]], FIRST)[0]
         return results[width]
@@ -157,6 +160,11 @@ def shortest(folder, header, netlist, vdd, case, array="row"):
 
 def fit(folder, header, netlist, vdd, extracted):
     """Write-side parameters of namra_macro at the header's process and temperature and at vdd."""
+    return measure(folder, header, netlist, vdd, extracted)[0]
+
+
+def measure(folder, header, netlist, vdd, extracted):
+    """fit(), and the sweep's far-end WWL widths of codes 0 to 7 with their cut flags."""
     array = "row" if extracted else False
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -180,4 +188,4 @@ def fit(folder, header, netlist, vdd, extracted):
     params = {"VDD_V": vdd, "WWL_DELAY_NS": sum(delays) / len(delays), "PULSE_FIXED_NS": fixed,
               "PULSE_SCALE_NS": scale, "PULSE_OFFSET": offset}
     params.update(found)
-    return params
+    return params, pulses, cut

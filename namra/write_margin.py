@@ -12,11 +12,12 @@ Three rows can be written. write_margin, write_mismatch, trim_sweep and the trim
 row 15 cut from the extracted array that signoff supplies: its 16 drawn cells with every
 extracted capacitor that touches them or the array's lines, the other rows' MN1 kept as the
 junction load on WBL, and every other node of those rows, which holds still, taken as ground for
-the capacitance to it. The cut and the whole array agree at fs (write_margin_extracted); no other
-corner compares them.
-write_margin_extracted writes row 15 of the whole extracted array (the other rows holding a
-checkerboard), at about 240 s and 3.2 GB a deck. write_loading writes a row of schematic cells.
+the capacitance to it. At fs write_margin also writes row 15 of the whole extracted array (the
+other rows holding a checkerboard), at about 240 s and 3.2 GB a deck, so the cut and the whole
+array are compared there; no other corner compares them. write_loading writes a row of schematic
+cells.
 """
+import contextlib
 import math
 import os
 import re
@@ -26,7 +27,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, macro_run, timing  # noqa: E402
+from namra import decks, macro_run, session, timing  # noqa: E402
 
 START = 0x00FF
 WORDS = [0x0F0F, 0x0000, 0x8000, 0xFFFF, 0x5555]
@@ -39,6 +40,11 @@ IDLE_CELL_FF = 1.24
 LOADED = (0x0000, [0x8000])
 LONE = (0x7FFF, [0xFFFF])
 LOADING_LONGEST = 18.0
+CODES = range(8)
+SAMPLES = 16
+SAMPLES_AT_ONCE = 4
+# corners where write_margin also writes row 15 of the whole extracted array
+WHOLE_CORNERS = ("fs",)
 
 
 def write_times(words=WORDS, first=30.0):
@@ -117,6 +123,13 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, fir
     cells are sampled tail - 0.5 ns after each write's edge, and probes are extra saved nodes.
     array "row" writes row 15 cut from the extracted namra_array in netlist, "whole" row 15 of it.
     """
+    lines, setup, commands = parts(source, trim, width, start, words, first, tail, probes, header, netlist, array)
+    return "\n".join(lines + [".control"] + setup + commands + [".endc", ".end", ""])
+
+
+def parts(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, first=30.0, tail=PERIOD, probes=(),
+          header=None, netlist=None, array=False):
+    """deck() as the circuit's lines, the control block's setup, and the commands of one run."""
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     if array not in ARRAYS:
         raise ValueError(f"array is one of {ARRAYS}")
@@ -206,17 +219,16 @@ def deck(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, fir
 
     # A 50 ps largest step: with the 10 ps print step as the largest, the time step collapsed
     # at the end of a 7.025 ns bench pulse at tt, whatever the integration method.
-    lines += [".control", "set num_threads=1", "option method=gear reltol=1e-4 klu",
-              "save vdd wwl " + " ".join(cell(c, array) for c in range(16)) + "".join(f" {p}" for p in probes),
-              f"tran 10p {stop:g}n 0 50p", "wrdata wwl.txt wwl" + "".join(f" {p}" for p in probes),
-              "meas tran supply find v(vdd) at=1n",
-              "echo \"vdd $&supply\" > cells.txt"]
+    setup = ["set num_threads=1", "option method=gear reltol=1e-4 klu",
+             "save vdd wwl " + " ".join(cell(c, array) for c in range(16)) + "".join(f" {p}" for p in probes)]
+    commands = [f"tran 10p {stop:g}n 0 50p", "wrdata wwl.txt wwl" + "".join(f" {p}" for p in probes),
+                "meas tran supply find v(vdd) at=1n",
+                "echo \"vdd $&supply\" > cells.txt"]
     for k, t in enumerate(times):
         for column in range(16):
-            lines.append(f"meas tran n_{k}_{column} find v({cell(column, array)}) at={t + tail - 0.5:g}n")
-            lines.append(f"echo \"{k} {column} $&n_{k}_{column}\" >> cells.txt")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+            commands.append(f"meas tran n_{k}_{column} find v({cell(column, array)}) at={t + tail - 0.5:g}n")
+            commands.append(f"echo \"{k} {column} $&n_{k}_{column}\" >> cells.txt")
+    return lines, setup, commands
 
 
 def level(bit):
@@ -231,6 +243,57 @@ def simulate(folder, text):
     if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
         raise RuntimeError(f"{folder.name}: ngspice failed")
     return (folder / "wwl.txt").read_text(), (folder / "cells.txt").read_text()
+
+
+class Runs:
+    """Runs of one row deck in one ngspice session, so that its devices expand once.
+
+    Each run takes deck arguments over the fixed ones. Between runs only voltage sources may
+    change, and they change by alter; wwl.txt and cells.txt of each run are kept under its tag.
+    """
+
+    def __init__(self, folder, vdd, **fixed):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.fixed = fixed
+        self.lines = None
+        self.session = None
+
+    def run(self, tag, **changes):
+        lines, setup, commands = parts(**{**self.fixed, **changes})
+        if self.session is None:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            (self.folder / "deck.sp").write_text("\n".join(lines + [".end", ""]))
+            self.session = session.Session(self.folder / "deck.sp")
+            prefix = setup
+        else:
+            prefix = session.alterations(self.lines, lines, self.vdd)
+        self.lines = lines
+        for name in ("wwl", "cells"):
+            (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        self.session.run(prefix + commands + ["destroy all"])
+        texts = []
+        for name in ("wwl", "cells"):
+            kept = self.folder / f"{name}_{tag}.txt"
+            os.replace(self.folder / f"{name}.txt", kept)
+            texts.append(kept.read_text())
+        # the deck's sources take {vdd} from the header, an alter takes the number given here
+        supply = float(texts[1].split()[1])
+        if abs(supply - self.vdd) > 1e-6:
+            raise ValueError(f"{self.folder.name}: the deck runs at {supply:g} V, the session alters at {self.vdd:g} V")
+        return texts
+
+    def close(self):
+        """CPU seconds of the session's ngspice, or 0 when nothing ran."""
+        return self.session.close() if self.session else 0.0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if self.session:
+            self.session.__exit__(kind, value, traceback)
+        return False
 
 
 def written(cells_text, words=WORDS):
@@ -273,73 +336,108 @@ def trim_code(out):
     return trim.run(out / "trim")
 
 
+def mismatch_header(text, seed):
+    """The nominal header as signoff writes it for mismatch sample seed: the kit's mismatch switch on, and the seed."""
+    lines = text.splitlines()
+    found = {"MC_MM_SWITCH=0": 0, "seed=1": 0}
+    for number, line in enumerate(lines):
+        if re.fullmatch(r"\.param\s+MC_MM_SWITCH\s*=\s*0\s*", line, re.I):
+            lines[number] = ".param MC_MM_SWITCH=1"
+            found["MC_MM_SWITCH=0"] += 1
+        elif re.fullmatch(r"\.option\s+seed\s*=\s*1\s*", line, re.I):
+            lines[number] = f".option seed={seed}"
+            found["seed=1"] += 1
+    missing = [name for name, count in found.items() if count != 1]
+    if missing:
+        raise ValueError(f"the header has no single {' or '.join(missing)} line")
+    if not re.fullmatch(r"\*\s*\w+\s*", lines[0]):
+        raise ValueError(f"the header's first line {lines[0]!r} names no corner")
+    lines[0] = f"{lines[0].rstrip()} sample {seed}"
+    return "\n".join(lines) + "\n"
+
+
 def mismatch():
-    """One mismatch sample: the row trimmed and written with the trimmed pulse; 16 samples give 256 cells."""
+    """16 mismatch samples of the row, each written with the code of one trim at the corner's nominal process.
+
+    A sample's draw needs its own expansion of the devices, so each sample is its own deck.
+    """
     out = Path(os.environ["SIGNOFF_DIR"])
+    nominal = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    headers = []
+    for seed in range(1, SAMPLES + 1):
+        header = out / f"sample{seed}" / "header.spice"
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text(mismatch_header(nominal, seed))
+        headers.append(header)
     code = trim_code(out)
-    _, cells = simulate(out / "trimmed", deck("generator", trim=code, array="row"))
-    failed, lowest_one = cell_failures(cells)
-    print(f"cells_not_written = {failed}")
-    print(f"lowest_one_over_vdd = {lowest_one:.4f}")
+
+    def sample(header):
+        _, cells = simulate(header.parent, deck("generator", trim=code, header=header, array="row"))
+        return cell_failures(cells)
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(SAMPLES_AT_ONCE) as pool:
+        results = list(pool.map(sample, headers))
+    for seed, (failed, lowest_one) in enumerate(results, 1):
+        print(f"sample {seed}: {failed} cells not written, lowest 1 at {lowest_one:.4f} of VDD")
+    print(f"cells_not_written = {sum(failed for failed, _ in results)}")
+    print(f"lowest_one_over_vdd = {min(lowest_one for _, lowest_one in results):.4f}")
 
 
 def run_row(folder, text, array):
     """simulate(), inside a machine-wide slot for a deck with the whole extracted array."""
+    with slot_for(array):
+        return simulate(folder, text)
+
+
+def slot_for(array):
+    """A machine-wide slot for the whole extracted array, nothing for a row."""
     if array != "whole":
-        return simulate(folder, text)
+        return contextlib.nullcontext()
     from namra import slots
-    with slots.slot():
-        return simulate(folder, text)
+    return slots.slot()
 
 
 def shortest_write(out, vdd, start=START, words=WORDS, longest=decks.HIGH - 1, name="bench", array=False,
                    low=0.05, tolerance=0.02, high=None):
     """Far-end WWL width of the shortest bench pulse that writes the row, by bracketing bisection.
 
-    A high guess that fails becomes the low bound of a search up to longest."""
+    A high guess that fails becomes the low bound of a search up to longest. Every run of the
+    search alters the enable's PWL in one ngspice session."""
     runs, results = {}, {}
+    with slot_for(array), Runs(out / name, vdd, source="bench", start=start, words=words, array=array) as row:
 
-    def passes(width):
-        if width not in results:
-            folder = out / f"{name}_{width:.4f}"
-            wwl_text, cells_text = run_row(folder, deck("bench", width=width, start=start, words=words, array=array),
-                                           array)
-            results[width] = written(cells_text, words)
-            # a pulse too short to reach 50% writes nothing, so only a passing run is measured
-            if results[width]:
-                runs[width] = min(widths(wwl_text, vdd, words))
-        return results[width]
+        def passes(width):
+            if width not in results:
+                wwl_text, cells_text = row.run(f"{width:.4f}", width=width)
+                results[width] = written(cells_text, words)
+                # a pulse too short to reach 50% writes nothing, so only a passing run is measured
+                if results[width]:
+                    runs[width] = min(widths(wwl_text, vdd, words))
+            return results[width]
 
-    # a low bound that writes halves until it fails
-    while low > 0.05 and passes(low):
-        low = max(0.05, low / 2)
-    if high is not None and high < longest and not passes(high):
-        low, high = high, None
-    return runs[timing.bisect(passes, low, high or longest, tolerance)]
+        # a low bound that writes halves until it fails
+        while low > 0.05 and passes(low):
+            low = max(0.05, low / 2)
+        if high is not None and high < longest and not passes(high):
+            low, high = high, None
+        return runs[timing.bisect(passes, low, high or longest, tolerance)]
 
 
-def extracted_margin():
-    """write_margin on row 15 of the whole extracted array, with the cut row as its first guess.
+def whole_array(out, vdd, trimmed_run, row_minimum):
+    """write_margin on row 15 of the whole extracted array, with the cut row's shortest write as its first guess.
 
-    The cut row's shortest write and 0.1 ns under it bracket the whole array's in two decks when
-    the cut agrees; otherwise the search goes on from there. Each deck holds a machine-wide slot.
+    The cut row's shortest write and 0.1 ns under it bracket the whole array's in two runs when
+    the cut agrees; otherwise the search goes on from there. Each session holds a machine-wide slot.
     """
-    out = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    from concurrent.futures import ThreadPoolExecutor
-    code = trim_code(out)
-    with ThreadPoolExecutor(2) as pool:
-        trimmed_run = pool.submit(run_row, out / "trimmed_whole", deck("generator", trim=code, array="whole"), "whole")
-        row = shortest_write(out, vdd, longest=LOADING_LONGEST, name="row", array="row")
-        wwl, cells = trimmed_run.result()
+    wwl, cells = trimmed_run
     trimmed = min(widths(wwl, vdd))
     minimum = shortest_write(out, vdd, longest=LOADING_LONGEST, name="whole", array="whole",
-                             low=row - 0.1, tolerance=0.1, high=row)
-    print(f"trimmed_pulse_ns = {trimmed:.4f}")
-    print(f"trimmed_pulse_writes = {int(written(cells))}")
-    print(f"row_minimum_ns = {row:.4f}")
-    print(f"minimum_pulse_ns = {minimum:.4f}")
-    print(f"pulse_ratio = {trimmed / minimum:.4f}")
+                             low=row_minimum - 0.1, tolerance=0.1, high=row_minimum)
+    print(f"array_trimmed_pulse_ns = {trimmed:.4f}")
+    print(f"array_trimmed_pulse_writes = {int(written(cells))}")
+    print(f"array_minimum_pulse_ns = {minimum:.4f}")
+    print(f"array_pulse_ratio = {trimmed / minimum:.4f}")
 
 
 def loading():
@@ -360,22 +458,29 @@ def loading():
 
 
 def sweep():
-    """Pulse law: P(k) at the far-end WWL for every code, and the shortest write beside it."""
+    """Pulse law: P(k) at the far-end WWL for every code, and the shortest write beside it.
+
+    The eight codes run in one ngspice session, the TRIM sources altered between transients."""
     out = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     from concurrent.futures import ThreadPoolExecutor
 
-    def code_run(code):
-        wwl, cells = simulate(out / f"code{code}", deck("generator", trim=code, array="row"))
-        return min(widths(wwl, vdd)), written(cells)
+    def code_runs():
+        results = []
+        with Runs(out / "codes", vdd, source="generator", array="row") as row:
+            for code in CODES:
+                wwl, cells = row.run(f"code{code}", trim=code)
+                results.append((min(widths(wwl, vdd)), written(cells)))
+        return results
 
-    with ThreadPoolExecutor(3) as pool:
-        results = list(pool.map(code_run, range(8)))
+    with ThreadPoolExecutor(2) as pool:
+        swept = pool.submit(code_runs)
+        minimum = shortest_write(out, vdd, array="row")
+        results = swept.result()
     pulses = [p for p, _ in results]
-    minimum = shortest_write(out, vdd, array="row")
     for code, pulse in enumerate(pulses):
         print(f"p{code}_ns = {pulse:.4f}")
-    print(f"min_step_ratio = {min(pulses[k + 2] / pulses[k] for k in range(6)):.4f}")
+    print(f"min_step_ratio = {step_ratio(pulses):.4f}")
     print(f"monotonic = {int(all(b > a for a, b in zip(pulses, pulses[1:])))}")
     print(f"minimum_pulse_ns = {minimum:.4f}")
     print(f"code0_over_minimum = {pulses[0] / minimum:.4f}")
@@ -383,6 +488,13 @@ def sweep():
     if not writing:
         raise RuntimeError("no code writes the row")
     print(f"first_writing_code = {writing[0]}")
+
+
+def step_ratio(pulses):
+    """Least P(k+2)/P(k) over codes 0 to 7."""
+    if len(pulses) != len(CODES) or any(not math.isfinite(p) or p <= 0 for p in pulses):
+        raise ValueError(f"the step ratio needs {len(CODES)} positive pulse widths")
+    return min(pulses[k + 2] / pulses[k] for k in range(len(pulses) - 2))
 
 
 def main():
@@ -395,21 +507,26 @@ def main():
     if sys.argv[1:] == ["loading"]:
         loading()
         return
-    if sys.argv[1:] == ["extracted"]:
-        extracted_margin()
-        return
     out = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     code = trim_code(out)
-    wwl, cells = simulate(out / "trimmed", deck("generator", trim=code, array="row"))
-    trimmed = min(widths(wwl, vdd))
-    trimmed_writes = written(cells)
+    whole = os.environ["SIGNOFF_CORNER"] in WHOLE_CORNERS
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(1) as pool:
+        if whole:
+            trimmed_whole = pool.submit(run_row, out / "trimmed_whole", deck("generator", trim=code, array="whole"),
+                                        "whole")
+        wwl, cells = simulate(out / "trimmed", deck("generator", trim=code, array="row"))
+        trimmed = min(widths(wwl, vdd))
+        trimmed_writes = written(cells)
 
-    minimum = shortest_write(out, vdd, longest=LOADING_LONGEST, array="row")
-    print(f"trimmed_pulse_ns = {trimmed:.4f}")
-    print(f"trimmed_pulse_writes = {int(trimmed_writes)}")
-    print(f"minimum_pulse_ns = {minimum:.4f}")
-    print(f"pulse_ratio = {trimmed / minimum:.4f}")
+        minimum = shortest_write(out, vdd, longest=LOADING_LONGEST, array="row")
+        print(f"trimmed_pulse_ns = {trimmed:.4f}")
+        print(f"trimmed_pulse_writes = {int(trimmed_writes)}")
+        print(f"minimum_pulse_ns = {minimum:.4f}")
+        print(f"pulse_ratio = {trimmed / minimum:.4f}", flush=True)
+        if whole:
+            whole_array(out, vdd, trimmed_whole.result(), minimum)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
+import re
+
 import pytest
 
+from conftest import ROOT
 from namra import decks, read_access_post, write_margin
 
 VDD = 1.5
@@ -72,18 +75,18 @@ def test_widths_taken_per_write():
     assert got == [pytest.approx(w, abs=0.02) for w in pulses]
 
 
-def traces(access_ns, zero_rises=False):
-    """Word lines of rows 0 and 15 and 16 sense outputs for the read_access cycles."""
+def traces(access_ns, zero_rises=False, cycles=decks.READ_ACCESS):
+    """Word lines of rows 0 and 15 and 16 sense outputs for the cycles of a read_access deck."""
     count = 2 + 16
     rows = []
-    windows = decks.read_access_windows()
-    for i in range(int(decks.rise(len(decks.READ_ACCESS) + 1) * 100)):
+    windows = decks.read_access_windows(cycles)
+    for i in range(int(decks.rise(len(cycles) + 1) * 100)):
         t = i * 0.01
         values = [0.0] * count
         for start, end, word, cycle in windows:
             edge = decks.rise(cycle) + 0.5
             if edge <= t < decks.rise(cycle) + 10:
-                row = decks.READ_ACCESS[cycle].read_row
+                row = cycles[cycle].read_row
                 values[0 if row == 0 else 1] = VDD
                 for column in range(16):
                     if ((word >> column) & 1 or zero_rises) and t >= edge + access_ns[column]:
@@ -106,6 +109,35 @@ def test_read_of_zero_that_rises_fails():
     times, columns = read_access_post.read_traces(traces([0.4] * 16, zero_rises=True), 18)
     with pytest.raises(ValueError, match="read of 0"):
         read_access_post.worst_access(times, columns, VDD)
+
+
+def test_model_deck_reads_zero_then_the_far_one():
+    reads = [(c.read_row, w) for c, (_, _, w, _) in zip(decks.MODEL_ACCESS, decks.read_access_windows(decks.MODEL_ACCESS))]
+    assert reads == [(0, 0x0000), (15, 0xFFFF)]
+
+
+def test_model_deck_runs_past_its_last_window():
+    stop = [line for line in decks.model_access().splitlines() if line.startswith("tran ")]
+    assert stop == ["tran 20p 46n uic"]
+    assert max(end for _, end, _, _ in decks.read_access_windows(decks.MODEL_ACCESS)) == 45.5
+
+
+def test_model_slowest_read_of_one():
+    from namra import model_run
+    access = [0.4] * 16
+    access[9] = 0.75
+    times, columns = read_access_post.read_traces(traces(access, cycles=decks.MODEL_ACCESS), 18)
+    assert model_run.slowest_read(times, columns, VDD) == pytest.approx(0.75, abs=0.02)
+    access[9], access[2] = 0.3, 0.62
+    times, columns = read_access_post.read_traces(traces(access, cycles=decks.MODEL_ACCESS), 18)
+    assert model_run.slowest_read(times, columns, VDD) == pytest.approx(0.62, abs=0.02)
+
+
+def test_model_read_of_zero_that_rises_fails():
+    from namra import model_run
+    times, columns = read_access_post.read_traces(traces([0.4] * 16, zero_rises=True, cycles=decks.MODEL_ACCESS), 18)
+    with pytest.raises(ValueError, match="read of 0"):
+        model_run.slowest_read(times, columns, VDD)
 
 
 def test_garbled_trace_fails():
@@ -165,3 +197,49 @@ def test_array_row_refuses_what_it_cannot_read():
 def test_deck_array_modes():
     with pytest.raises(ValueError, match="array is one of"):
         write_margin.deck("bench", width=5.0, header="h.spice", netlist="n.spice", array=True)
+
+
+def subcircuits():
+    """{name: (ports, nodes, {instance: subcircuit})} of the macro's schematics, names in lower case."""
+    found = {}
+    for path in sorted((ROOT / "spice").glob("namra_*.sp")):
+        lines = []
+        for line in path.read_text().lower().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.startswith("*"):
+                lines.append(line)
+        current = None
+        for line in lines:
+            fields = line.split()
+            if fields[0] == ".subckt":
+                ports = [f for f in fields[2:] if "=" not in f]
+                current = found.setdefault(fields[1], (set(ports), set(ports), {}))
+            elif fields[0].startswith(".ends"):
+                current = None
+            elif current is not None and fields[0][0] in "xmrc":
+                plain = [f for f in fields[1:] if "=" not in f]
+                if fields[0][0] == "x":
+                    current[2][fields[0]] = plain[-1]
+                    plain = plain[:-1]
+                elif fields[0][0] in "rc":
+                    plain = plain[:2]
+                current[1].update(plain)
+    return found
+
+
+def test_every_start_node_is_inside_its_subcircuit():
+    # ngspice drops an .ic on a missing node or a port without a word, so each path is resolved here
+    circuits = subcircuits()
+    body, _ = decks.stimulus(decks.READ_ACCESS, decks.read_access_contents(), bias=True)
+    nodes = [n for line in body if line.startswith(".ic") for n in re.findall(r"v\(([^)]+)\)", line)]
+    assert len(nodes) == 2 * 256 + 3 * 26 + 8 * 16
+    for node in nodes:
+        parts = node.split(".")
+        assert parts[0] == "xm"
+        if parts[1] == "xarr":
+            continue            # cells: the array may be the extraction, whose names macro_run maps
+        ports, inside, instances = circuits["namra_macro"]
+        for instance in parts[1:-1]:
+            ports, inside, instances = circuits[instances[instance]]
+        assert parts[-1] in inside and parts[-1] not in ports, node

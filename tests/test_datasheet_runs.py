@@ -11,21 +11,46 @@ standby = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(standby)
 
 
-def test_current_is_read():
-    assert standby.read_current("standby_ua 0.412\n") == pytest.approx(0.412)
+def standby_text(total, blocks):
+    return f"standby_ua {total}\n" + "".join(f"block_ua {k} {value}\n" for k, value in enumerate(blocks))
+
+
+def test_current_and_blocks_are_read():
+    total, blocks = standby.read_current(standby_text(10.0, [1.0, 4.0, 0.5, 0.5, 0.02, 2.0, 1.98]))
+    assert total == pytest.approx(10.0)
+    assert blocks["write pulse"] == pytest.approx(4.0)
+    assert blocks["read columns"] == pytest.approx(1.98)
 
 
 @pytest.mark.parametrize("text", ["", "standby_ua\n", "standby_ua -0.4\n", "leak 0.4\n", "standby_ua 0.4 uA\n",
-                                  "standby_ua nan\n"])
-def test_garbled_negative_or_missing_current_fails(text):
+                                  "standby_ua nan\n",
+                                  standby_text(10.0, [1.0, 4.0, 0.5, 0.5, 0.02, 2.0]),
+                                  standby_text(10.0, [1.0, 4.0, 0.5, 0.5, 0.02, 2.0, 0.98]),
+                                  standby_text(10.0, [1.0, 4.0, 0.5, 0.5, 0.02, 2.0, 1.98]) + "block_ua 9 1.0\n"])
+def test_garbled_negative_missing_or_unbalanced_current_fails(text):
     with pytest.raises(ValueError):
         standby.read_current(text)
+
+
+def test_each_block_gets_its_own_supply():
+    macro = (ROOT / "spice" / "namra_macro.sp").read_text()
+    split = standby.split_supplies(macro)
+    assert "Vs_6 VDD vdd_6 0" in split
+    assert "XRC15 rbl15 clki resel Q15 vdd_6 VSS namra_read_column" in split
+    assert "+ vdd_2 VSS namra_row_decoder" in split
+    assert "+ vdd_3 VSS namra_row_decoder wpo=4" in split
+    instances = split[split.index("* clock input"):split.index("Vs_0")]
+    assert "VDD" not in instances.split()
+    with pytest.raises(ValueError):
+        standby.split_supplies(macro.replace("XWP ", "XPULSE "))
+    with pytest.raises(ValueError):
+        standby.split_supplies(macro.replace("XARR ", "* XARR "))
 
 
 def test_deck_holds_the_clock_low_after_two_idle_cycles():
     text = standby.deck("ff")
     assert ".lib" in text and " ff" in text and "meas tran charge integ i(vddm)" in text
-    assert "namra_macro" in text
+    assert "namra_macro" in text and "v.xm.vs_4#branch" in text
 
 
 wakeup_spec = importlib.util.spec_from_file_location("wakeup", ROOT / "doc" / "wakeup.py")

@@ -8,7 +8,7 @@ HEADER = "* fs\n.include models.spice\n.option seed=1\n.temp 0\n.param vdd=1.35\
 @pytest.mark.parametrize("first", range(8))
 def test_search_first_pass_plus_two(first):
     if first == 0:
-        with pytest.raises(RuntimeError):
+        with pytest.raises(trim.NoCode):
             trim.search(lambda code: code >= first)
     else:
         assert trim.search(lambda code: code >= first) == min(first + 2, 7)
@@ -26,7 +26,7 @@ def test_search_steps_up_from_zero():
 
 
 def test_search_never_passes():
-    with pytest.raises(RuntimeError):
+    with pytest.raises(trim.NoCode):
         trim.search(lambda code: False)
 
 
@@ -166,15 +166,26 @@ def stand_in_cell(monkeypatch, writes_from, flip_time=3.0):
     reads 0.1 ns more than the bench pulse."""
     asked = []
 
-    def attempt(folder, header, netlist, vdd, case, width, probes=(), array="row"):
+    def attempt(row, case, width, tag, probes=()):
         asked.append(width)
         return width, width >= writes_from
+
+    class Runs:
+        def __init__(self, folder, vdd, **fixed):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, kind, value, traceback):
+            return False
 
     def traces(text, count):
         times = [0.0, 1.0, 1.0 + flip_time, 20.0]
         return times, ([0.0, 1.5, 1.5, 1.5], [0.0, 0.0, 1.5, 1.5])
 
     monkeypatch.setattr(write_fit, "attempt", attempt)
+    monkeypatch.setattr(write_fit.write_margin, "Runs", Runs)
     monkeypatch.setattr(write_fit, "traces", traces)
     monkeypatch.setattr(write_fit.write_margin, "widths", lambda text, vdd, words, first: [text + 0.1])
     return asked
@@ -201,3 +212,83 @@ def test_shortest_write_when_the_long_pulse_fails(monkeypatch, tmp_path):
     stand_in_cell(monkeypatch, 20.0)
     with pytest.raises(RuntimeError):
         write_fit.shortest(tmp_path, "h", "n", 1.5, (0x0000, 0x8000, "rise"))
+
+
+NOMINAL = "* fs\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.include models.spice\n.option seed=1 \n.temp 0\n.param vdd=1.35\n"
+
+
+@pytest.mark.parametrize("seed", [1, 7, 16])
+def test_mismatch_header_of_a_sample(seed):
+    from namra import write_margin
+    text = write_margin.mismatch_header(NOMINAL, seed)
+    assert text == NOMINAL.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace(".option seed=1 ", f".option seed={seed}") \
+        .replace("* fs\n", f"* fs sample {seed}\n")
+    assert trim.process(text) == "fs"
+
+
+@pytest.mark.parametrize("text", [
+    NOMINAL.replace(".param MC_MM_SWITCH=0\n", ""),
+    NOMINAL.replace(".option seed=1 \n", ""),
+    NOMINAL.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"),
+    NOMINAL.replace("seed=1", "seed=3"),
+    NOMINAL + ".option seed=1\n",
+    NOMINAL.replace("* fs\n", ""),
+])
+def test_mismatch_header_needs_one_switch_and_seed_line(text):
+    from namra import write_margin
+    with pytest.raises(ValueError):
+        write_margin.mismatch_header(text, 2)
+
+
+def test_step_ratio_known_law():
+    from namra import write_margin
+    pulses = [0.54, 0.66, 0.82, 1.01, 1.52, 2.13, 3.89, 13.37]
+    assert write_margin.step_ratio(pulses) == pytest.approx(0.82 / 0.54)
+    assert trim.step_ratio(pulses, [False] * 8) == pytest.approx(0.82 / 0.54)
+    # P(4) = P(2), as with a starving device of TRIM2 drawn at TRIM1's width
+    flat = list(pulses)
+    flat[4] = flat[2]
+    assert trim.step_ratio(flat, [False] * 8) == pytest.approx(1.0)
+
+
+def test_step_ratio_picks_the_least_in_either_order():
+    from namra import write_margin
+    rising = [1.0, 1.1, 2.0, 2.2, 4.0, 4.4, 8.0, 8.8]
+    assert write_margin.step_ratio(rising) == pytest.approx(2.0)
+    assert write_margin.step_ratio([1.0, 1.1, 1.5, 2.2, 3.0, 4.4, 6.0, 8.8]) == pytest.approx(1.5)
+    assert write_margin.step_ratio([1.0, 1.1, 2.0, 1.6, 4.0, 3.2, 8.0, 6.4]) == pytest.approx(1.6 / 1.1)
+
+
+@pytest.mark.parametrize("pulses, cut", [
+    ([0.0, 0.66, 0.82, 1.01, 1.52, 2.13, 3.89, 13.37], [False] * 8),
+    ([0.54, 0.66, 0.82, 1.01, 1.52, 2.13, 3.89, 13.37], [False] * 7 + [True]),
+    ([0.54, 0.66, 0.82, 1.01, 1.52, 2.13, 3.89], [False] * 7),
+])
+def test_step_ratio_with_a_missing_or_cut_pulse_fails(pulses, cut):
+    with pytest.raises(ValueError):
+        trim.step_ratio(pulses, cut)
+
+
+def test_trim_bench_reports_a_search_without_a_code(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def no_code(folder, law):
+        assert law
+        print("fit_step_ratio = 1.0100")
+        trim.search(lambda code: True)
+
+    monkeypatch.setattr(trim, "run", no_code)
+    trim.main()
+    printed = capsys.readouterr().out
+    assert "fit_step_ratio = 1.0100" in printed and "no failing code" in printed and "trim_code" not in printed
+
+
+def test_trim_bench_fails_on_a_failed_simulation(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def failed(folder, law):
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(trim, "run", failed)
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        trim.main()

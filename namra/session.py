@@ -1,0 +1,160 @@
+"""One ngspice process in pipe mode, fed commands on stdin, so that a deck's devices expand once for many transients."""
+import itertools
+import os
+import re
+import selectors
+import signal
+import subprocess
+from pathlib import Path
+
+# the longest silence allowed while ngspice works on one batch of commands
+LIMIT_S = 900
+ERROR = re.compile(r"^\s*(error|fatal)\b|no such command|\bfailed!|simulation\(s\) aborted|timestep too small"
+                   r"|no such file or directory|can't open|is not a valid|unknown subckt", re.I)
+
+
+class SessionError(RuntimeError):
+    pass
+
+
+class Session:
+    """ngspice -p on a deck file, run in the deck's folder; the log collects every batch's output."""
+
+    def __init__(self, deck, limit_s=LIMIT_S):
+        self.deck = Path(deck).resolve()
+        if not self.deck.is_file():
+            raise FileNotFoundError(f"no deck {self.deck}")
+        self.folder = self.deck.parent
+        self.log = self.folder / (self.deck.stem + ".log")
+        self.log.write_text("")
+        self.limit_s = limit_s
+        self.cpu_s = None
+        self._tags = itertools.count()
+        # stderr joins stdout so that an error line lands before the marker of its batch
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", self.deck.name], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self._buffer = b""
+        self.run(["set num_threads=1"])
+
+    def run(self, commands):
+        """Output of the commands; raises on an ngspice error line, a dead process or a time-out."""
+        if self.cpu_s is not None:
+            raise SessionError(f"{self.deck.name}: the session is closed")
+        tag = f"@@{next(self._tags)}@@"
+        text = "".join(f"{command}\n" for command in commands) + f"echo {tag}\n"
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SessionError(f"{self.deck.name}: ngspice has ended") from None
+        lines = self._read_until(tag)
+        output = "\n".join(lines) + "\n"
+        with self.log.open("a") as log:
+            log.write(output)
+        errors = [line for line in lines if ERROR.search(line)]
+        if errors:
+            raise SessionError(f"{self.deck.name}: {errors[0].strip()}")
+        return output
+
+    def _read_until(self, tag):
+        lines = []
+        with selectors.DefaultSelector() as selector:
+            selector.register(self.process.stdout, selectors.EVENT_READ)
+            while True:
+                while b"\n" in self._buffer:
+                    line, self._buffer = self._buffer.split(b"\n", 1)
+                    line = line.decode(errors="replace").rstrip("\r")
+                    if line == tag:
+                        return lines
+                    lines.append(line)
+                if not selector.select(self.limit_s):
+                    self._stop()
+                    raise SessionError(f"{self.deck.name}: no output from ngspice for {self.limit_s} s")
+                chunk = os.read(self.process.stdout.fileno(), 65536)
+                if not chunk:
+                    with self.log.open("a") as log:
+                        log.write("\n".join(lines) + "\n")
+                    self._stop()
+                    raise SessionError(f"{self.deck.name}: ngspice ended before {tag}")
+                self._buffer += chunk
+
+    def _stop(self):
+        # os.kill, since Popen.kill polls and so reaps the child before wait4 can
+        if self.cpu_s is None:
+            try:
+                os.kill(self.process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        self._reap()
+
+    def _reap(self):
+        if self.cpu_s is not None:
+            return
+        # os.wait4 rather than Popen.wait, which would drop the child's resource usage
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_s = usage.ru_utime + usage.ru_stime
+
+    def close(self):
+        """Ends ngspice and returns its CPU seconds."""
+        if self.cpu_s is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self._reap()
+        self.process.stdout.close()
+        return self.cpu_s
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is not None:
+            self._stop()
+            self.process.stdout.close()
+        else:
+            self.close()
+        return False
+
+
+SOURCE = re.compile(r"^(V\w+)\s+(\S+)\s+(\S+)\s+(.*?)\s*$", re.I)
+PWL = re.compile(r"^pwl\((.*)\)$", re.I)
+
+
+def _value(field, vdd):
+    if field == "{vdd}":
+        return f"{vdd:g}"
+    if not re.fullmatch(r"[-+]?[\d.]+(?:e[-+]?\d+)?(?:meg|[fpnum])?", field, re.I):
+        raise ValueError(f"cannot alter a source to {field!r}")
+    return field
+
+
+def alterations(old, new, vdd):
+    """alter commands that take a circuit from the old lines to the new ones.
+
+    Only the values of voltage sources may differ, a PWL keeps its point count, and {vdd} becomes
+    the number vdd, since alter takes no expressions.
+    """
+    if len(old) != len(new):
+        raise ValueError(f"{len(old)} lines against {len(new)}: only source values may change between runs")
+    commands = []
+    for before, after in zip(old, new):
+        if before == after:
+            continue
+        was, now = SOURCE.match(before), SOURCE.match(after)
+        if not was or not now or was.groups()[:3] != now.groups()[:3]:
+            raise ValueError(f"only a voltage source's value may change between runs, not {before!r}")
+        name = now.group(1).lower()
+        was_points, now_points = PWL.match(was.group(4)), PWL.match(now.group(4))
+        if bool(was_points) != bool(now_points):
+            raise ValueError(f"{now.group(1)} changes between a PWL and a constant")
+        if now_points:
+            points = [_value(field, vdd) for field in now_points.group(1).split()]
+            if len(points) != len(was_points.group(1).split()) or len(points) % 2:
+                raise ValueError(f"{now.group(1)}'s PWL changes its point count")
+            commands.append(f"alter @{name}[pwl] = [ {' '.join(points)} ]")
+        else:
+            commands.append(f"alter @{name}[dc] = {_value(now.group(4), vdd)}")
+    return commands

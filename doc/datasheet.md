@@ -88,11 +88,22 @@ The replica bias is always on and settles within 1% of its final level 226 ns af
 |---|---|---|---|---|
 | Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.07 pJ | tt | energy, extracted array, trimmed code 5 (CI run) |
 | Energy per cycle, same bench | | 6.07 pJ | tt | energy, schematic array of the previous cell sizes, code 5 (commit c5a24b8) |
-| Array standby leakage, clock stopped low | 1.5 uA | 0.030 uA | ff | leakage, schematic (CI run) |
-| Array standby leakage | | 0.0035, 0.0037, 0.0028, 0.019 uA | tt, ss, fs, sf | leakage, schematic, with MP1 0.42/1 and MP2 0.42/1 (build/ds runs at commit ba9432d, not rerun) |
-| Whole macro standby current, clock stopped low | | 34.9 uA | ff | `python3 doc/standby.py ff`, schematic, previous cell sizes (not rerun) |
+| Array standby leakage, clock stopped low | 1.5 uA | @LEAK_FF@ | ff | leakage (CI run) |
+| Array standby leakage | | 0.0025, 0.0036, 0.0018, 0.019 uA | tt, ss, fs, sf | `signoff sim signoff/namra.toml leakage --corner CORNER` at commit 7d4eeae, reduced extraction of the array |
+| Whole macro standby current, clock stopped low | | 35.1 uA | ff | `python3 doc/standby.py ff` at commit 7d4eeae, schematic |
 
-The whole macro draws about a thousand times the array's standby current. The always-on replica bias and the leaker on the starved stage's foot node of the write pulse generator draw current by design (2.9 uA with CLK low at tt, write_pulse_idle), but the split of the rest between the blocks has not been measured.
+The whole macro draws about a thousand times the array's standby current. The standby run puts each block on its own supply behind a 0 V source, and the split at ff, 1.65 V, 70 C is below. The write decoder draws most of it. Its 16 WWL drivers are sized for the loaded write 1 at fs (a 144 um output PMOS each), and how its current divides between the drivers' stages has not been measured. The write pulse generator's share is its always-on replica bias and the leaker on the starved stage's foot node, which draw current by design.
+
+| Block | Standby current at ff |
+|---|---|
+| Write decoder | 25.22 uA |
+| Write pulse generator | 5.20 uA |
+| Read columns (16) | 1.97 uA |
+| Clock and input latches | 1.05 uA |
+| Read decoder | 1.03 uA |
+| Write drivers (16) | 0.63 uA |
+| Array | 0.02 uA |
+| Whole macro | 35.10 uA |
 
 ## Read noise margin
 
@@ -104,6 +115,22 @@ The read noise margin is taken on one schematic cell with the RWL on and the RBL
 | ss | 442 mV | 481 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
 
 ![Read noise margin over mismatch](rnm.png)
+
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the supply and temperature ranges (`make crossings` at commit 7d4eeae, schematic, outside CI). Every row of these benches is met at every crossing, and all four transitions of the cell are written at each.
+
+| Block and figure | ss, 1.35 V, 0 C | ff, 1.35 V, 70 C | ff, 1.65 V, 0 C | fs, 1.35 V, 70 C | sf, 1.35 V, 0 C |
+|---|---|---|---|---|---|
+| Cell, write-1 window (mV) | 184 | 287 | 396 | 174 | 300 |
+| Cell, write-0 margin (mV) | 435 | 402 | 482 | 480 | 355 |
+| Read column, read current (uA) | 63.8 | 110.6 | 192.7 | 62.0 | 113.1 |
+| Read column, keeper over read current | 0.034 | 0.027 | 0.038 | 0.053 | 0.016 |
+| Read column, precharge (ns) | 1.05 | 0.91 | 0.89 | 0.84 | 1.08 |
+| Row decoder, WWL droop with 8 cells writing 0 (mV) | 12.8 | 12.1 | 22.6 | 9.5 | 16.8 |
+| Row decoder, CLK to far-end RWL (ns) | 0.694 | 0.437 | 0.297 | 0.542 | 0.587 |
+| Write pulse, change after idle (%) | 5.03 | 0.68 | 0.13 | 3.88 | 1.34 |
+| Latches, input hold (ns) | 0.216 | 0.136 | 0.091 | 0.158 | 0.199 |
 
 ## Area
 
