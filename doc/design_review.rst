@@ -1,7 +1,7 @@
 NAMRA design review
 ===================
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what of that ran: rows 1 to 15 for the first transistor-level cut of the macro (schematic, typical corner unless named), rows 16 to 25 for the macro with its array drawn and extracted, each with its corner.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what stands today and names the run of each figure. "CI" there means the clean-clone CI run of commit @COMMIT@ (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 Review of the first landing
 ---------------------------
 
-The first landing was run again in a clean clone and with a seeded random sequence of simultaneous reads and writes at tt, ss, fs and sf (inputs through 200 ohm with 0.1 ns edges, changing 1 ns after the previous rising edge). Its findings, and those of a second reading of their fixes, are rows 16 to 25. The last column names the run of this landing that covers each row.
+The first landing was run again in a clean clone and with a seeded random sequence of simultaneous reads and writes at tt, ss, fs and sf (inputs through 200 ohm with 0.1 ns edges, changing 1 ns after the previous rising edge). Its findings, and those of a second reading of their fixes, are rows 16 to 25. The last column names the run that covers each row today.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +179,97 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - The flip-flop clock is gated by the latched RE, so Q holds the last data read
      - q_hold (own rows q_held and q_reads)
      - q_hold at tt, ss and ff, no bit of Q changed and none read wrong, extracted array
+
+Review of the model, the trim and the write pulse as built
+----------------------------------------------------------
+
+The landed model, trim, march engine and datasheet were read against their netlists and fit scripts, and the plan's sections on the model, the proof budget and the later modes were read by a reviewer who had no part in them. A second reading of the changed plan added rows 34 to 38. The last column says what has run for each row; rows whose fix belongs to later work say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Ran here
+   * - 26
+     - The read fit works the read current back from the column deck's own discharge time, so the model's C dV / I returns that time whatever the capacitance, trip and keeper are, and the agreement row compares one column deck with the macro
+     - high
+     - The model's read path from quantities measured on their own: RBL charge between VDD and the trip, MN2 and MN4 current as a table over RWL and RBL voltage driven by the decoder's far-end RWL edge, the sense trip, the keeper current and the sense delay
+     - model at every corner; a known-answer test in which the access moves with capacitance, current and trip
+     - none yet; the model bench still fits the current from the column's discharge
+   * - 27
+     - The model gives every code a pulse from the fitted law, while the transistors give none to codes 0 to 3 at ff, 1.65 V, 70 C, so the trim can keep a code whose first passing code has no pulse
+     - high
+     - A code with no WWL pulse on the transistors gives none in the model
+     - trim and model known-answer tests with pulseless codes
+     - none yet
+   * - 28
+     - At ff, 1.65 V, 70 C the pulse is a small difference of two delays, codes 0 to 3 lose it, and the pulse's tracking from the trim point falls to about 0.76; the ff row passes only because the write fit checks the cell 3.5 ns after its pulse
+     - high
+     - Every code pulses at every corner, the pulse tracks the cell within 0.9 of the trim point, and the fit checks the cell where write_margin does
+     - trim_sweep at each corner's own supply and temperature; write_margin at ff with that fit
+     - none yet; write_fit_fs and tracking_fs stay on the pending list
+   * - 29
+     - At fs codes 4 to 7 all run past the falling clock, so a pulse law read on the WWL gives P(6)/P(4) = 1.00 there
+     - medium
+     - The law is judged on the generator's own delay with no clock cut, and at fs the cut pulse must be 1.2 times the loaded row's shortest write in every mismatch sample
+     - trim_sweep; write_mismatch at fs
+     - none yet
+   * - 30
+     - A replica read word line taken from the read decoder's enable leads a real far-end RWL by 0.34 ns at sf, more than a real RBL's whole fall to its trip
+     - high
+     - A seventeenth decoder output with the real gate chain, wire and loads, the replica cell at its far end with n1 tied high
+     - replica timing bench at every corner with mismatch of the read path
+     - none yet; read replica timing is later work
+   * - 31
+     - The proof budget did not add up against the measured costs, and a landing on 2 cores allows 14,400 s of CPU
+     - high
+     - Budget from measured costs with a reserve, and the levers named: one march deck a corner with no source-stepping operating point, bisections inside one ngspice session, one trim per bench, own rows in decks that run anyway
+     - CI's CPU and wall time in a clean clone, and once on 2 cores
+     - @COST@
+   * - 32
+     - The model's read access added the decoder delay, although the row compares RWL 50% to the sense output
+     - high
+     - The access starts at RWL 50%; the decoder delay adds to the clock-high time a read needs
+     - model at every corner
+     - model at every corner, access from RWL 50% (@RUN@)
+   * - 33
+     - The circuit fault meant to move a model figure failed trim_sweep's transistor row, and with it the trim raised an error, which is no catch
+     - medium
+     - The fault fails a row of the trim bench as a figure
+     - the fault in CI
+     - @FAULT@
+   * - 34
+     - 1.35 times the tracking floor of 0.9 leaves 1.25% over the specification's 1.2 for any model error, and the law fitted to the tt sweep misses code 3 by 5.7%
+     - high
+     - The model takes each code's width from the sweep that the fit already runs, and the law stays as the printed step-ratio check
+     - trim known-answer tests with a pulseless code; write_pulse_ratio at every corner
+     - none yet
+   * - 35
+     - The budget lines did not add up: the march's transient alone is 4,669 s against 4,500 s, and 13 trims of 468 to 655 s need 6,084 to 8,515 s
+     - high
+     - The write fit's bisections run in one ngspice session, one trim per bench, and a reduced extraction of the array for the march; the total of 12,000 s is the gate
+     - CI's printed CPU time; one march deck on the reduced extraction against the full one
+     - @CUTS@
+   * - 36
+     - The reserve could not hold the drawn periphery and both later modes as decks of their own
+     - high
+     - Retention inside each corner's march deck, the replica on column decks in mismatch, and the periphery's cost factor on one march deck first
+     - CI's CPU when each mode lands
+     - none yet; the modes are later work
+   * - 37
+     - With read replica timing, a done taken straight from the replica sense restarts the precharge and reopens RWL through the rest of the high phase
+     - high
+     - done is a latch set by the replica sense and cleared by the falling clock
+     - replica timing bench, one RWL rise a read
+     - none yet; read replica timing is later work
+   * - 38
+     - Q changes after the falling edge, so a model CLK to Q of decoder delay, access and flip-flop can never agree with the transistors
+     - low
+     - CLK to Q from the falling edge; the shortest clock-high time of a read from the model beside the transistors
+     - model bench at every corner
+     - none yet

@@ -18,6 +18,7 @@ from pathlib import Path
 
 TICK_S = os.sysconf("SC_CLK_TCK") if hasattr(os, "sysconf") else 100
 RUN = re.compile(r"/build/signoff/([^/]+)/(.*)$")
+SAMPLE = re.compile(r"_sample_\d+$")
 
 
 def cpu_seconds(stat_text):
@@ -39,7 +40,8 @@ def folder_of(environ_bytes, cwd):
 def key(folder):
     """(configuration, bench, corner) of a run folder; other folders are not of a sign-off run.
 
-    build/signoff/namra/spec/march/tt/part0 gives (namra, march, tt); signoff's own tools in
+    build/signoff/namra/spec/march/tt/part0 gives (namra, march, tt), and every sample of
+    build/signoff/namra/spec/rnm/ss_sample_7 gives (namra, rnm, ss); signoff's own tools in
     build/signoff/namra/cells/namra_array give (namra, cells, namra_array).
     """
     match = RUN.search(folder)
@@ -47,7 +49,8 @@ def key(folder):
         return None
     parts = match.group(2).split("/")
     if parts[0] == "spec" and len(parts) >= 3:
-        return match.group(1), parts[1], parts[2]
+        # the mismatch samples of a corner add up under the corner
+        return match.group(1), parts[1], SAMPLE.sub("", parts[2])
     return match.group(1), parts[0], parts[1] if len(parts) > 1 else ""
 
 

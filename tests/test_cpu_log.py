@@ -37,6 +37,8 @@ def test_keys():
     assert cpu_log.key("/w/build/signoff/namra/spec/march/tt/part0") == ("namra", "march", "tt")
     assert cpu_log.key("/w/build/signoff/namra_array/cells/namra_array") == ("namra_array", "cells", "namra_array")
     assert cpu_log.key("/w/main") is None
+    assert cpu_log.key("/w/build/signoff/namra/spec/rnm/ss_sample_17") == ("namra", "rnm", "ss")
+    assert cpu_log.key("/w/build/signoff/namra/spec/rnm/ss_sample_17/x") == ("namra", "rnm", "ss")
 
 
 def test_summary_counts_each_process_once_at_its_highest():

@@ -30,7 +30,7 @@ Every figure below names the run that made it and says whether it comes from the
 | Q | output | 16 | Read data, held until the next read |
 | VDD, VSS | supply | | 1.35 to 1.65 V |
 
-Reading and writing the same row in one cycle is outside the specification. The write still completes and the other rows keep their data (same_row at fs and sf, extracted array), and Q is then undefined.
+Reading and writing the same row in one cycle is outside the specification. The write still completes and the other rows keep their data (the same-row cycles that follow the march in its deck at fs and sf, extracted array), and Q is then undefined.
 
 ## Timing
 
@@ -50,7 +50,7 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 
 The setup and hold at ss and ff come from runs at commit c5a24b8, the others from single-bench runs at commit c0fa2c8. The RWL delay, read access and clock high come from the model bench of the CI run. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
 
-The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-6 pulse at about 14.4 ns. That cut pulse is 1.59 times the shortest write of row 15 cut from the extracted array (write_margin, fs), and the whole extracted array gives the same 1.59 (write_margin_extracted, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-6 pulse at about 14.4 ns. That cut pulse is 1.59 times the shortest write of row 15 cut from the extracted array (write_margin, fs), and row 15 of the whole extracted array gives @ARRAY_RATIO@ (write_margin, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
 
 ## Write pulse and trim
 

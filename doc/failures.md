@@ -145,3 +145,31 @@ A first write_margin run on row 15 of the whole extracted array at fs wrote no 1
 ## Trim on schematic cells too low for the drawn row at ff
 
 With the drawn cell's MN4 and the shorter MP1, the trim at ff (1.5 V, 27 C on the model) found code 2 passing and chose code 4. At ff, 1.65 V, 70 C that code gives a far-end pulse of 0.317 ns, which left 14 cells of row 15 cut from the extracted array unwritten, while its shortest write lay between 0.33 and 0.47 ns (write_margin, ff, dev run). The model's write side had been fitted on schematic cells, whose writes are shorter than the drawn row's, so the trim chose a code that the drawn cells cannot use. The write fit now runs on the cut row, as write_margin does. Its first run on the cut row stopped at tt with "no passing bound": the far-end cell's n1 fell 0.13 ns after WWL rose in a write 0, yet a 0.53 ns pulse left the cell at 1, because n2 had not risen before WWL fell and the stronger MP1 lifted n1 back, and 0.8 ns wrote it. The bisection's high bound now doubles until it passes, with a known-answer test.
+
+## Sign-off over its CPU budget
+
+A clean-clone run of commit 7d4eeae took 6,399 s on 8 cores and 38,074 s of CPU against the plan's proof budget of 12,000 s, so it could not land on 2 cores within CI's 120 minutes. Three cuts were made and measured, each on its own bench before the whole run.
+
+The first was the trim. Its write fit ran about 28 separate row decks, and each spent most of its time expanding the kit's device subcircuits. Every bisection, the trim_sweep's codes and write_loading's searches now run inside one ngspice session that changes the sources by `alter` between transients (namra/session.py). At tt the fit gave the same shortest widths to the fourth decimal and the same code 5, and one trim took 449 s of CPU against 560 s before, with the machine loaded by other runs (write_margin, tt). write_mismatch trimmed once in each of its 16 samples. It now trims once at the corner's nominal process and draws the 16 samples itself, with the kit's mismatch switch and seeds 1 to 16 as signoff's own samples do, in 1,274 s against about 16 trims of 484 to 655 s. write_margin_extracted repeated write_margin's trim at fs and is now part of write_margin there.
+
+The second was the array's extraction. Magic's 8,324 capacitors each sit on a different pair of nets, so merging them per pair gains nothing. The project's netlist (namra/extraction.py) keeps every coupling between lines, between n1 and n2 of a cell and between a cell node and its own word lines, and puts every other coupling to ground on both sides at full value. It keeps 3,572 capacitors and every net's whole capacitance. On the two decks of the march at tt it read the same bits and the same glitch within 0.4 mV, and the transient took 762 s of CPU against 904 s. The rest of the transient is device evaluation, so grounding every coupling was no faster.
+
+The third was the macro decks' setup. `rusage all` on read_access at tt showed 98 s and 3.0 GB for the expansion of the kit's models (each of about 3,300 transistors copies its 48 binned model cards) and 35 s for the operating point, which the plan had taken for most of the cost. Only the energy deck spent long there (230 s at tt). Every macro deck now starts from .ic on every storage node and runs `tran uic`, the march is one deck a corner, and the Q-hold and same-row cycles run in that deck after the march's own compare, which removes five decks of each. The model bench reads its transistor access from a 46 ns deck of one read of 0 and one of 1 (98 s of transient against 233 s), and read_access, energy and the march read the same figures within 0.1%, 0.5% and 1 mV at tt.
+
+@CIRESULT@
+
+## Write pulse bias kicked by a start without operating point
+
+With the macro decks started by `tran uic` and only the replica output set by .ic, the replica node was kicked 12 mV high at the first step and was still there at the first clock edge, because the node settles over hundreds of nanoseconds. The deck writer now solves the operating point of namra_write_pulse alone at the deck's trim code (about 0.5 s) and sets every one of its nodes by .ic, which leaves the replica 1.5 mV from its DC level at the first edge at tt and sf. ngspice gives no warning for an .ic on a node that does not exist, so a test resolves every .ic path against the cell netlists.
+
+## Same-row bench wrote the data its row already held
+
+The same_row bench wrote 0xAAAA into row 5, which held 0xAAAA from the checkerboard, so no cell of that row flipped, although its comment said every cell did. The same-row cycles now run after the march in its deck and write 0x5555 over row 5's 0xAAAA, and 0x8000 over a cleared row 6.
+
+## Trim bench figure voided by its own failure
+
+The circuit fault of the write pulse generator (a starving device of the wrong width) makes code 0 pass the model, and the trim then raised an error. signoff voids every figure of a command that exits non-zero, so the fault was caught by a crash and not by a row. The trim bench now prints the fit's least step ratio before its search and reports a search with no failing start or no passing code without raising. Its row trim_first_passing_code is then left unmeasured and fails, and the fault fails trim_pulse_law on its figure (1.01 against 1.35 at tt). The benches that need the code still fail when the search does.
+
+## Same-row write 0 lost at ff
+
+With the same-row cycles in every corner's march deck, the write of 0x5555 into row 5 while row 5 was read left its 8 cells written from 1 to 0 at 1 at ff, 1.65 V, 70 C, and the next read of row 5 read them as 1 (march, ff, clean-clone run of commit 12d33ab). tt, ss, fs and sf wrote every cell. A probe of the same-row cycle with the trimmed code 5 at ff against tt showed where they part. The read raises RWL first and the cell, which holds 1 with n2 at 0, discharges RBL to 0 V through MN2 and MN4. The write pulse then pulls n1 to 0, but n2 is tied through MN2 to the discharged RBL of about 20 fF and must lift it too. At ff the far-end pulse is 0.56 ns and ends with n2 at 0.21 V, below the trip, so MP1 lifts n1 back to 1.65 V within 1 ns. At tt the 2.1 ns pulse keeps n1 low until n2 has passed the trip, and the write completes. A same-row cycle is outside the specification, and no other row is disturbed. The rows same_row_cells and same_row_reads now hold at every corner and stand in `signoff/pending` at ff. A write pulse that keeps its length to ff, or a comparator of the two row addresses that holds RWL low in a same-row cycle, would close it.
