@@ -18,91 +18,91 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - fs (1.35 V, 0 C) is the write corner and sf (1.35 V, 70 C) the read-disturb corner
      - write_window and write_mismatch at fs, rnm at sf
-     - write_window at all five corners; rnm with 100 samples at every corner in CI (worst 356 mV)
+     - write_window at all five corners; rnm with 100 samples at every corner in CI (worst 381 mV at sf)
    * - 2
      - The 0-to-1 write window nearly closes at fs, 1.35 V, 0 C, and a short MN1 has no window at all
      - high
      - Long MN1 and MN3, wide MN4, long narrow MP2; window of 60 mV or more with nominal devices; every mismatch sample writes at fs
      - write_window (ceiling, trip, four transitions); write_mismatch (16 samples of a 16-cell row at fs)
-     - write_window at five corners (153 mV at fs); write_mismatch at fs in CI leaves 1 to 5 of 16 cells unwritten (open)
+     - write_window at fs in CI, 126 mV; write_mismatch at fs in CI, 0 of 256 cells unwritten
    * - 3
      - A starved delay with its gates at VDD does not track the write-1 path, so the guard collapses at slow corners
      - high
      - Starving gates on a replica follower of MN1's size
      - write_margin at every corner with the code trimmed at the same process, 1.5 V, 27 C
-     - trim sweeps at tt, ss and fs; tracking at fs is 0.62 against 0.9 (open); write_margin in CI gives 2.14 at tt, 2.23 at ss, 1.52 at ff, 2.41 at sf and no writing pulse below 9 ns at fs
+     - write_margin in CI: 2.16 at tt, 2.34 at ss, 1.60 at ff, 1.59 at fs (cut by the clock), 4.16 at sf; the tracking from the trim point is not yet run (tracking_fs open)
    * - 4
      - A trim fitted at the judged corner passes by construction
      - high
      - Trim at the corner's process, 1.5 V, 27 C, printing its code and conditions
      - trim procedure with its known-answer tests
-     - not built; the benches use the fixed code 5
+     - trim in every bench that rests on the code in CI, codes 5, 5, 5, 6, 6 at tt, ss, ff, fs, sf; known-answer tests
    * - 5
      - Parallel binary starving gives too small a range for a guard of two codes
      - high
      - P(k+2) at least 1.35 P(k), first passing code at most 3 at tt, code 0 below the minimum write
      - trim_sweep (own rows pulse_law, code0_below_minimum, first_writing_code)
-     - trim_sweep at tt
+     - trim_sweep at tt in CI: least step ratio 1.52, code 0 at 0.55 of the shortest write, first writing code 3
    * - 6
      - Latches reopen while a skewed enable still holds a word line high, so a new row glitches
      - high
      - Latch clock is CLK delayed four gates; the write-side latches also wait for the write pulse to end
      - march prints the highest unaddressed word line (own row wl_glitch, 200 mV)
-     - march at every corner in CI: 0.9 to 1.8 mV, except fs, where the figure (959 mV) is the addressed row's own pulse tail that the window does not yet exclude
+     - march at every corner in CI, worst 61.7 mV at ff, extracted array
    * - 7
      - Pass 3 and pass 4 met on row 0, reading the row being written
      - medium
      - The pattern is a cycle table that refuses a same-row cycle, and the expected bit count comes from it
      - known-answer test of the vector generator; march
-     - both
+     - both, in CI
    * - 8
      - As WWL falls after a write 0, n1 follows WWL up through MN3 close to the trip point at sf, hot
      - medium
      - Trip point 100 mV above the highest n1 in and after the pulse; sharp WWL fall
      - write_window (own row write0_margin at sf and ff)
-     - all five corners; 246 mV at sf in CI
+     - write_window in CI, 356 mV at sf and 462 mV at ff
    * - 9
      - A strong MN3 draws about 100 uA per cell in a write 0 and droops WWL
      - medium
      - MN3 long; droop of 30 mV or less at fs with 8 cells writing 0
      - energy at tt; row_decoder droop (own row wwl_droop)
-     - row_decoder at four corners; ratio current is 25 uA at tt, over the 20 uA budget
+     - row_decoder in CI, 11.4 mV at fs; the ratio current is 29.3 uA at tt (write_window, tt, run of commit a7141d3), over the 20 uA budget (open)
    * - 10
      - Measurements that mislead at their edges (largest square, read of 0, widths at two nodes, unbracketed bisection)
      - medium
      - Smaller lobe; reads of 1 timed in their own windows; both widths at the far-end WWL; bisection must bracket
      - known-answer tests of rnm, timing and write_margin
-     - all
+     - all, in CI
    * - 11
      - The march costs 30 to 44 minutes of one core a corner
      - medium
      - Measure it; split the passes into decks started from .ic
      - march time points and CPU in the README
-     - march at tt in two decks: 14,212 time points, 890 s of CPU
+     - march in CI, one deck a corner started by .ic without an operating point: 14,322 to 15,399 time points and 766 to 819 s of transient CPU
    * - 12
      - A word with a single 1 (0x0001 or 0x8000) droops WWL with 15 cells writing 0, and the checkerboard patterns never show it
      - high
      - Droop printed for 15 cells writing 0; write_margin writes 0x8000 over a stored 0 and takes the minimum pulse from that run
      - row_decoder (droop_15_mv); write_margin
-     - row_decoder at four corners (44 mV at fs, 0x0001 written); write_margin at tt
+     - row_decoder at fs in CI; write_margin writes 0x8000 over 0s at every corner in CI
    * - 13
      - The trimmed pulse is never tried on a mismatched cell
      - high
      - A bench that writes a row with the trimmed pulse at fs in each mismatch sample
-     - write_mismatch (own row write_mismatch_fs, 16 samples of 16 cells)
-     - CI: 1 to 5 of 16 cells unwritten in every sample at fs (open)
+     - write_mismatch (own row write_mismatch_fs, 16 samples of 16 cells drawn by the bench)
+     - write_mismatch at fs in CI, 16 samples that the bench draws with one trim, 0 of 256 cells unwritten
    * - 14
      - The replica has no DC load, so the pulse depends on how long it was enabled, and a line without reset has not recovered after an idle cycle
      - high
      - Replica always on with a diode load; starved stages reset through unstarved devices while CLK is low
      - write_pulse_idle (1 us period, write, idle, write with WE late; own row pulse_after_idle)
-     - every corner in CI, at most 5.6%
+     - write_pulse_idle at every corner in CI, at most 5.52% at fs
    * - 15
      - A march split into decks started from the expected contents hides a failed write or disturb late in a deck
      - high
      - Each deck compares all 256 cells with the expected contents at its end and adds every difference
      - march (final_content_errors); known-answer test of the checker
-     - march at every corner in CI
+     - march at every corner in CI, one deck that compares all 256 cells after the full pattern and again after its same-row cycles
 
 Review of the first landing
 ---------------------------
@@ -124,61 +124,61 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - high
      - Each latch group closes from the first clock stage (a gate on the inverted CLK) and opens only after the delayed clock, and on the write side the write pulse, has fallen
      - latch_timing (own row input_hold, 0.5 ns at ss and ff); march and read_access at ss
-     - latch_timing: hold 0.192 ns (write) and 0.148 ns (read) at ss, 0.094 ns at ff; march at ss 0 errors and read_access at ss 0.746 ns, extracted array
+     - latch_timing in CI: hold 0.192 ns at ss and 0.094 ns at ff; march and read_access at ss in CI, 0 errors and 0.737 ns, extracted array
    * - 17
      - At fs a row with 0x8000 over stored 0s was not written within the 9.4 ns that the falling clock left the pulse
      - high
      - MN1 2.4/1, a 144 um WWL output PMOS, and a clock high for 15 ns of its 20, stated in the README
      - write_margin and write_mismatch at fs; write_loading (own row loaded_write_fs); march at fs
-     - write_margin at fs 1.98 (14.39 ns over 7.28 ns); write_mismatch at fs 0 of 256 cells unwritten; march at fs 0 errors, extracted array; write_loading at fs 1.30, open
+     - write_margin at fs in CI, 1.59 (14.39 ns over 9.04 ns); write_mismatch at fs 0 of 256; march at fs 0 errors, extracted array; write_loading at fs 1.28, open
    * - 18
      - The glitch window ended 1.5 ns after the falling clock and counted the addressed row's own pulse tail
      - medium
      - Each line's window follows its own pulse until it has fallen and settled
      - known-answer tests of the glitch measure; march at every corner
-     - seven known-answer tests of the glitch measure; march at every corner, worst 65.3 mV at ff, extracted array
+     - seven known-answer tests of the glitch measure; march at every corner in CI
    * - 19
      - The read decoder reused the 36 um write word-line driver for 16 small MN2 gates
      - low
      - Read-side driver of 4/2 um with its own predrivers
      - energy at tt; row_decoder (rwl_delay at ss)
-     - energy at tt 7.01 pJ, extracted array; rwl_delay 0.644 ns at ss
+     - energy at tt in CI, 7.06 pJ, extracted array; rwl_delay 0.644 ns at ss in CI
    * - 20
      - CI took 2,947 s on 8 cores, and each macro deck needs about 3 GB
      - medium
      - Every whole-macro deck takes a machine-wide slot, and the slots follow memory and cores; CPU of each macro deck printed
      - CI wall time and CPU in the README
-     - transient CPU of every macro bench in the README; three slots of 3.7 GB on this machine; the 2-core time is open
+     - slots that follow the cores and memory the run sees; CI's CPU and wall time and each bench's CPU in the README; the 2-core run is not made (ci_time open)
    * - 21
      - A latch clock ORed after the delayed copy still passes two input stages, a NOR and a driver of 21 latches (0.51 ns at ss)
      - high
      - Own clock gates for the read address, write address and write data latches, each closing one gate after the clock input
      - latch_timing at ss and ff
-     - latch_timing at ss and ff, and at the five crossings (0.09 to 0.22 ns)
+     - latch_timing at ss and ff in CI, and at the five crossings (0.09 to 0.22 ns, commit 7d4eeae)
    * - 22
      - The replica follower models a lone cell and never sees the WWL droop of 15 cells writing 0
      - high
      - The droop was cut to 21 mV at fs by the wider driver; the replica still does not see it, so 0x8000 writes 1.30 times slower than a lone cell at fs
      - write_loading (own row loaded_write_fs, 1.10 at most); write_margin and write_mismatch at fs on 0x8000
-     - row_decoder at fs, 21 mV with 15 cells writing 0; write_loading at fs 1.30 after three attempts, open; write_margin and write_mismatch at fs pass on 0x8000
+     - row_decoder at fs; write_loading at fs in CI 1.28 after three attempts, open; write_margin and write_mismatch at fs pass on 0x8000 in CI
    * - 23
      - A high phase that passes exactly 1.2 times the loaded write leaves nothing for the trim's guard and for extraction
      - medium
      - The 15 ns high phase passes 0.9 P(k+2)/P(k-1) times the loaded write (about 11.4 ns at fs) with margin
      - write_margin at fs
-     - write_margin at fs, schematic row; not yet on the extracted array (open)
+     - write_margin at fs in CI on the cut row and on row 15 of the whole extracted array, 1.59 on both
    * - 24
      - A replica enabled from the latched WE would run the first write after an idle stretch on a wrong bias
      - medium
      - Replica always on, as built
      - write_pulse_idle
-     - write_pulse_idle 0.50% at tt, 5.56% at fs, at most 5.03% at the crossings
+     - write_pulse_idle in CI, 0.13% at tt and 5.52% at fs, at most 5.03% at the crossings
    * - 25
      - The output flip-flop loaded the precharged state in a cycle without a read, so Q showed 0x0000
      - low
      - The flip-flop clock is gated by the latched RE, so Q holds the last data read
-     - q_hold (own rows q_held and q_reads)
-     - q_hold at tt, ss and ff, no bit of Q changed and none read wrong, extracted array
+     - march (own rows q_held and q_reads, cycles after the full pattern)
+     - the cycles with RE low between two reads in each corner's march deck in CI, no bit of Q changed and none read wrong, extracted array
 
 Review of the model, the trim and the write pulse as built
 ----------------------------------------------------------
@@ -230,19 +230,19 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - Budget from measured costs with a reserve, and the levers named: one march deck a corner with no source-stepping operating point, bisections inside one ngspice session, one trim per bench, own rows in decks that run anyway
      - CI's CPU and wall time in a clean clone, and once on 2 cores
-     - @COST@
+     - CI @CPU@ s of CPU and @WALL@ s on 8 cores, against 38,074 s and 6,399 s for commit 7d4eeae; the 2-core run is not made (ci_time open)
    * - 32
      - The model's read access added the decoder delay, although the row compares RWL 50% to the sense output
      - high
      - The access starts at RWL 50%; the decoder delay adds to the clock-high time a read needs
      - model at every corner
-     - model at every corner, access from RWL 50% (@RUN@)
+     - model at every corner in CI, the access timed from RWL 50% (1.56 to 2.38% against the transistors); the model itself is still fitted from the column's discharge (row 26)
    * - 33
      - The circuit fault meant to move a model figure failed trim_sweep's transistor row, and with it the trim raised an error, which is no catch
      - medium
      - The fault fails a row of the trim bench as a figure
      - the fault in CI
-     - @FAULT@
+     - narrow_starving_unit in CI fails trim_pulse_law on its figure, 1.013 against 1.35 at tt
    * - 34
      - 1.35 times the tracking floor of 0.9 leaves 1.25% over the specification's 1.2 for any model error, and the law fitted to the tt sweep misses code 3 by 5.7%
      - high
@@ -254,7 +254,7 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - The write fit's bisections run in one ngspice session, one trim per bench, and a reduced extraction of the array for the march; the total of 12,000 s is the gate
      - CI's printed CPU time; one march deck on the reduced extraction against the full one
-     - @CUTS@
+     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction (march at tt in two decks: same bits, glitch within 0.4 mV, 762 against 904 s of transient); CI @CPU@ s of CPU against 12,000 (ci_time open)
    * - 36
      - The reserve could not hold the drawn periphery and both later modes as decks of their own
      - high

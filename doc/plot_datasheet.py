@@ -104,9 +104,9 @@ def main(runs, outdir, corners=CORNERS):
 
     # read noise margin over mismatch
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
-    for corner in ["sf", "ss"]:
+    for corner in corners:
         values = sample_values((Path(runs) / f"rnm_{corner}" / "spec" / "values.csv").read_text(), "read_noise_margin", corner)
-        ax.hist(values, bins=20, alpha=0.6, label=f"{corner}, {len(values)} samples")
+        ax.hist(values, bins=20, alpha=0.5, label=f"{corner}, {len(values)} samples")
     ax.axvline(80, color="k", linestyle="--", label="limit 80 mV")
     ax.set_xlabel("read noise margin (mV)")
     ax.set_ylabel("samples")

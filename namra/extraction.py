@@ -25,6 +25,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from namra.read_fit import spice_number  # noqa: E402
+
 SUBCKT = re.compile(r"^\.subckt\s+namra_array\b(.*?)^\.ends", re.I | re.M | re.S)
 CELL_NODE = re.compile(r"xr(\d+)c(\d+)_(n[12])")
 LINE = re.compile(r"(WWL|RWL|WBL|RBL)(\d+)")
@@ -32,15 +35,6 @@ WORD_LINES = ("WWL", "RWL")
 SUPPLIES = ("VDD", "VSS")
 GROUND = "VSS"
 PORTS = 66
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnum])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"cannot read the number {text!r}")
-    scale = 1e6 if match.group(2) == "meg" else UNITS.get(match.group(2), 1.0)
-    return float(match.group(1)) * scale
 
 
 def parse(text):

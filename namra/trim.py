@@ -33,21 +33,25 @@ def search(passes, codes=range(8)):
     raise NoCode(f"no code from {codes[0]} to {codes[-1]} passes")
 
 
+def replace_lines(text, rules):
+    """text with the one line that each rule's pattern matches replaced; rules: {pattern: new line}."""
+    lines = text.splitlines()
+    found = dict.fromkeys(rules, 0)
+    for number, line in enumerate(lines):
+        for pattern, replacement in rules.items():
+            if re.fullmatch(pattern, line, re.I):
+                lines[number] = replacement
+                found[pattern] += 1
+    missing = [pattern for pattern, count in found.items() if count != 1]
+    if missing:
+        raise ValueError(f"the header has no single line of {' or '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
 def trim_header(text):
     """The corner's header with the trim point's temperature and supply."""
-    lines = text.splitlines()
-    found = {"temp": 0, "vdd": 0}
-    for number, line in enumerate(lines):
-        if re.match(r"^\.temp\s", line, re.I):
-            lines[number] = f".temp {TRIM_TEMP}"
-            found["temp"] += 1
-        elif re.match(r"^\.param\s+vdd\s*=", line, re.I):
-            lines[number] = f".param vdd={TRIM_VDD:g}"
-            found["vdd"] += 1
-    missing = [name for name, count in found.items() if count != 1]
-    if missing:
-        raise ValueError(f"the header has no single .temp or .param vdd line ({', '.join(missing)})")
-    return "\n".join(lines) + "\n"
+    return replace_lines(text, {r"\.temp\s.*": f".temp {TRIM_TEMP}",
+                                r"\.param\s+vdd\s*=.*": f".param vdd={TRIM_VDD:g}"})
 
 
 def process(text):

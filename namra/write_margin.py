@@ -338,18 +338,9 @@ def trim_code(out):
 
 def mismatch_header(text, seed):
     """The nominal header as signoff writes it for mismatch sample seed: the kit's mismatch switch on, and the seed."""
-    lines = text.splitlines()
-    found = {"MC_MM_SWITCH=0": 0, "seed=1": 0}
-    for number, line in enumerate(lines):
-        if re.fullmatch(r"\.param\s+MC_MM_SWITCH\s*=\s*0\s*", line, re.I):
-            lines[number] = ".param MC_MM_SWITCH=1"
-            found["MC_MM_SWITCH=0"] += 1
-        elif re.fullmatch(r"\.option\s+seed\s*=\s*1\s*", line, re.I):
-            lines[number] = f".option seed={seed}"
-            found["seed=1"] += 1
-    missing = [name for name, count in found.items() if count != 1]
-    if missing:
-        raise ValueError(f"the header has no single {' or '.join(missing)} line")
+    from namra import trim
+    lines = trim.replace_lines(text, {r"\.param\s+MC_MM_SWITCH\s*=\s*0\s*": ".param MC_MM_SWITCH=1",
+                                      r"\.option\s+seed\s*=\s*1\s*": f".option seed={seed}"}).splitlines()
     if not re.fullmatch(r"\*\s*\w+\s*", lines[0]):
         raise ValueError(f"the header's first line {lines[0]!r} names no corner")
     lines[0] = f"{lines[0].rstrip()} sample {seed}"

@@ -4,7 +4,7 @@ NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) 
 
 A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, with its capacitance, under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit a7141d3, `signoff run signoff/namra.toml`, 5,972 s on 8 cores) or from `signoff sim signoff/namra.toml BENCH --corner CORNER` runs of single benches at commits c0fa2c8 to ba9432d, which had the previous cell sizes (MN4 as one 6 um device, MP1 and MP2 0.42/1) and are marked where they matter.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, reduced by namra/extraction.py (every coupling between lines, between n1 and n2 of a cell and between a cell node and its own word lines kept, every other coupling put to ground on both sides, every net's capacitance kept), under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit @FINAL@, `.ci/run`, which runs `signoff run` on both configurations) or, for the input timing, from `signoff sim signoff/namra.toml latch_timing --corner CORNER` runs at commits c0fa2c8 and c5a24b8, whose latches are today's.
 
 ## Corners
 
@@ -30,7 +30,7 @@ Every figure below names the run that made it and says whether it comes from the
 | Q | output | 16 | Read data, held until the next read |
 | VDD, VSS | supply | | 1.35 to 1.65 V |
 
-Reading and writing the same row in one cycle is outside the specification. The write still completes and the other rows keep their data (the same-row cycles that follow the march in its deck at fs and sf, extracted array), and Q is then undefined.
+Reading and writing the same row in one cycle is outside the specification, and Q is then undefined. The march deck of each corner ends with two such cycles, 0x5555 over 0xAAAA and 0x8000 over 0x0000 (extracted array, CI run). At tt, ss, fs and sf both writes complete and the other rows keep their data. At ff the cells written from 1 to 0 keep their 1. The read has already discharged RBL through the cell, so n2 must also lift RBL through MN2, and the 0.56 ns pulse of code 5 at ff ends before n2 passes the trip. A same-row cycle should therefore not be used to write a 0 at the fast corner.
 
 ## Timing
 
@@ -50,7 +50,7 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 
 The setup and hold at ss and ff come from runs at commit c5a24b8, the others from single-bench runs at commit c0fa2c8. The RWL delay, read access and clock high come from the model bench of the CI run. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
 
-The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-6 pulse at about 14.4 ns. That cut pulse is 1.59 times the shortest write of row 15 cut from the extracted array (write_margin, fs), and row 15 of the whole extracted array gives @ARRAY_RATIO@ (write_margin, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-6 pulse at about 14.4 ns. That cut pulse is 1.59 times the shortest write of row 15 cut from the extracted array (write_margin, fs), and row 15 of the whole extracted array gives 1.59 (shortest write 9.03 ns) (write_margin, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
 
 ## Write pulse and trim
 
@@ -72,23 +72,22 @@ At ff, 1.65 V, 70 C codes 0 to 3 give no WWL pulse at all, because the starved d
 
 | Figure | Limit | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|---|
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.16 | 2.34 | 1.60 | 1.59 | 4.15 | write_margin at the trimmed code, row 15 cut from the extracted array (CI run) |
-| Shortest write of the row, every word of write_margin (ns) | | 0.983 | 2.508 | 0.352 | 9.055 | 1.001 | write_margin, row 15 cut from the extracted array (CI run) |
-| Shortest write, 0 to 1, lone cell (ns) | | 0.775 | 2.349 | 0.294 | 8.044 | 0.865 | model bench write fit, cut extracted row |
-| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 1.007 | 2.792 | 0.340 | 10.154 | 1.070 | model bench write fit, cut extracted row |
-| Shortest write, 1 to 0 (ns) | | 0.283 | 0.487 | 0.258 | 0.445 | 0.348 | model bench write fit, cut extracted row |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.16 | 2.34 | 1.60 | 1.59 | 4.16 | write_margin at the trimmed code, row 15 cut from the extracted array (CI run) |
+| Shortest write of the row, every word of write_margin (ns) | | 0.983 | 2.508 | 0.352 | 9.038 | 1.001 | write_margin, row 15 cut from the extracted array (CI run) |
+| Shortest write, 0 to 1, lone cell (ns) | | 0.775 | 2.347 | 0.293 | 8.041 | 0.864 | model bench write fit, cut extracted row |
+| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 1.006 | 2.790 | 0.339 | 10.142 | 1.070 | model bench write fit, cut extracted row |
+| Shortest write, 1 to 0 (ns) | | 0.283 | 0.486 | 0.258 | 0.445 | 0.348 | model bench write fit, cut extracted row |
 
-The write fit's loaded write at fs (10.15 ns) is longer than the row's shortest write in write_margin at fs (9.06 ns), on the same cut row. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, and write_margin checks it at the end of the cycle, so the fit takes a slow completed write for a failure and reads long. The trimmed pulse at fs (14.4 ns, cut) exceeds both. A fit that checked at the end of the cycle moved the ff trim to a code whose pulse at ff, 1.65 V, 70 C missed the 1.2 ratio with the previous cell (write_margin, ff, clean-clone run of 6896aa5), because the low codes lose their pulse there, so the fit keeps the early check until the pulse generator's start stage tracks its starved delay (see the design failures).
+The write fit's loaded write at fs (10.14 ns) is longer than the row's shortest write in write_margin at fs (9.04 ns), on the same cut row. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, and write_margin checks it at the end of the cycle, so the fit takes a slow completed write for a failure and reads long. The trimmed pulse at fs (14.4 ns, cut) exceeds both. A fit that checked at the end of the cycle moved the ff trim to a code whose pulse at ff, 1.65 V, 70 C missed the 1.2 ratio with the previous cell (write_margin, ff, clean-clone run of 6896aa5), because the low codes lose their pulse there, so the fit keeps the early check until the pulse generator's start stage tracks its starved delay (see the design failures).
 
-The replica bias is always on and settles within 1% of its final level 226 ns after the supply ramp at tt, 530 ns at ss and 912 ns at fs (`python3 doc/wakeup.py tt fs ss`, schematic). The first write should therefore come at least 1 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.5% at tt and 5.6% at fs (write_pulse_idle).
+The replica bias is always on and settles within 1% of its final level 226 ns after the supply ramp at tt, 530 ns at ss and 912 ns at fs (`python3 doc/wakeup.py tt fs ss`, schematic). The first write should therefore come at least 1 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.13% at tt, 3.35% at ss, 0.40% at ff, 5.52% at fs and 0.45% at sf (write_pulse_idle, schematic, CI run).
 
 ## Energy and leakage
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.07 pJ | tt | energy, extracted array, trimmed code 5 (CI run) |
-| Energy per cycle, same bench | | 6.07 pJ | tt | energy, schematic array of the previous cell sizes, code 5 (commit c5a24b8) |
-| Array standby leakage, clock stopped low | 1.5 uA | @LEAK_FF@ | ff | leakage (CI run) |
+| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.06 pJ | tt | energy, extracted array, trimmed code 5 (CI run) |
+| Array standby leakage, clock stopped low | 1.5 uA | 0.030 uA | ff | leakage, extracted array (CI run) |
 | Array standby leakage | | 0.0025, 0.0036, 0.0018, 0.019 uA | tt, ss, fs, sf | `signoff sim signoff/namra.toml leakage --corner CORNER` at commit 7d4eeae, reduced extraction of the array |
 | Whole macro standby current, clock stopped low | | 35.1 uA | ff | `python3 doc/standby.py ff` at commit 7d4eeae, schematic |
 
@@ -111,8 +110,11 @@ The read noise margin is taken on one schematic cell with the RWL on and the RBL
 
 | Corner | Worst | Best | Limit | Source |
 |---|---|---|---|---|
-| sf | 381 mV | 420 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
+| tt | 490 mV | 525 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
 | ss | 442 mV | 481 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
+| ff | 484 mV | 523 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
+| fs | 432 mV | 499 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
+| sf | 381 mV | 420 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
 
 ![Read noise margin over mismatch](rnm.png)
 
@@ -149,11 +151,13 @@ model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports
 
 | Corner | Model read access | Transistors, extracted array | Error | Limit |
 |---|---|---|---|---|
-| tt | 0.408 ns | 0.416 ns | 1.80% | 15% |
-| ss | 0.726 ns | 0.737 ns | 1.54% | 15% |
-| ff | 0.249 ns | 0.255 ns | 2.33% | 15% |
-| fs | 0.662 ns | 0.673 ns | 1.70% | 15% |
-| sf | 0.439 ns | 0.449 ns | 2.35% | 15% |
+| tt | 0.408 ns | 0.416 ns | 1.83% | 15% |
+| ss | 0.726 ns | 0.737 ns | 1.56% | 15% |
+| ff | 0.249 ns | 0.255 ns | 2.30% | 15% |
+| fs | 0.662 ns | 0.674 ns | 1.72% | 15% |
+| sf | 0.439 ns | 0.449 ns | 2.38% | 15% |
+
+The transistor figure comes from a short deck of the model bench (one read of 0 and one of 1 from the far row, 46 ns), which read the same access as the read_access bench at tt within 0.001%. The model still takes its read current from the read column's own discharge, so this agreement is not yet a prediction (NAMRA design review, finding 26).
 
 ![Read access over the corners](read_access.png)
 
