@@ -1,7 +1,7 @@
 NAMRA design review
 ===================
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what stands today and names the run of each figure. "CI" there means the clean-clone CI run of commit @COMMIT@ (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what stands today and names the run of each figure. "CI" there means the clean-clone CI run of commit d54746f (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - Budget from measured costs with a reserve, and the levers named: one march deck a corner with no source-stepping operating point, bisections inside one ngspice session, one trim per bench, own rows in decks that run anyway
      - CI's CPU and wall time in a clean clone, and once on 2 cores
-     - CI @CPU@ s of CPU and @WALL@ s on 8 cores, against 38,074 s and 6,399 s for commit 7d4eeae; the 2-core run is not made (ci_time open)
+     - CI 17,061 s of CPU and 3,118 s on 8 cores, against 38,074 s and 6,399 s for commit 7d4eeae; the 2-core run is not made (ci_time open)
    * - 32
      - The model's read access added the decoder delay, although the row compares RWL 50% to the sense output
      - high
@@ -254,7 +254,7 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - The write fit's bisections run in one ngspice session, one trim per bench, and a reduced extraction of the array for the march; the total of 12,000 s is the gate
      - CI's printed CPU time; one march deck on the reduced extraction against the full one
-     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction (march at tt in two decks: same bits, glitch within 0.4 mV, 762 against 904 s of transient); CI @CPU@ s of CPU against 12,000 (ci_time open)
+     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction (march at tt in two decks: same bits, glitch within 0.4 mV, 762 against 904 s of transient); CI 17,061 s of CPU against 12,000 (ci_time open)
    * - 36
      - The reserve could not hold the drawn periphery and both later modes as decks of their own
      - high

@@ -51,7 +51,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" below means the clean-clone CI run of commit @FINAL@ (`.ci/run` in a fresh clone with an empty HOME, on 8 cores). It ends `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault). namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C.
+"CI" below means the clean-clone CI run of commit d54746f (`.ci/run` in a fresh clone with an empty HOME, on 8 cores). It ends `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault). namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C.
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
@@ -69,13 +69,39 @@ The project's own rows are met in the same run except two. A write of 0 into the
 
 ## Cost
 
-The sign-off is budgeted at 12,000 s of CPU, so that it lands within CI's 120 minutes on a machine of 2 cores. The CI run took @WALL@ s on 8 cores and @CPU@ s of CPU (`times` of `.ci/run`), against 6,399 s and 38,074 s for commit 7d4eeae. That is still 1.5 times the budget, so a 2-core run would need at least @TWOCORE@ minutes, and it was not made. The cost stays open in `signoff/pending`, and the three cuts that brought it here are in the design failures.
+The sign-off is budgeted at 12,000 s of CPU, so that it lands within CI's 120 minutes on a machine of 2 cores. The CI run took 3,118 s on 8 cores and 17,061 s of CPU (`times` of `.ci/run`), against 6,399 s and 38,074 s for commit 7d4eeae. That is still 1.42 times the budget, so a 2-core run would need at least 142 minutes, and it was not made. The cost stays open in `signoff/pending`, and the three cuts that brought it here are in the design failures.
 
-The table gives each bench's CPU and wall time in the CI run, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that.
+The table gives each bench's CPU and wall time in the CI run, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 370 s short of `times`.
 
-@TABLE@
+| Configuration | Bench | Corners or items | CPU (s) | Wall, first to last process (s) |
+|---|---|---|---|---|
+| namra | march | ff, fs, sf, ss, tt | 5,763 | 1,923 |
+| namra | write_margin | ff, fs, sf, ss, tt | 3,806 | 1,298 |
+| namra | model | ff, fs, sf, ss, tt | 2,227 | 621 |
+| namra | write_mismatch | fs | 968 | 392 |
+| namra | latch_timing | ff, ss | 825 | 449 |
+| namra | trim_sweep | tt | 674 | 429 |
+| namra | energy | tt | 560 | 564 |
+| namra | faults | narrow_starving_unit, short_mp2 | 350 | 184 |
+| namra | trim | tt | 347 | 208 |
+| namra | read_access | ss | 294 | 347 |
+| namra_array | array_rbl | ff, ss, tt | 226 | 79 |
+| namra | row_decoder | fs, ss | 164 | 124 |
+| namra | write_loading | fs | 121 | 78 |
+| namra | leakage | ff | 111 | 111 |
+| namra | read_column | ff, sf, ss | 75 | 84 |
+| namra | bist_flow | tt | 68 | 89 |
+| namra | rnm | ff, fs, sf, ss, tt | 58 | 311 |
+| namra | write_pulse_idle | ff, fs, sf, ss, tt | 29 | 22 |
+| namra | write_window | ff, fs, sf, ss, tt | 10 | 12 |
+| namra_array | drc |  | 7 | 5 |
+| namra_array.extract.namra_array | cells | namra_array | 2 | 2 |
+| namra_array | cells | namra_array, namra_ref8t_tile | 2 | 2 |
+| namra | cells | namra_array | 2 | 2 |
+| namra_array | faults | open_mn2_source | 2 | 2 |
+| | total sampled | | 16,693 | |
 
-A trim takes 330 to 381 s, about 240 s of it the write fit on row 15 cut from the extracted array, and 13 benches run one (the march and write_margin at each corner, energy, write_mismatch and the trim bench). A whole-macro deck spends about 100 s and 3 GB expanding the kit's models before its transient, since each of its 3,300 transistors copies the 48 binned model cards of its device, and its operating point is no longer solved (every storage node is set by .ic and the transient starts with `uic`). The march is one deck a corner of 15,000 time points and about 800 s of transient, with the Q-hold and same-row cycles after the full pattern. The macro decks share machine-wide memory slots that follow the cores and memory the run sees (three here).
+A trim takes 269 to 363 s, 180 to 235 s of it the write fit on row 15 cut from the extracted array, and 13 benches run one (the march and write_margin at each corner, energy, write_mismatch and the trim bench). A whole-macro deck spends about 100 s and 3 GB expanding the kit's models before its transient, since each of its 3,300 transistors copies the 48 binned model cards of its device, and its operating point is no longer solved (every storage node is set by .ic and the transient starts with `uic`). The march is one deck a corner of 14,300 to 15,400 time points and 740 to 760 s of transient, with the Q-hold and same-row cycles after the full pattern. A run has 12 such decks, one march and one model deck at each corner, read_access at ss and energy at tt, against about 40 before, and they share machine-wide memory slots that follow the cores and memory the run sees (three here). At fs write_margin also holds a slot for its deck and search on the whole extracted array.
 
 ## Use
 

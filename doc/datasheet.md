@@ -4,7 +4,7 @@ NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) 
 
 A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, reduced by namra/extraction.py (every coupling between lines, between n1 and n2 of a cell and between a cell node and its own word lines kept, every other coupling put to ground on both sides, every net's capacitance kept), under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit @FINAL@, `.ci/run`, which runs `signoff run` on both configurations) or, for the input timing, from `signoff sim signoff/namra.toml latch_timing --corner CORNER` runs at commits c0fa2c8 and c5a24b8, whose latches are today's.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, reduced by namra/extraction.py (every coupling between lines, between n1 and n2 of a cell and between a cell node and its own word lines kept, every other coupling put to ground on both sides, every net's capacitance kept), under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit d54746f, `.ci/run`, which runs `signoff run` on both configurations) or, for the input timing, from `signoff sim signoff/namra.toml latch_timing --corner CORNER` runs at commits c0fa2c8 and c5a24b8, whose latches are today's.
 
 ## Corners
 
@@ -115,6 +115,8 @@ The read noise margin is taken on one schematic cell with the RWL on and the RBL
 | ff | 484 mV | 523 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
 | fs | 432 mV | 499 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
 | sf | 381 mV | 420 mV | 80 mV | rnm, 100 samples, schematic (CI run) |
+
+The histogram is drawn by `doc/plot_datasheet.py` from the CI run's folders, which `doc/runs_layout.sh` lays out as it reads them.
 
 ![Read noise margin over mismatch](rnm.png)
 

@@ -156,7 +156,7 @@ The second was the array's extraction. Magic's 8,324 capacitors each sit on a di
 
 The third was the macro decks' setup. `rusage all` on read_access at tt showed 98 s and 3.0 GB for the expansion of the kit's models (each of about 3,300 transistors copies its 48 binned model cards) and 35 s for the operating point, which the plan had taken for most of the cost. Only the energy deck spent long there (230 s at tt). Every macro deck now starts from .ic on every storage node and runs `tran uic`, the march is one deck a corner, and the Q-hold and same-row cycles run in that deck after the march's own compare, which removes five decks of each. The model bench reads its transistor access from a 46 ns deck of one read of 0 and one of 1 (98 s of transient against 233 s), and read_access, energy and the march read the same figures within 0.1%, 0.5% and 1 mV at tt.
 
-@CIRESULT@
+With all three in, the clean-clone CI run of commit d54746f took 17,061 s of CPU and 3,118 s on 8 cores, and read every figure of the run of 12d33ab before it. That is still 1.42 times the budget. What remains is mostly transient that the rows need: the march at 1,116 to 1,219 s a corner (740 to 760 s of it its deck's transient), write_margin at 651 to 1,043 s, the model bench at 413 to 492 s, and a trim of 269 to 363 s in each of 13 benches. The budget stays open in `signoff/pending`.
 
 ## Write pulse bias kicked by a start without operating point
 
