@@ -26,8 +26,8 @@ OP_OPTIONS = "option gminsteps=0 klu"
 
 # The macro benches skip the operating point and start the transient from .ic (tran ... uic).
 # Every bistable node is set, and every node of the write pulse from its own operating point
-# (bias.spice, written by namra/macro_run.py), since the replica bias's 1 pF settles over
-# microseconds from 0 V.
+# (bias.spice, written by namra/macro_run.py), since the replica bias's 0.5 pF settles over
+# up to a microsecond from 0 V (912 ns at fs, doc/wakeup.py).
 START_OPTIONS = "option klu"
 BIAS_INCLUDE = ".include bias.spice"
 

@@ -66,7 +66,7 @@ def write_deck(folder, body):
         (folder / "bias.spice").write_text("\n".join(text) + "\n")
 
 
-# The replica bias settles over microseconds, and the nodes around it kick it through the starving
+# The replica bias settles over up to a microsecond, and the nodes around it kick it through the starving
 # gates, so a deck started by uic takes every node of the write pulse from its own operating point.
 BIAS_NODES = ("vrep", "sink", "vx", "sout")
 NODE_LINE = re.compile(r"^xwp\.([a-z][\w.]*)\s*=\s*(\S+)\s*$", re.I)
