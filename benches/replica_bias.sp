@@ -4,8 +4,8 @@ Vdd vdd 0 {vdd}
 
 * follower of MN1's size with the block's diode load
 XMF vdd vdd vrep 0 sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMSA vrep vrep sink 0 sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.088 pd=1.42 ps=1.26
-XMSB sink vrep 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.088 as=0.122 pd=1.26 ps=1.42
+XMSA vrep vrep sink 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.122 as=0.088 pd=1.42 ps=1.26
+XMSB sink vrep 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.088 as=0.122 pd=1.26 ps=1.42
 
 * starving candidates
 Vd1 d1 0 {vdd/2}

@@ -206,19 +206,19 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - A code with no WWL pulse on the transistors gives none in the model
      - trim and model known-answer tests with pulseless codes
-     - none yet
+     - trim tests with pulseless codes (test_trim: codes 0 to 2 without a pulse give code 5); the model takes each code's width from the fit's sweep, 0 for none (test_model); every code pulses at every corner in CI (pulse_law)
    * - 28
      - At ff, 1.65 V, 70 C the pulse is a small difference of two delays, codes 0 to 3 lose it, and the pulse's tracking from the trim point falls to about 0.76; the ff row passes only because the write fit checks the cell 3.5 ns after its pulse
      - high
      - Every code pulses at every corner, the pulse tracks the cell within 0.9 of the trim point, and the fit checks the cell where write_margin does
      - trim_sweep at each corner's own supply and temperature; write_margin at ff with that fit
-     - none yet; write_fit_fs and tracking_fs stay on the pending list
+     - the generator now steps current and capacitance with the code and has no start stage (design failures, Write pulse that tracks the cell); pulse_every_code and pulse_law_corner at every corner, pulse_tracking at every corner in CI; the write fit reads the cell at the end of the cycle
    * - 29
      - At fs codes 4 to 7 all run past the falling clock, so a pulse law read on the WWL gives P(6)/P(4) = 1.00 there
      - medium
      - The law is judged on the generator's own delay with no clock cut, and at fs the cut pulse must be 1.2 times the loaded row's shortest write in every mismatch sample
      - trim_sweep; write_mismatch at fs
-     - none yet
+     - pulse_law judges the law on the generator's own delay with a 60 ns high phase at every corner and its trim point; the cut pulse at fs in every mismatch sample is not built (cut_pulse_mismatch_fs open)
    * - 30
      - A replica read word line taken from the read decoder's enable leads a real far-end RWL by 0.34 ns at sf, more than a real RBL's whole fall to its trip
      - high
@@ -242,13 +242,13 @@ The landed model, trim, march engine and datasheet were read against their netli
      - medium
      - The fault fails a row of the trim bench as a figure
      - the fault in CI
-     - narrow_starving_unit in CI fails trim_pulse_law on its figure, 1.013 against 1.35 at tt
+     - narrow_starving_unit (XMW2 at XMW0's width) fails trim_pulse_law on its figure in CI
    * - 34
      - 1.35 times the tracking floor of 0.9 leaves 1.25% over the specification's 1.2 for any model error, and the law fitted to the tt sweep misses code 3 by 5.7%
      - high
      - The model takes each code's width from the sweep that the fit already runs, and the law stays as the printed step-ratio check
      - trim known-answer tests with a pulseless code; write_pulse_ratio at every corner
-     - none yet
+     - the model takes PULSE_P0_NS to PULSE_P7_NS from the fit's sweep; the law is printed with its worst error beside the step ratio; write_pulse_ratio at every corner in CI
    * - 35
      - The budget lines did not add up: the march's transient alone is 4,669 s against 4,500 s, and 13 trims of 468 to 655 s need 6,084 to 8,515 s
      - high

@@ -4,7 +4,6 @@
 usage: plot_datasheet.py RUNS OUTDIR [CORNER,...]
 """
 import csv
-import math
 import re
 import sys
 from pathlib import Path
@@ -16,29 +15,6 @@ CORNERS = ["tt", "ss", "ff", "fs", "sf"]
 
 
 bench_figures = echoed
-
-FIT_PULSE = re.compile(r"^write_fit p([0-7])_ns = (\S+)(?: \((cut by CLK|no pulse)\))?$")
-
-
-def fitted_pulses(text):
-    """Code, width and note of each of the eight pulses that the write fit printed; all eight must be there."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("write_fit p"):
-            continue
-        match = FIT_PULSE.match(line.strip())
-        if not match:
-            raise ValueError(f"cannot read {line!r}")
-        code, width, note = int(match.group(1)), float(match.group(2)), match.group(3) or ""
-        if code in found:
-            raise ValueError(f"code {code} printed twice")
-        if not math.isfinite(width) or width < 0 or (width == 0) != (note == "no pulse"):
-            raise ValueError(f"bad width in {line!r}")
-        found[code] = (width, note)
-    if sorted(found) != list(range(8)):
-        raise ValueError(f"pulses of codes {sorted(found)} only")
-    return [found[code] for code in range(8)]
-
 
 def sample_values(text, row, corner=None):
     """Values of one row over the mismatch samples of a values.csv, of one corner where given; no sample fails."""
@@ -68,18 +44,19 @@ def main(runs, outdir, corners=CORNERS):
 
     outdir = Path(outdir)
 
-    # pulse law at each corner, from the model bench's write fit at the corner's own supply and temperature
+    # pulse law at each corner on the generator's own delay (pulse_law bench): solid at the corner's
+    # own supply and temperature, dashed at its process, 1.5 V and 27 C
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
+    codes = list(range(8))
     for corner in corners:
-        pulses = fitted_pulses(command_log(runs, "model", corner))
-        shown = [(code, width) for code, (width, note) in enumerate(pulses) if note == ""]
-        line, = ax.semilogy([c for c, _ in shown], [w for _, w in shown], "o-", label=corner)
-        cut = [(code, width) for code, (width, note) in enumerate(pulses) if note == "cut by CLK"]
-        if cut:
-            ax.semilogy([c for c, _ in cut], [w for _, w in cut], "x", color=line.get_color())
+        names = [f"p{k}_ns" for k in codes] + [f"trim_point_p{k}_ns" for k in codes]
+        found = bench_figures(command_log(runs, "pulse_law", corner), names)
+        line, = ax.semilogy(codes, [found[f"p{k}_ns"] for k in codes], "o-", label=corner)
+        ax.semilogy(codes, [found[f"trim_point_p{k}_ns"] for k in codes], "--", color=line.get_color(), linewidth=0.8)
+    ax.axhline(15.0, color="k", linestyle=":", linewidth=0.8)
     ax.set_xlabel("TRIM code")
     ax.set_ylabel("write pulse at far-end WWL (ns)")
-    ax.set_title("Pulse law at each corner (x: cut by the falling clock)", fontsize=9)
+    ax.set_title("Pulse law, own delay (dashed: 1.5 V, 27 C; dotted: CLK high)", fontsize=8)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

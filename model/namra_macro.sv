@@ -9,13 +9,19 @@ module namra_macro #(
   parameter real VDD_V = 1.5,
 
   // write side
-  // The pulse law is fitted to the tt trim sweep at 1.5 V and 27 C, and the loaded write 1 is that
-  // sweep's shortest writing pulse. The lone write 1, the write 0 and the WWL delay are rounded
-  // estimates, so a bench that judges writes must pass the write fit's values.
+  // P0 to P7 are the far-end WWL widths that the trim sweep measures for each code; 0 is a code
+  // with no pulse. The defaults are rounded tt values at 1.5 V and 27 C, and the shortest writes
+  // and the WWL delay are rounded estimates, so a bench that judges writes must pass the write
+  // fit's values.
   parameter real WWL_DELAY_NS = 0.60,
-  parameter real PULSE_FIXED_NS = -0.237,
-  parameter real PULSE_SCALE_NS = 5.738,
-  parameter real PULSE_OFFSET = 0.415,
+  parameter real PULSE_P0_NS = 0.6,
+  parameter real PULSE_P1_NS = 0.8,
+  parameter real PULSE_P2_NS = 1.1,
+  parameter real PULSE_P3_NS = 1.45,
+  parameter real PULSE_P4_NS = 2.0,
+  parameter real PULSE_P5_NS = 2.75,
+  parameter real PULSE_P6_NS = 4.15,
+  parameter real PULSE_P7_NS = 7.1,
   parameter real WRITE01_LONE_NS = 0.65,
   parameter real WRITE01_LOADED_NS = 0.85,
   parameter real WRITE10_NS = 0.45,
@@ -60,7 +66,17 @@ module namra_macro #(
   wire powered = (VDD === 1'b1) && (VSS === 1'b0);
 
   function automatic real pulse_width(input logic [2:0] code);
-    return PULSE_FIXED_NS + PULSE_SCALE_NS / (PULSE_OFFSET + 7.0 - real'(code));
+    case (code)
+      3'd0: return PULSE_P0_NS;
+      3'd1: return PULSE_P1_NS;
+      3'd2: return PULSE_P2_NS;
+      3'd3: return PULSE_P3_NS;
+      3'd4: return PULSE_P4_NS;
+      3'd5: return PULSE_P5_NS;
+      3'd6: return PULSE_P6_NS;
+      3'd7: return PULSE_P7_NS;
+      default: return 0.0;
+    endcase
   endfunction
 
   function automatic real shortest_write01(input logic [15:0] word);

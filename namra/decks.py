@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out the whole-macro benches (march, read_access, energy) from cycle tables in namra.vectors."""
 import random
+import re
 import sys
 from pathlib import Path
 
@@ -359,3 +360,26 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+def replace_lines(text, rules):
+    """text with the one line that each rule's pattern matches replaced; rules: {pattern: new line}."""
+    lines = text.splitlines()
+    found = dict.fromkeys(rules, 0)
+    for number, line in enumerate(lines):
+        for pattern, replacement in rules.items():
+            if re.fullmatch(pattern, line, re.I):
+                lines[number] = replacement
+                found[pattern] += 1
+    missing = [pattern for pattern, count in found.items() if count != 1]
+    if missing:
+        raise ValueError(f"the header has no single line of {' or '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def extracted_array(cells):
+    """True when the namra_array that signoff supplies is Magic's flat extraction."""
+    match = re.search(r"^\.subckt\s+namra_array\b(.*?)^\.ends", cells, re.I | re.M | re.S)
+    if not match:
+        raise ValueError("signoff's netlist has no namra_array")
+    return re.search(r"\bxr0c0_n1\b", match.group(1)) is not None

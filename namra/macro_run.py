@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, slots  # noqa: E402
+from namra import decks, slots, trim  # noqa: E402
 
 LIMIT_S = 40 * 60
 FIGURE = re.compile(r"^figure\s+(\S+)\s*=\s*(\S+)\s*$")
@@ -33,14 +33,6 @@ def netlist_text():
     return "\n".join(line for line in macro.splitlines() if not line.lower().startswith(".include"))
 
 
-def extracted_array(cells):
-    """True when the namra_array that signoff supplies is Magic's flat extraction."""
-    match = re.search(r"^\.subckt\s+namra_array\b(.*?)^\.ends", cells, re.I | re.M | re.S)
-    if not match:
-        raise ValueError("signoff's netlist has no namra_array")
-    return re.search(r"\bxr0c0_n1\b", match.group(1)) is not None
-
-
 def cell_nodes(text, flat):
     """Cell nodes as the array names them: xarr.xr0c0.n1, or xarr.xr0c0_n1 in the flat extraction."""
     return CELL_NODE.sub(r"xarr.\1_\2", text) if flat else text
@@ -52,7 +44,7 @@ def write_deck(folder, body):
     A deck that includes bias.spice gets it here, from the write pulse's own operating point.
     """
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    flat = extracted_array(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    flat = decks.extracted_array(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     text = body.replace(".include spice/namra_macro.sp", netlist_text()).replace("$PDK_ROOT", pdk)
     lines = cell_nodes(text, flat).splitlines()
     deck = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]
@@ -198,7 +190,6 @@ def main(argv):
     folder = Path(os.environ["SIGNOFF_DIR"]) / deck.stem
     text = deck.read_text()
     if trimmed:
-        from namra import trim
         text = set_trim(text, trim.run(Path(os.environ["SIGNOFF_DIR"]) / "trim"))
     write_deck(folder, text)
     output, points, seconds = run(folder)

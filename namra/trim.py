@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import vectors, write_fit, write_margin  # noqa: E402
+from namra import decks, vectors, write_fit, write_margin  # noqa: E402
 
 TRIM_VDD = 1.5
 TRIM_TEMP = 27
@@ -33,24 +33,9 @@ def search(passes, codes=range(8)):
     raise NoCode(f"no code from {codes[0]} to {codes[-1]} passes")
 
 
-def replace_lines(text, rules):
-    """text with the one line that each rule's pattern matches replaced; rules: {pattern: new line}."""
-    lines = text.splitlines()
-    found = dict.fromkeys(rules, 0)
-    for number, line in enumerate(lines):
-        for pattern, replacement in rules.items():
-            if re.fullmatch(pattern, line, re.I):
-                lines[number] = replacement
-                found[pattern] += 1
-    missing = [pattern for pattern, count in found.items() if count != 1]
-    if missing:
-        raise ValueError(f"the header has no single line of {' or '.join(missing)}")
-    return "\n".join(lines) + "\n"
-
-
 def trim_header(text):
     """The corner's header with the trim point's temperature and supply."""
-    return replace_lines(text, {r"\.temp\s.*": f".temp {TRIM_TEMP}",
+    return decks.replace_lines(text, {r"\.temp\s.*": f".temp {TRIM_TEMP}",
                                 r"\.param\s+vdd\s*=.*": f".param vdd={TRIM_VDD:g}"})
 
 
@@ -106,6 +91,12 @@ def run(folder, law=False):
     """Trim at the corner's process, 1.5 V and 27 C; prints and returns the code.
 
     With law set, the least step ratio of the fit's pulse widths is printed before the search."""
+    return run_detail(folder, law)["code"]
+
+
+def run_detail(folder, law=False):
+    """run(), returning the code with the fit's far-end widths, their cut flags and the fit's
+    shortest write (the largest of its three transitions) at the trim point."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -130,7 +121,8 @@ def run(folder, law=False):
     print(f"trim conditions: process {process(source)}, {TRIM_VDD:g} V, {TRIM_TEMP} C, row 15 cut from the extracted array")
     print(f"trim_cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
     print(f"trim_code = {code}")
-    return code
+    minimum = max(params[name] for name in write_fit.CASES)
+    return {"code": code, "pulses": pulses, "cut": cut, "minimum": minimum}
 
 
 def main():

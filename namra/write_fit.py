@@ -31,6 +31,10 @@ def law(code, fixed, scale, offset):
 def fit_law(codes, pulses):
     """P(k) = F + S / (a + 7 - k) by least squares: a scanned, F and S linear for each a.
 
+    The code switches starving units off and delay capacitors on together, C(c + k) / I(a + 7 - k),
+    which is this law with F - S for F. It is printed beside the step ratio; the model takes each
+    code's measured width.
+
     Returns (F, S, a, worst relative error of the fitted law).
     """
     if len(codes) != len(pulses) or len(codes) < 4:
@@ -88,7 +92,7 @@ def pulse_edges(times, wwl, clk, vdd, count):
         following = clock_rises[number + 1] if number + 1 < count else math.inf
         start = [t for t in timing.crossings(times, wwl, half, "rise") if rise <= t < following]
         end = [t for t in timing.crossings(times, wwl, half, "fall") if start and start[0] < t < following]
-        # At ff the shortest codes end their delay before the start stage, so WWL never reaches 50%.
+        # a code whose pulse never takes WWL to 50% gives no pulse, and the model gives it none
         if not start:
             pulses.append(0.0)
             cut.append(False)
@@ -105,10 +109,9 @@ def pulse_edges(times, wwl, clk, vdd, count):
 
 def attempt(row, case, width, tag, probes=()):
     start, word, _ = case
-    # The cell must reach its level 3.5 ns after the pulse. Checked at the end of the cycle, the fit
-    # matches write_loading at fs, but the ff trim then drops to code 4, whose pulse at ff, 1.65 V,
-    # 70 C is only 1.04 times the row's shortest write.
-    wwl_text, cells_text = row.run(tag, width=width, tail=width + 4.5, probes=probes)
+    # the cell is read at the end of the cycle, where write_margin reads it, so a write that
+    # completes after WWL falls counts as a write
+    wwl_text, cells_text = row.run(tag, width=width, tail=write_margin.PERIOD, probes=probes)
     return wwl_text, write_margin.written(cells_text, [word])
 
 
@@ -181,11 +184,13 @@ def measure(folder, header, netlist, vdd, extracted):
 
     for code, pulse in enumerate(pulses):
         print(f"write_fit p{code}_ns = {pulse:.4f}{' (cut by CLK)' if cut[code] else ''}{' (no pulse)' if pulse == 0 else ''}")
-    print(f"write_fit law P(k) = {fixed:.4f} + {scale:.4f} / ({offset:.3f} + 7 - k) ns, worst error {100 * worst:.2f}%")
+    print(f"write_fit law P(k) = {fixed:.4f} + {scale:.4f} / ({offset:.3f} + 7 - k) ns, "
+          f"worst error {100 * worst:.2f}% (printed only; the model takes each code's width)")
     for name, value in found.items():
         print(f"write_fit {name} = {value:.4f}")
     print(f"write_fit cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}")
-    params = {"VDD_V": vdd, "WWL_DELAY_NS": sum(delays) / len(delays), "PULSE_FIXED_NS": fixed,
-              "PULSE_SCALE_NS": scale, "PULSE_OFFSET": offset}
+    # each code's measured width, 0 for a code without a pulse
+    params = {"VDD_V": vdd, "WWL_DELAY_NS": sum(delays) / len(delays)}
+    params.update({f"PULSE_P{k}_NS": pulses[k] for k in CODES})
     params.update(found)
     return params, pulses, cut

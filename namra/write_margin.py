@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""The write_margin bench: trimmed write pulse over the shortest pulse that writes all four transitions.
+"""Row decks of the write benches and their searches; the benches themselves run from namra/write_run.py.
+
+write_margin judges the trimmed write pulse over the shortest pulse that writes all four transitions.
 
 One row of 16 cells under its WWL driver (the write row decoder with row 15 addressed), 16 write
 drivers, and the other 15 cells of each column as the junction load of their MN1 on WBL. The
@@ -27,7 +29,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, macro_run, session, timing  # noqa: E402
+from namra import decks, session, timing  # noqa: E402
 
 START = 0x00FF
 WORDS = [0x0F0F, 0x0000, 0x8000, 0xFFFF, 0x5555]
@@ -69,7 +71,7 @@ def array_row(cells, row=ROW):
     a write, so a capacitor to them goes to ground, and one between two of them is left out.
     """
     match = re.search(r"^\.subckt\s+namra_array\b(.*?)^\.ends", cells, re.I | re.M | re.S)
-    if not match or not macro_run.extracted_array(cells):
+    if not match or not decks.extracted_array(cells):
         raise ValueError("the netlist has no extracted namra_array")
     lines = match.group(1).splitlines()
     ports = lines[0].split()
@@ -133,7 +135,7 @@ def parts(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, fi
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     if array not in ARRAYS:
         raise ValueError(f"array is one of {ARRAYS}")
-    if array and not macro_run.extracted_array(Path(netlist).read_text()):
+    if array and not decks.extracted_array(Path(netlist).read_text()):
         raise ValueError(f"{netlist} has no extracted namra_array")
     times = write_times(words, first)
     stop = times[-1] + tail
@@ -330,55 +332,14 @@ def cell_failures(cells_text, words=WORDS):
     return len(failed), lowest_one
 
 
-def trim_code(out):
-    # imported here since the trim's fit builds its decks with this module
-    from namra import trim
-    return trim.run(out / "trim")
-
-
 def mismatch_header(text, seed):
     """The nominal header as signoff writes it for mismatch sample seed: the kit's mismatch switch on, and the seed."""
-    from namra import trim
-    lines = trim.replace_lines(text, {r"\.param\s+MC_MM_SWITCH\s*=\s*0\s*": ".param MC_MM_SWITCH=1",
+    lines = decks.replace_lines(text, {r"\.param\s+MC_MM_SWITCH\s*=\s*0\s*": ".param MC_MM_SWITCH=1",
                                       r"\.option\s+seed\s*=\s*1\s*": f".option seed={seed}"}).splitlines()
     if not re.fullmatch(r"\*\s*\w+\s*", lines[0]):
         raise ValueError(f"the header's first line {lines[0]!r} names no corner")
     lines[0] = f"{lines[0].rstrip()} sample {seed}"
     return "\n".join(lines) + "\n"
-
-
-def mismatch():
-    """16 mismatch samples of the row, each written with the code of one trim at the corner's nominal process.
-
-    A sample's draw needs its own expansion of the devices, so each sample is its own deck.
-    """
-    out = Path(os.environ["SIGNOFF_DIR"])
-    nominal = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    headers = []
-    for seed in range(1, SAMPLES + 1):
-        header = out / f"sample{seed}" / "header.spice"
-        header.parent.mkdir(parents=True, exist_ok=True)
-        header.write_text(mismatch_header(nominal, seed))
-        headers.append(header)
-    code = trim_code(out)
-
-    def sample(header):
-        _, cells = simulate(header.parent, deck("generator", trim=code, header=header, array="row"))
-        return cell_failures(cells)
-
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(SAMPLES_AT_ONCE) as pool:
-        results = list(pool.map(sample, headers))
-    for seed, (failed, lowest_one) in enumerate(results, 1):
-        print(f"sample {seed}: {failed} cells not written, lowest 1 at {lowest_one:.4f} of VDD")
-    print(f"cells_not_written = {sum(failed for failed, _ in results)}")
-    print(f"lowest_one_over_vdd = {min(lowest_one for _, lowest_one in results):.4f}")
-
-
-def run_row(folder, text, array):
-    """simulate(), inside a machine-wide slot for a deck with the whole extracted array."""
-    with slot_for(array):
-        return simulate(folder, text)
 
 
 def slot_for(array):
@@ -415,110 +376,8 @@ def shortest_write(out, vdd, start=START, words=WORDS, longest=decks.HIGH - 1, n
         return runs[timing.bisect(passes, low, high or longest, tolerance)]
 
 
-def whole_array(out, vdd, trimmed_run, row_minimum):
-    """write_margin on row 15 of the whole extracted array, with the cut row's shortest write as its first guess.
-
-    The cut row's shortest write and 0.1 ns under it bracket the whole array's in two runs when
-    the cut agrees; otherwise the search goes on from there. Each session holds a machine-wide slot.
-    """
-    wwl, cells = trimmed_run
-    trimmed = min(widths(wwl, vdd))
-    minimum = shortest_write(out, vdd, longest=LOADING_LONGEST, name="whole", array="whole",
-                             low=row_minimum - 0.1, tolerance=0.1, high=row_minimum)
-    print(f"array_trimmed_pulse_ns = {trimmed:.4f}")
-    print(f"array_trimmed_pulse_writes = {int(written(cells))}")
-    print(f"array_minimum_pulse_ns = {minimum:.4f}")
-    print(f"array_pulse_ratio = {trimmed / minimum:.4f}")
-
-
-def loading():
-    """Shortest write of the far-end 1 with 15 cells writing 0 beside it, and with the row idle."""
-    out = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    from concurrent.futures import ThreadPoolExecutor
-
-    def search(case):
-        name, (start, words) = case
-        return shortest_write(out, vdd, start, words, LOADING_LONGEST, name)
-
-    with ThreadPoolExecutor(2) as pool:
-        loaded, lone = pool.map(search, [("loaded", LOADED), ("lone", LONE)])
-    print(f"loaded_minimum_ns = {loaded:.4f}")
-    print(f"lone_minimum_ns = {lone:.4f}")
-    print(f"loaded_over_lone = {loaded / lone:.4f}")
-
-
-def sweep():
-    """Pulse law: P(k) at the far-end WWL for every code, and the shortest write beside it.
-
-    The eight codes run in one ngspice session, the TRIM sources altered between transients."""
-    out = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    from concurrent.futures import ThreadPoolExecutor
-
-    def code_runs():
-        results = []
-        with Runs(out / "codes", vdd, source="generator", array="row") as row:
-            for code in CODES:
-                wwl, cells = row.run(f"code{code}", trim=code)
-                results.append((min(widths(wwl, vdd)), written(cells)))
-        return results
-
-    with ThreadPoolExecutor(2) as pool:
-        swept = pool.submit(code_runs)
-        minimum = shortest_write(out, vdd, array="row")
-        results = swept.result()
-    pulses = [p for p, _ in results]
-    for code, pulse in enumerate(pulses):
-        print(f"p{code}_ns = {pulse:.4f}")
-    print(f"min_step_ratio = {step_ratio(pulses):.4f}")
-    print(f"monotonic = {int(all(b > a for a, b in zip(pulses, pulses[1:])))}")
-    print(f"minimum_pulse_ns = {minimum:.4f}")
-    print(f"code0_over_minimum = {pulses[0] / minimum:.4f}")
-    writing = [code for code, (_, ok) in enumerate(results) if ok]
-    if not writing:
-        raise RuntimeError("no code writes the row")
-    print(f"first_writing_code = {writing[0]}")
-
-
 def step_ratio(pulses):
     """Least P(k+2)/P(k) over codes 0 to 7."""
     if len(pulses) != len(CODES) or any(not math.isfinite(p) or p <= 0 for p in pulses):
         raise ValueError(f"the step ratio needs {len(CODES)} positive pulse widths")
     return min(pulses[k + 2] / pulses[k] for k in range(len(pulses) - 2))
-
-
-def main():
-    if sys.argv[1:] == ["mismatch"]:
-        mismatch()
-        return
-    if sys.argv[1:] == ["sweep"]:
-        sweep()
-        return
-    if sys.argv[1:] == ["loading"]:
-        loading()
-        return
-    out = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    code = trim_code(out)
-    whole = os.environ["SIGNOFF_CORNER"] in WHOLE_CORNERS
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(1) as pool:
-        if whole:
-            trimmed_whole = pool.submit(run_row, out / "trimmed_whole", deck("generator", trim=code, array="whole"),
-                                        "whole")
-        wwl, cells = simulate(out / "trimmed", deck("generator", trim=code, array="row"))
-        trimmed = min(widths(wwl, vdd))
-        trimmed_writes = written(cells)
-
-        minimum = shortest_write(out, vdd, longest=LOADING_LONGEST, array="row")
-        print(f"trimmed_pulse_ns = {trimmed:.4f}")
-        print(f"trimmed_pulse_writes = {int(trimmed_writes)}")
-        print(f"minimum_pulse_ns = {minimum:.4f}")
-        print(f"pulse_ratio = {trimmed / minimum:.4f}", flush=True)
-        if whole:
-            whole_array(out, vdd, trimmed_whole.result(), minimum)
-
-
-if __name__ == "__main__":
-    main()

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from namra import extraction, macro_run, read_fit, write_margin
+from namra import decks, extraction, macro_run, read_fit, write_margin
 
 PORTS = ([f"WWL{r}" for r in range(16)] + [f"RWL{r}" for r in range(16)] + [f"WBL{c}" for c in range(16)]
          + [f"RBL{c}" for c in range(16)] + ["VDD", "VSS"])
@@ -125,7 +125,7 @@ def test_main_fails_below_half(tmp_path, monkeypatch):
 def test_parsers_of_the_benches_read_the_reduced_netlist():
     magic = flat_array(KEPT + GROUNDED + TO_GROUND + [f"C{20 + c} RBL{c} VSS 1e-15" for c in range(1, 16)])
     reduced, _ = extraction.reduce(magic)
-    assert macro_run.extracted_array(reduced)
+    assert decks.extracted_array(reduced)
     assert read_fit.rbl_wire_caps(reduced) == pytest.approx(read_fit.rbl_wire_caps(magic))
     row = write_margin.array_row(reduced, row=3)
     assert row.splitlines()[0] == ".subckt namra_array_row " + " ".join(PORTS)

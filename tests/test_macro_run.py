@@ -1,6 +1,6 @@
 import pytest
 
-from namra import macro_run
+from namra import decks, macro_run
 
 
 def test_figures_are_read_from_their_own_lines():
@@ -25,10 +25,10 @@ FLAT = ".subckt namra_array WWL0 VDD VSS\nX0 WBL1 WWL13 xr13c1_n1 VSS sky130_fd_
 
 
 def test_extracted_array_is_told_from_the_schematic():
-    assert macro_run.extracted_array(FLAT)
-    assert not macro_run.extracted_array(SCHEMATIC)
+    assert decks.extracted_array(FLAT)
+    assert not decks.extracted_array(SCHEMATIC)
     with pytest.raises(ValueError):
-        macro_run.extracted_array(".subckt namra_macro A\n.ends\n")
+        decks.extracted_array(".subckt namra_macro A\n.ends\n")
 
 
 def test_cell_nodes_follow_the_array():

@@ -52,15 +52,34 @@ def test_full_pattern_passes_at_code_5(tmp_path):
 @icarus
 def test_short_pulse_leaves_cells_unwritten(tmp_path):
     # a pulse of 0.5 ns is below every shortest writing pulse
-    params = {"PULSE_FIXED_NS": 0.5, "PULSE_SCALE_NS": 0.0}
+    params = {"PULSE_P5_NS": 0.5}
     result = model_sim.run_cycles(params, 5, vectors.full_pattern(), tmp_path)
     assert result["bit_errors"] > 500
 
 
 @icarus
+def test_pulseless_code_writes_nothing(tmp_path):
+    # a code with no WWL pulse on the transistors has width 0 in the model; code 4 beside it writes
+    params = {"PULSE_P3_NS": 0.0, "PULSE_P4_NS": 5.0}
+    cycles = [vectors.Cycle(0, 0x0000, None), vectors.Cycle(None, None, 0)]
+    assert model_sim.run_cycles(params, 3, cycles, tmp_path / "p3", {0: 0xFFFF})["bit_errors"] == 32
+    assert model_sim.run_cycles(params, 4, cycles, tmp_path / "p4", {0: 0xFFFF})["bit_errors"] == 0
+
+
+@icarus
+def test_each_code_takes_its_own_width(tmp_path):
+    # widths that write only at code 6: a table read at the wrong code fails one of the two
+    params = {f"PULSE_P{k}_NS": (3.0 if k == 6 else 0.2) for k in range(8)}
+    cycles = [vectors.Cycle(0, 0x0000, None), vectors.Cycle(None, None, 0)]
+    assert model_sim.run_cycles(params, 6, cycles, tmp_path / "p6", {0: 0xFFFF})["bit_errors"] == 0
+    for code in (5, 7):
+        assert model_sim.run_cycles(params, code, cycles, tmp_path / f"p{code}", {0: 0xFFFF})["bit_errors"] == 32
+
+
+@icarus
 def test_loaded_word_is_slowest(tmp_path):
     # the pulse lies between the lone and the loaded write 1
-    params = {"PULSE_FIXED_NS": 1.0, "PULSE_SCALE_NS": 0.0, "WRITE01_LONE_NS": 0.8, "WRITE01_LOADED_NS": 1.2}
+    params = {"PULSE_P0_NS": 1.0, "WRITE01_LONE_NS": 0.8, "WRITE01_LOADED_NS": 1.2}
     preset = {0: 0x0000, 1: 0x7FFF}
     loaded = [vectors.Cycle(0, 0x8000, None), vectors.Cycle(None, None, 0)]
     lone = [vectors.Cycle(1, 0xFFFF, None), vectors.Cycle(None, None, 1)]
@@ -71,7 +90,7 @@ def test_loaded_word_is_slowest(tmp_path):
 @icarus
 def test_pulse_is_cut_at_falling_clock(tmp_path):
     # a 40 ns planned pulse is cut to 15 ns minus the WWL delay, below the 14.9 ns needed
-    params = {"PULSE_FIXED_NS": 40.0, "PULSE_SCALE_NS": 0.0, "WWL_DELAY_NS": 0.2, "WRITE10_NS": 14.9}
+    params = {"PULSE_P0_NS": 40.0, "WWL_DELAY_NS": 0.2, "WRITE10_NS": 14.9}
     cycles = [vectors.Cycle(0, 0x0000, None), vectors.Cycle(None, None, 0)]
     result = model_sim.run_cycles(params, 0, cycles, tmp_path, {0: 0xFFFF})
     assert result["bit_errors"] == 32

@@ -44,23 +44,3 @@ def test_no_samples_or_a_corner_value_fails():
         plot.sample_values(VALUES, "leakage")
     with pytest.raises(ValueError):
         plot.sample_values(VALUES, "read_current")
-
-
-FIT = "".join(f"write_fit p{code}_ns = {width}\n" for code, width in
-              [(0, "0.0000 (no pulse)"), (1, "0.4100"), (2, 0.55), (3, 0.8), (4, 1.2), (5, 2.1), (6, 3.9),
-               (7, "14.3860 (cut by CLK)")])
-
-
-def test_fitted_pulses_with_their_notes():
-    pulses = plot.fitted_pulses("write_fit law P(k) = 1 + 2 / (3 + 7 - k) ns\n" + FIT)
-    assert pulses[0] == (0.0, "no pulse")
-    assert pulses[1] == (0.41, "")
-    assert pulses[7] == (14.386, "cut by CLK")
-
-
-@pytest.mark.parametrize("text", [FIT.replace("write_fit p3_ns = 0.8\n", ""), FIT + "write_fit p3_ns = 0.9\n",
-                                  FIT.replace("0.8", "slow"), FIT.replace("0.0000 (no pulse)", "0.0000"),
-                                  FIT.replace("0.4100", "0.0000")])
-def test_missing_repeated_or_garbled_pulses_fail(text):
-    with pytest.raises(ValueError):
-        plot.fitted_pulses(text)

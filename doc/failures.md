@@ -120,7 +120,7 @@ The model bench at fs stopped with "a 8 ns pulse does not write" on the loaded w
 
 ## No write pulse at the shortest codes at ff
 
-trim_sweep at ff, 1.65 V, 70 C stopped with "no pulse": codes 0 to 2 raise no WWL at all, because the starved delay ends before the start stage that cancels the fixed delay, so the AND never opens. These codes are below the shortest write anyway. The write fit now takes a code with no pulse as a width of 0, leaves it out of the law's fit, and the model gives no write for a pulse of 0 or less. trim_sweep keeps its rows at tt, where every code gives a pulse.
+trim_sweep at ff, 1.65 V, 70 C stopped with "no pulse": codes 0 to 2 raised no WWL at all, because the starved delay ended before the start stage that cancelled the fixed delay, so the AND never opened. The write fit took such a code as a width of 0 and the model gave it no write. The generator of "Write pulse that tracks the cell" below has no start stage, and every code pulses at every corner (pulse_law).
 
 ## Trim in mismatch samples
 
@@ -173,3 +173,20 @@ The circuit fault of the write pulse generator (a starving device of the wrong w
 ## Same-row write 0 lost at ff
 
 With the same-row cycles in every corner's march deck, the write of 0x5555 into row 5 while row 5 was read left its 8 cells written from 1 to 0 at 1 at ff, 1.65 V, 70 C, and the next read of row 5 read them as 1 (march, ff, clean-clone run of commit 12d33ab). tt, ss, fs and sf wrote every cell. A probe of the same-row cycle with the trimmed code 5 at ff against tt showed where they part. The read raises RWL first and the cell, which holds 1 with n2 at 0, discharges RBL to 0 V through MN2 and MN4. The write pulse then pulls n1 to 0, but n2 is tied through MN2 to the discharged RBL of about 20 fF and must lift it too. At ff the far-end pulse is 0.56 ns and ends with n2 at 0.21 V, below the trip, so MP1 lifts n1 back to 1.65 V within 1 ns. At tt the 2.1 ns pulse keeps n1 low until n2 has passed the trip, and the write completes. A same-row cycle is outside the specification, and no other row is disturbed. The rows same_row_cells and same_row_reads now hold at every corner and stand in `signoff/pending` at ff. A write pulse that keeps its length to ff, or a comparator of the two row addresses that holds RWL low in a same-row cycle, would close it.
+
+## Write pulse that tracks the cell
+
+The start stage that cancelled the fixed delay had one unstarved device with its gate at VDD. Going from the trim point to ff, 1.65 V, 70 C it sped up less than the starved stage, so the pulse, their difference, fell to 0.14 to 0.47 of its trim-point width and codes 0 to 2 lost it. The cell's shortest write falls to 0.556 of its trim-point value there (schematic row, bench pulse, checked at the end of the cycle), so the tracking was 0.25 to 0.85. Runs of the generator alone on each code at the five trim points and the four other corners (a development sweep, not a bench), against that row's shortest writes at the same nine conditions, took it to the netlist of today:
+
+- The start stage's device on the replica bias, like the starved stage. Every code pulsed at every corner and the tracking was 0.91 to 0.97, but at fs, 1.35 V, 0 C the start stage itself took 11.6 ns of the 15 ns high phase, so the pulse that the clock cut would have been about 3 ns against a shortest write near 7 ns.
+- The starving devices at l = 0.5: at ff, 1.65 V, 70 C the starved delay fell to 0.46 of its trim-point value against the cell's 0.556 (tracking 0.83). At l = 1, MN1's length, it falls to 0.51 to 0.58.
+- With no start stage, the step ratio came from stepping the delay capacitance with the code as well as the starving current, C(c + k) / I(a + 7 - k). A MOS capacitor switched off by holding its channel end at VDD still loaded sout with about a third of its capacitance, since its gate to bulk stays in depletion, and code 7 was only 3.8 times code 0. One switched at its bottom plate by an NMOS let that plate float, sout coupled it to -0.6 V, and the junction then clamped it, so the off capacitor loaded the second half of the fall.
+- Transmission gates between sout and each capacitor isolate it when off. With every gate the same size, the 4-unit capacitor was RC-limited and code 4 gave a shorter pulse than code 3 at ff and sf. The gates now scale with their capacitor.
+- With that generator the tracking was 1.007 at tt, 1.18 at ff and 0.818 at fs (write_margin, single-bench runs), against the row's 0.9. From the fs trim point to fs, 1.35 V, 0 C the row's shortest write grows 5.23 times (9.035 against 1.728 ns, row 15 cut from the extracted array) and the pulses of codes 2 to 4 only 4.28 to 4.54 times (pulse_law, fs). A replica sink of four times the current (two l = 2.5 devices in series instead of l = 10) puts vrep about 40 mV lower and nearer the starving devices' threshold, so the starved delay follows a fall of the supply more steeply: codes 2 to 4 grow 4.77 to 4.87 times at fs while ff keeps 0.56 against the cell's 0.49 (generator alone). The starving widths grew by a quarter to keep P(0) near 0.7 ns at tt. The tracking at fs then rose to 0.888 (write_margin, fs, single-bench run) and sf stayed at 0.923.
+- Starving devices of l = 1.5 and 2 at the same W/L (generator alone) gave codes 2 to 4 no more growth at fs (4.68 to 4.86 times) and let sf fall to 1.36 to 1.52 against its cell's 1.59, so they were not kept. The cell's write 1 at fs slows with its MN4/MP2 trip as well as with MN1's ceiling, and the replica sees only the ceiling, so the tracking at fs stays open in `signoff/pending` with its figure.
+
+The generator alone now gives step ratios of 1.78 to 2.01 at the nine conditions, tracking of 0.95 to 1.02 at ss, ff and sf and 0.89 to 0.98 at fs against the schematic row, and a start 0.39 to 0.70 ns after CLK. The figures of record are the rows pulse_every_code, pulse_law_corner, pulse_law_trim_point (pulse_law, every corner) and pulse_tracking (write_margin, every corner).
+
+## Narrow starving unit no longer caught
+
+The circuit fault of the write pulse generator drew XMW2 at XMW1's width. With the delay capacitors stepped by the code as well, that left the least step ratio at 1.41 at tt, above the row's 1.35, so the fault would not have been caught. The fault now draws XMW2 at XMW0's width (2 um): code 4 then leaves more starving width on than code 3 and the least step ratio is 1.11 (generator alone at tt).
