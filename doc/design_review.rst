@@ -1,7 +1,7 @@
 NAMRA design review
 ===================
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what stands today and names the run of each figure. "CI" there means the clean-clone CI run of commit d54746f (`.ci/run` with an empty HOME, which runs `signoff run` on both configurations).
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what stands today and names the run of each figure. "CI" there means the clean-clone CI run of commit 48da95d (`.ci/run` with an empty HOME), which ran every bench of namra and stopped before the array's configuration; figures of the array's layout (DRC, LVS, RBL load) come from the run of d54746f on the same layout.
 
 .. list-table::
    :header-rows: 1
@@ -30,19 +30,19 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - Starving gates on a replica follower of MN1's size
      - write_margin at every corner with the code trimmed at the same process, 1.5 V, 27 C
-     - write_margin in CI: 2.16 at tt, 2.34 at ss, 1.60 at ff, 1.59 at fs (cut by the clock), 4.16 at sf; the tracking from the trim point is not yet run (tracking_fs open)
+     - write_margin in CI: 1.73 at tt, 2.68 at ss, 2.03 at ff, 1.66 at fs (cut by the clock), 2.28 at sf; tracking from the trim point 1.008, 0.972, 1.055, 0.888, 0.923 (fs open, pulse_tracking)
    * - 4
      - A trim fitted at the judged corner passes by construction
      - high
      - Trim at the corner's process, 1.5 V, 27 C, printing its code and conditions
      - trim procedure with its known-answer tests
-     - trim in every bench that rests on the code in CI, codes 5, 5, 5, 6, 6 at tt, ss, ff, fs, sf; known-answer tests
+     - trim in every bench that rests on the code in CI, codes 3, 4, 3, 4, 3 at tt, ss, ff, fs, sf; known-answer tests, pulseless codes included
    * - 5
      - Parallel binary starving gives too small a range for a guard of two codes
      - high
      - P(k+2) at least 1.35 P(k), first passing code at most 3 at tt, code 0 below the minimum write
      - trim_sweep (own rows pulse_law, code0_below_minimum, first_writing_code)
-     - trim_sweep at tt in CI: least step ratio 1.52, code 0 at 0.55 of the shortest write, first writing code 3
+     - trim_sweep at tt in CI: least step ratio 1.86, code 0 at 0.63 of the shortest write, first writing code 2; pulse_law at every corner, least step 1.45
    * - 6
      - Latches reopen while a skewed enable still holds a word line high, so a new row glitches
      - high
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - Replica always on with a diode load; starved stages reset through unstarved devices while CLK is low
      - write_pulse_idle (1 us period, write, idle, write with WE late; own row pulse_after_idle)
-     - write_pulse_idle at every corner in CI, at most 5.52% at fs
+     - write_pulse_idle at every corner in CI, at most 7.82% at fs
    * - 15
      - A march split into decks started from the expected contents hides a failed write or disturb late in a deck
      - high
@@ -124,13 +124,13 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - high
      - Each latch group closes from the first clock stage (a gate on the inverted CLK) and opens only after the delayed clock, and on the write side the write pulse, has fallen
      - latch_timing (own row input_hold, 0.5 ns at ss and ff); march and read_access at ss
-     - latch_timing in CI: hold 0.192 ns at ss and 0.094 ns at ff; march and read_access at ss in CI, 0 errors and 0.737 ns, extracted array
+     - latch_timing in CI: hold 0.192 ns at ss and 0.094 ns at ff; march and read_access at ss in CI, 0 errors and 0.744 ns, extracted array
    * - 17
      - At fs a row with 0x8000 over stored 0s was not written within the 9.4 ns that the falling clock left the pulse
      - high
      - MN1 2.4/1, a 144 um WWL output PMOS, and a clock high for 15 ns of its 20, stated in the README
      - write_margin and write_mismatch at fs; write_loading (own row loaded_write_fs); march at fs
-     - write_margin at fs in CI, 1.59 (14.39 ns over 9.04 ns); write_mismatch at fs 0 of 256; march at fs 0 errors, extracted array; write_loading at fs 1.28, open
+     - write_margin at fs in CI, 1.66 (14.95 ns over 9.03 ns); write_mismatch at fs 0 of 256; march at fs 0 errors, extracted array; write_loading at fs 1.28, open
    * - 18
      - The glitch window ended 1.5 ns after the falling clock and counted the addressed row's own pulse tail
      - medium
@@ -142,7 +142,7 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - low
      - Read-side driver of 4/2 um with its own predrivers
      - energy at tt; row_decoder (rwl_delay at ss)
-     - energy at tt in CI, 7.06 pJ, extracted array; rwl_delay 0.644 ns at ss in CI
+     - energy at tt in CI, 6.99 pJ, extracted array; rwl_delay 0.644 ns at ss in CI
    * - 20
      - CI took 2,947 s on 8 cores, and each macro deck needs about 3 GB
      - medium
@@ -166,13 +166,13 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - medium
      - The 15 ns high phase passes 0.9 P(k+2)/P(k-1) times the loaded write (about 11.4 ns at fs) with margin
      - write_margin at fs
-     - write_margin at fs in CI on the cut row and on row 15 of the whole extracted array, 1.59 on both
+     - write_margin at fs in CI on the cut row and on row 15 of the whole extracted array, 1.66 on both
    * - 24
      - A replica enabled from the latched WE would run the first write after an idle stretch on a wrong bias
      - medium
      - Replica always on, as built
      - write_pulse_idle
-     - write_pulse_idle in CI, 0.13% at tt and 5.52% at fs, at most 5.03% at the crossings
+     - write_pulse_idle in CI, 0.05% at tt and 7.82% at fs; 5.03% at most at the crossings with the previous generator, not rerun
    * - 25
      - The output flip-flop loaded the precharged state in a cycle without a read, so Q showed 0x0000
      - low
@@ -206,19 +206,19 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - A code with no WWL pulse on the transistors gives none in the model
      - trim and model known-answer tests with pulseless codes
-     - trim tests with pulseless codes (test_trim: codes 0 to 2 without a pulse give code 5); the model takes each code's width from the fit's sweep, 0 for none (test_model); every code pulses at every corner in CI (pulse_law)
+     - trim tests with pulseless codes (codes 0 to 2 without a pulse give code 5); the model takes each code's width from the fit's sweep, 0 for none (model tests); every code pulses at every corner and trim point in the clean-clone run of 48da95d (pulse_law)
    * - 28
      - At ff, 1.65 V, 70 C the pulse is a small difference of two delays, codes 0 to 3 lose it, and the pulse's tracking from the trim point falls to about 0.76; the ff row passes only because the write fit checks the cell 3.5 ns after its pulse
      - high
      - Every code pulses at every corner, the pulse tracks the cell within 0.9 of the trim point, and the fit checks the cell where write_margin does
      - trim_sweep at each corner's own supply and temperature; write_margin at ff with that fit
-     - the generator now steps current and capacitance with the code and has no start stage (design failures, Write pulse that tracks the cell); pulse_every_code and pulse_law_corner at every corner, pulse_tracking at every corner in CI; the write fit reads the cell at the end of the cycle
+     - clean-clone run of 48da95d: every code pulses at every corner (pulse_law); tracking 1.008, 0.972, 1.055, 0.888 and 0.923 at tt, ss, ff, fs and sf (write_margin), so fs stays open (pulse_tracking); the write fit reads the cell at the end of the cycle and write_pulse_ratio is 2.03 at ff with it
    * - 29
      - At fs codes 4 to 7 all run past the falling clock, so a pulse law read on the WWL gives P(6)/P(4) = 1.00 there
      - medium
      - The law is judged on the generator's own delay with no clock cut, and at fs the cut pulse must be 1.2 times the loaded row's shortest write in every mismatch sample
      - trim_sweep; write_mismatch at fs
-     - pulse_law judges the law on the generator's own delay with a 60 ns high phase at every corner and its trim point; the cut pulse at fs in every mismatch sample is not built (cut_pulse_mismatch_fs open)
+     - pulse_law judges the law on the generator's own delay with a 60 ns high phase at every corner and its trim point, least step 1.45 (clean-clone run of 48da95d); the cut pulse at fs in every mismatch sample is not built (cut_pulse_mismatch_fs open)
    * - 30
      - A replica read word line taken from the read decoder's enable leads a real far-end RWL by 0.34 ns at sf, more than a real RBL's whole fall to its trip
      - high
@@ -230,31 +230,31 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - Budget from measured costs with a reserve, and the levers named: one march deck a corner with no source-stepping operating point, bisections inside one ngspice session, one trim per bench, own rows in decks that run anyway
      - CI's CPU and wall time in a clean clone, and once on 2 cores
-     - CI 17,061 s of CPU and 3,118 s on 8 cores, against 38,074 s and 6,399 s for commit 7d4eeae; the 2-core run is not made (ci_time open)
+     - CI 15,869 s of CPU and 2,767 s on 8 cores in the clean-clone run of 48da95d without the array's configuration, against 38,074 s and 6,399 s for commit 7d4eeae; the 2-core run is not made (ci_time open)
    * - 32
      - The model's read access added the decoder delay, although the row compares RWL 50% to the sense output
      - high
      - The access starts at RWL 50%; the decoder delay adds to the clock-high time a read needs
      - model at every corner
-     - model at every corner in CI, the access timed from RWL 50% (1.56 to 2.38% against the transistors); the model itself is still fitted from the column's discharge (row 26)
+     - model at every corner in CI, the access timed from RWL 50% (2.38 to 2.66% against the transistors); the model itself is still fitted from the column's discharge (row 26)
    * - 33
      - The circuit fault meant to move a model figure failed trim_sweep's transistor row, and with it the trim raised an error, which is no catch
      - medium
      - The fault fails a row of the trim bench as a figure
      - the fault in CI
-     - narrow_starving_unit (XMW2 at XMW0's width) fails trim_pulse_law on its figure in CI
+     - narrow_starving_unit (XMW2 at XMW0's width) fails trim_pulse_law on its figure in the clean-clone run of 48da95d (generator alone at tt: 1.11 against 1.35)
    * - 34
      - 1.35 times the tracking floor of 0.9 leaves 1.25% over the specification's 1.2 for any model error, and the law fitted to the tt sweep misses code 3 by 5.7%
      - high
      - The model takes each code's width from the sweep that the fit already runs, and the law stays as the printed step-ratio check
      - trim known-answer tests with a pulseless code; write_pulse_ratio at every corner
-     - the model takes PULSE_P0_NS to PULSE_P7_NS from the fit's sweep; the law is printed with its worst error beside the step ratio; write_pulse_ratio at every corner in CI
+     - the model takes PULSE_P0_NS to PULSE_P7_NS from the fit's sweep and the law is printed beside the step ratio (worst error 1.78% at tt); write_pulse_ratio 1.73, 2.68, 2.03, 1.66, 2.28 at tt, ss, ff, fs, sf (clean-clone run of 48da95d); the widths depend on the cycle in which the sweep meets each code (pulse_history open)
    * - 35
      - The budget lines did not add up: the march's transient alone is 4,669 s against 4,500 s, and 13 trims of 468 to 655 s need 6,084 to 8,515 s
      - high
      - The write fit's bisections run in one ngspice session, one trim per bench, and a reduced extraction of the array for the march; the total of 12,000 s is the gate
      - CI's printed CPU time; one march deck on the reduced extraction against the full one
-     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction (march at tt in two decks: same bits, glitch within 0.4 mV, 762 against 904 s of transient); CI 17,061 s of CPU against 12,000 (ci_time open)
+     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction, searches bracketed from the trimmed pulse; CI 15,869 s of CPU in the run of 48da95d without the array's configuration, against 12,000 (ci_time open)
    * - 36
      - The reserve could not hold the drawn periphery and both later modes as decks of their own
      - high

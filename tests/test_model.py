@@ -1,5 +1,4 @@
 import math
-import shutil
 from pathlib import Path
 
 import pytest
@@ -7,7 +6,9 @@ import pytest
 from namra import model_run, model_sim, read_fit, vectors
 
 CASES = Path(__file__).parent / "cases"
-icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def icarus(test):
+    """Marks a test that runs Icarus; a machine without it fails the test, never skips it."""
+    return test
 
 
 # Icarus runner

@@ -300,14 +300,12 @@ def _model_params(pulses):
     return params
 
 
-@pytest.mark.skipif(__import__("shutil").which("iverilog") is None, reason="needs Icarus")
 def test_trim_steps_over_pulseless_codes(tmp_path):
     # codes 0 to 2 give no WWL pulse (0 in the model), code 3 is the first that writes: code 5
     passes = trim.model_passes(_model_params([0.0, 0.0, 0.0, 1.2, 1.6, 2.2, 3.0, 4.5]), tmp_path)
     assert trim.search(passes) == 5
 
 
-@pytest.mark.skipif(__import__("shutil").which("iverilog") is None, reason="needs Icarus")
 def test_trim_with_a_pulseless_code_above_a_writing_one(tmp_path):
     # a pulse that writes at code 1, none at code 2: the search stops at the first pass, code 3
     passes = trim.model_passes(_model_params([0.6, 1.1, 0.0, 1.5, 2.0, 2.7, 3.5, 5.0]), tmp_path)

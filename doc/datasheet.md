@@ -4,7 +4,7 @@ NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) 
 
 A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, reduced by namra/extraction.py (every coupling between lines, between n1 and n2 of a cell and between a cell node and its own word lines kept, every other coupling put to ground on both sides, every net's capacitance kept), under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit d54746f, `.ci/run`, which runs `signoff run` on both configurations) or, for the input timing, from `signoff sim signoff/namra.toml latch_timing --corner CORNER` runs at commits c0fa2c8 and c5a24b8, whose latches are today's.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, reduced by namra/extraction.py (every coupling between lines, between n1 and n2 of a cell and between a cell node and its own word lines kept, every other coupling put to ground on both sides, every net's capacitance kept), under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit 48da95d, `.ci/run`, which runs `signoff run` on namra and then on the array's configuration; that run stopped after namra, so the array's DRC, LVS and RBL load come from the run of d54746f, on the same layout) or, for the input timing, from `signoff sim signoff/namra.toml latch_timing --corner CORNER` runs at commits c0fa2c8 and c5a24b8, whose latches are today's.
 
 ## Corners
 
@@ -30,7 +30,7 @@ Every figure below names the run that made it and says whether it comes from the
 | Q | output | 16 | Read data, held until the next read |
 | VDD, VSS | supply | | 1.35 to 1.65 V |
 
-Reading and writing the same row in one cycle is outside the specification, and Q is then undefined. The march deck of each corner ends with two such cycles, 0x5555 over 0xAAAA and 0x8000 over 0x0000 (extracted array, CI run). At tt, ss, fs and sf both writes complete and the other rows keep their data. At ff the cells written from 1 to 0 keep their 1. The read has already discharged RBL through the cell, so n2 must also lift RBL through MN2, and the 0.56 ns pulse of code 5 at ff ends before n2 passes the trip. A same-row cycle should therefore not be used to write a 0 at the fast corner.
+Reading and writing the same row in one cycle is outside the specification, and Q is then undefined. The march deck of each corner ends with two such cycles, 0x5555 over 0xAAAA and 0x8000 over 0x0000 (extracted array, CI run). At every corner both writes complete and the other rows keep their data. The read has already discharged RBL through the cell, so a cell written from 1 to 0 must also lift RBL through MN2; with the previous write pulse the 0.56 ns pulse at ff ended before n2 passed the trip, and today's trimmed code-3 pulse of 0.73 ns there lets it pass.
 
 ## Timing
 
@@ -43,55 +43,60 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 | Hold, read inputs (ns) | 0.107 | 0.148 | 0.078 | 0.127 | 0.140 | latch_timing, schematic |
 | Hold, write inputs (ns) | 0.130 | 0.192 | 0.094 | 0.166 | 0.166 | latch_timing, schematic |
 | CLK to far-end RWL 50% (ns) | 0.422 | 0.644 | 0.304 | 0.555 | 0.531 | model bench read fit, schematic |
-| Read access (ns) | 0.416 | 0.737 | 0.255 | 0.673 | 0.449 | model bench, extracted array |
+| CLK to far-end WWL 50% (ns) | 0.98 | 1.51 | 0.68 | 1.32 | 1.25 | model bench write fit, row 15 cut from the extracted array |
+| Read access (ns) | 0.418 | 0.744 | 0.255 | 0.680 | 0.450 | model bench, extracted array |
 | RBL precharge to 95% of VDD (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | read_column, schematic |
-| Clock high, needed by the trimmed write (ns) | 3.6 (code 5) | 7.9 (code 5) | 1.6 (code 5) | 16.4, cut (code 6) | 5.8 (code 6) | model bench write fit, row 15 cut from the extracted array |
+| Clock high, needed by the trimmed write (ns) | 2.7 (code 3) | 7.3 (code 4) | 1.4 (code 3) | 16.3, cut (code 4) | 3.5 (code 3) | model bench write fit, row 15 cut from the extracted array |
 | Shortest period run | 20 | 20 | 20 | 20 | 20 | march, extracted array |
 
-The setup and hold at ss and ff come from runs at commit c5a24b8, the others from single-bench runs at commit c0fa2c8. The RWL delay, read access and clock high come from the model bench of the CI run. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
+The setup and hold at ss and ff come from runs at commit c5a24b8, the others from single-bench runs at commit c0fa2c8. The RWL and WWL delays, read access and clock high come from the model bench of the CI run (clean-clone run of commit 48da95d). A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
 
-The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-6 pulse at about 14.4 ns. That cut pulse is 1.59 times the shortest write of row 15 cut from the extracted array (write_margin, fs), and row 15 of the whole extracted array gives 1.59 (shortest write 9.03 ns) (write_margin, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-4 pulse at 14.95 ns. That cut pulse is 1.66 times the shortest write of row 15 cut from the extracted array (9.03 ns, write_margin, fs), and row 15 of the whole extracted array gives 1.66 as well (write_margin, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
 
 ## Write pulse and trim
 
-The write pulse at TRIM code k follows P(k) = F + S / (a + 7 - k), because the enabled binary-weighted starving devices add up to 7 - k units beside an always-on device of a units. The trim procedure (namra/trim.py) fits the model from block runs at the part's process, 1.5 V and 27 C, steps TRIM up from 0, runs the full march pattern and the loaded words 0x8000 and 0x0001 written over stored 0s on the model in Icarus, and keeps the first passing code plus two, capped at 7. A trim in which no code passes, or in which code 0 passes, fails.
+The write pulse is a current-starved delay. Its starving devices (l = 1 um, MN1's length) take their gate from vrep, the output of a source follower of MN1's length from VDD, so they slow down where a cell's write 1 slows down. Code k switches the binary-weighted starving units off and binary-weighted delay capacitors on together, each capacitor through a transmission gate, so the delay goes as C(c + k) / I(a + 7 - k) and every code gives a pulse. The pulse starts from the clock through two inverters that copy the two after the starved node, so their delays cancel, and it ends with the falling clock at the latest. The trim procedure (namra/trim.py) fits the model from block runs at the part's process, 1.5 V and 27 C, steps TRIM up from 0, runs the full march pattern and the loaded words 0x8000 and 0x0001 written over stored 0s on the model in Icarus, and keeps the first passing code plus two, capped at 7. A trim in which no code passes, or in which code 0 passes, fails.
 
 | Process | First passing code | Trimmed code | Run |
 |---|---|---|---|
-| tt | 3 | 5 | march, tt |
-| ss | 3 | 5 | march, ss |
-| ff | 3 | 5 | march, ff |
-| fs | 4 | 6 | march, fs |
-| sf | 4 | 6 | march, sf |
+| tt | 1 | 3 | march, tt |
+| ss | 2 | 4 | march, ss |
+| ff | 1 | 3 | march, ff |
+| fs | 2 | 4 | march, fs |
+| sf | 1 | 3 | march, sf |
 
-The pulse law measured at each corner's own supply and temperature, at the far-end WWL of row 15 cut from the extracted array (model bench write fit):
+The pulse law on the generator's own delay (pulse_law bench: the generator, the write row decoder, a lumped WWL and 16 schematic cells, CLK high for 60 ns so no code is cut), at each corner's own supply and temperature (solid) and at its process, 1.5 V, 27 C (dashed). Every code pulses at every corner and trim point.
 
 ![Pulse law at each corner](pulse_law.png)
 
-At ff, 1.65 V, 70 C codes 0 to 3 give no WWL pulse at all, because the starved delay ends before the start stage that cancels the fixed delay. Those codes are below the shortest write anyway, so the trim's search still starts from a failure there.
-
 | Figure | Limit | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|---|
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 2.16 | 2.34 | 1.60 | 1.59 | 4.16 | write_margin at the trimmed code, row 15 cut from the extracted array (CI run) |
-| Shortest write of the row, every word of write_margin (ns) | | 0.983 | 2.508 | 0.352 | 9.038 | 1.001 | write_margin, row 15 cut from the extracted array (CI run) |
-| Shortest write, 0 to 1, lone cell (ns) | | 0.775 | 2.347 | 0.293 | 8.041 | 0.864 | model bench write fit, cut extracted row |
-| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 1.006 | 2.790 | 0.339 | 10.142 | 1.070 | model bench write fit, cut extracted row |
-| Shortest write, 1 to 0 (ns) | | 0.283 | 0.486 | 0.258 | 0.445 | 0.348 | model bench write fit, cut extracted row |
+| Least P(k+2)/P(k), corner's supply and temperature | 1.35 | 1.46 | 1.51 | 1.67 | 1.78 | 1.53 | pulse_law (CI run) |
+| Least P(k+2)/P(k), process at 1.5 V, 27 C | 1.35 | 1.46 | 1.45 | 1.50 | 1.53 | 1.65 | pulse_law (CI run) |
+| Codes with a pulse, corner and trim point | 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | pulse_law (CI run) |
+| Tracking: pulse over the row's shortest write at the corner, over the same at its trim point, least over codes 2 to 7 not cut by the clock | 0.9 | 1.008 | 0.972 | 1.055 | 0.888 (codes 2 to 4, missed) | 0.923 | write_margin (CI run) |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 1.73 | 2.68 | 2.03 | 1.66 | 2.28 | write_margin at the trimmed code, row 15 cut from the extracted array (CI run) |
+| Shortest write of the row, every word of write_margin (ns) | | 0.982 | 2.505 | 0.357 | 9.035 | 0.994 | write_margin, row 15 cut from the extracted array (CI run) |
+| Shortest write, 0 to 1, lone cell (ns) | | 0.760 | 2.102 | 0.293 | 7.042 | 0.798 | model bench write fit, cut extracted row (CI run) |
+| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.990 | 2.512 | 0.339 | 9.045 | 0.998 | model bench write fit, cut extracted row (CI run) |
+| Shortest write, 1 to 0 (ns) | | 0.283 | 0.486 | 0.258 | 0.445 | 0.348 | model bench write fit, cut extracted row (CI run) |
 
-The write fit's loaded write at fs (10.14 ns) is longer than the row's shortest write in write_margin at fs (9.04 ns), on the same cut row. The fit checks the cell 3.5 ns after its pulse, while MP1 alone is still lifting n1 of a cell that has flipped, and write_margin checks it at the end of the cycle, so the fit takes a slow completed write for a failure and reads long. The trimmed pulse at fs (14.4 ns, cut) exceeds both. A fit that checked at the end of the cycle moved the ff trim to a code whose pulse at ff, 1.65 V, 70 C missed the 1.2 ratio with the previous cell (write_margin, ff, clean-clone run of 6896aa5), because the low codes lose their pulse there, so the fit keeps the early check until the pulse generator's start stage tracks its starved delay (see the design failures).
+The tracking compares the pulse_law widths of each code at the corner and at its trim point with write_margin's shortest write at the corner and the trim fit's at the trim point (the largest of its lone, loaded and write-0 cases, which are the transitions of write_margin's words; at tt the two give 0.982 and 0.990 ns). At fs the row's shortest write grows 5.23 times from the trim point and the uncut pulses 4.65 to 4.68 times, so the tracking misses 0.9 there; the trimmed pulse at fs is cut by the clock and is 1.66 times the shortest write. The write fit reads each cell at the end of the cycle, where write_margin does, and its loaded write at fs (9.045 ns) now agrees with write_margin's shortest write (9.035 ns). The model takes each code's width from the fit's own sweep, and the law P(k) = F + S / (a + 7 - k), which C(c + k) / I(a + 7 - k) is with F - S for F, is printed beside it with its worst error (1.78% at tt, trim bench).
 
-The replica bias is always on and settles within 1% of its final level 226 ns after the supply ramp at tt, 530 ns at ss and 912 ns at fs (`python3 doc/wakeup.py tt fs ss`, schematic). The first write should therefore come at least 1 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.13% at tt, 3.35% at ss, 0.40% at ff, 5.52% at fs and 0.45% at sf (write_pulse_idle, schematic, CI run).
+The pulse shortens over consecutive cycles: each pulse lifts the replica bias a little, and on a 20 ns clock code 3 at tt falls from 2.13 to 1.58 ns over eight cycles (generator alone) and the trimmed pulse on the cut row from 2.18 to 1.70 ns over write_margin's five writes (CI run). The figures above were taken with it, and it stays open in `signoff/pending` (design failures).
+
+The replica bias is always on and settles within 1% of its final level 98 ns after the supply ramp at tt, 229 ns at ss and 474 ns at fs (`python3 doc/wakeup.py tt fs ss` at commit 48da95d, schematic). The first write should therefore come at least 0.5 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.05% at tt, 1.05% at ss, 0.19% at ff, 7.82% at fs and 0.11% at sf (write_pulse_idle, schematic, CI run).
 
 ## Energy and leakage
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 7.06 pJ | tt | energy, extracted array, trimmed code 5 (CI run) |
+| Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 6.99 pJ | tt | energy, extracted array, trimmed code 3 (CI run) |
 | Array standby leakage, clock stopped low | 1.5 uA | 0.030 uA | ff | leakage, extracted array (CI run) |
 | Array standby leakage | | 0.0025, 0.0036, 0.0018, 0.019 uA | tt, ss, fs, sf | `signoff sim signoff/namra.toml leakage --corner CORNER` at commit 7d4eeae, reduced extraction of the array |
 | Whole macro standby current, clock stopped low | | 35.1 uA | ff | `python3 doc/standby.py ff` at commit 7d4eeae, schematic |
 
-The whole macro draws about a thousand times the array's standby current. The standby run puts each block on its own supply behind a 0 V source, and the split at ff, 1.65 V, 70 C is below. The write decoder draws most of it. Its 16 WWL drivers are sized for the loaded write 1 at fs (a 144 um output PMOS each), and how its current divides between the drivers' stages has not been measured. The write pulse generator's share is its always-on replica bias and the leaker on the starved stage's foot node, which draw current by design.
+The whole macro draws about a thousand times the array's standby current. The standby run puts each block on its own supply behind a 0 V source, and the split at ff, 1.65 V, 70 C is below. The write decoder draws most of it. Its 16 WWL drivers are sized for the loaded write 1 at fs (a 144 um output PMOS each), and how its current divides between the drivers' stages has not been measured. The write pulse generator's share is its always-on replica bias and the leaker on the starved stage's foot node, which draw current by design. Today's replica sink draws four times the current of the one measured here, and the split has not been rerun.
 
 | Block | Standby current at ff |
 |---|---|
@@ -122,7 +127,7 @@ The histogram is drawn by `doc/plot_datasheet.py` from the CI run's folders, whi
 
 ## Crossings
 
-Each block's shortest bench ran once at the crossings of the supply and temperature ranges (`make crossings` at commit 7d4eeae, schematic, outside CI). Every row of these benches is met at every crossing, and all four transitions of the cell are written at each.
+Each block's shortest bench ran once at the crossings of the supply and temperature ranges (`make crossings` at commit 7d4eeae, schematic, outside CI). Every row of these benches is met at every crossing, and all four transitions of the cell are written at each. The write pulse row was run on the previous write pulse generator and has not been rerun on today's.
 
 | Block and figure | ss, 1.35 V, 0 C | ff, 1.35 V, 70 C | ff, 1.65 V, 0 C | fs, 1.35 V, 70 C | sf, 1.35 V, 0 C |
 |---|---|---|---|---|---|
@@ -149,15 +154,15 @@ The cell misses the plan's 12 um2 by a factor of two, set by the wide MN1 and MN
 
 ## Model
 
-model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports. A write completes in a cell only if the pulse P(TRIM), cut at the falling clock, reaches that cell's shortest writing pulse. A 1 written over a 0 needs longer the more cells of the word are written 0, since their ratio currents droop the word line. The read access is the RWL delay, then the RBL discharge C dV / I from the fitted RBL capacitance, read and keeper currents down to the sense trip, then the sense delay. The model bench (namra/model_run.py) fits these parameters at each corner from block runs of the read column, the row decoder, the write pulse generator with its trim sweep and row 15 cut from the extracted array, runs the model in Icarus, and compares its read access with the transistor macro on the extracted array at the same corner. No model parameter is taken from the read access that it is compared with.
+model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports. A write completes in a cell only if the pulse of code TRIM, cut at the falling clock, reaches that cell's shortest writing pulse. The pulse of each code is the far-end WWL width that the write fit's sweep measured for it, and a code that gave no pulse there gives none in the model. A 1 written over a 0 needs longer the more cells of the word are written 0, since their ratio currents droop the word line. The read access is the RWL delay, then the RBL discharge C dV / I from the fitted RBL capacitance, read and keeper currents down to the sense trip, then the sense delay. The model bench (namra/model_run.py) fits these parameters at each corner from block runs of the read column, the row decoder, the write pulse generator with its trim sweep and row 15 cut from the extracted array, runs the model in Icarus, and compares its read access with the transistor macro on the extracted array at the same corner. No model parameter is taken from the read access that it is compared with.
 
 | Corner | Model read access | Transistors, extracted array | Error | Limit |
 |---|---|---|---|---|
-| tt | 0.408 ns | 0.416 ns | 1.83% | 15% |
-| ss | 0.726 ns | 0.737 ns | 1.56% | 15% |
-| ff | 0.249 ns | 0.255 ns | 2.30% | 15% |
-| fs | 0.662 ns | 0.674 ns | 1.72% | 15% |
-| sf | 0.439 ns | 0.449 ns | 2.38% | 15% |
+| tt | 0.408 ns | 0.418 ns | 2.39% | 15% |
+| ss | 0.726 ns | 0.744 ns | 2.45% | 15% |
+| ff | 0.249 ns | 0.255 ns | 2.38% | 15% |
+| fs | 0.662 ns | 0.680 ns | 2.66% | 15% |
+| sf | 0.439 ns | 0.450 ns | 2.41% | 15% |
 
 The transistor figure comes from a short deck of the model bench (one read of 0 and one of 1 from the far row, 46 ns), which read the same access as the read_access bench at tt within 0.001%. The model still takes its read current from the read column's own discharge, so this agreement is not yet a prediction (NAMRA design review, finding 26).
 

@@ -132,7 +132,7 @@ A rerun of write_mismatch at fs stopped in one of 16 samples with "the law's off
 
 ## Write fit reads the shortest write long at fs
 
-At fs, 1.35 V, 0 C the write fit gave 7.14 ns for a lone write 1 and 8.97 ns for the loaded word, against 5.62 and 7.30 ns from write_loading on the same row. The decks differ only in their timing. The fit checks n1 at 0.7 VDD 3.5 ns after its bench pulse ends, and write_loading checks it late in the cycle, 14 ns after. A rerun of the fit's failing 6.00 ns lone attempt with a longer transient showed that the far-end cell had flipped. At the fit's check time n1 was 0.53 V with n2 at 0.36 V, and n1 reached 1.28 V by 20 ns and 1.35 V by 39 ns. After WWL falls only MP1 lifts n1 at fs, so a completed flip is still below 0.7 VDD at the fit's check, and the fit takes it for a failed write. A fit that checks the cell 19.5 ns after the clock edge, as write_loading does, was built and run (commit 6896aa5). At fs, 1.35 V, 0 C it gives 5.62 ns lone and 7.30 ns loaded, the figures of write_loading. At the ff trim point (1.5 V, 27 C) it reads the loaded write at 0.552 ns instead of 0.596 ns, so code 2 passes on the model and the trim picks code 4. At ff, 1.65 V, 70 C that code gives a far-end pulse of 0.315 ns against a shortest write of 0.302 ns, a write_pulse_ratio of 1.04 against the limit of 1.2 (write_margin, ff, clean-clone run of 6896aa5, stopped after that bench). Codes 0 to 3 give no pulse at all at ff, 1.65 V, 70 C, because the starved delay there ends before the start stage, so the two codes of the trim's guard do not cover the shift of the low codes from the trim point to ff. The fit therefore keeps its check 3.5 ns after the pulse, which asks a write to bring the cell near its level soon after WWL falls and keeps the ff trim at code 5. A later check needs a start stage that tracks the starved delay at ff, which is open in `signoff/pending`.
+At fs, 1.35 V, 0 C the write fit gave 7.14 ns for a lone write 1 and 8.97 ns for the loaded word, against 5.62 and 7.30 ns from write_loading on the same row. The decks differ only in their timing. The fit checks n1 at 0.7 VDD 3.5 ns after its bench pulse ends, and write_loading checks it late in the cycle, 14 ns after. A rerun of the fit's failing 6.00 ns lone attempt with a longer transient showed that the far-end cell had flipped. At the fit's check time n1 was 0.53 V with n2 at 0.36 V, and n1 reached 1.28 V by 20 ns and 1.35 V by 39 ns. After WWL falls only MP1 lifts n1 at fs, so a completed flip is still below 0.7 VDD at the fit's check, and the fit takes it for a failed write. A fit that checks the cell 19.5 ns after the clock edge, as write_loading does, was built and run (commit 6896aa5). At fs, 1.35 V, 0 C it gives 5.62 ns lone and 7.30 ns loaded, the figures of write_loading. At the ff trim point (1.5 V, 27 C) it reads the loaded write at 0.552 ns instead of 0.596 ns, so code 2 passes on the model and the trim picks code 4. At ff, 1.65 V, 70 C that code gives a far-end pulse of 0.315 ns against a shortest write of 0.302 ns, a write_pulse_ratio of 1.04 against the limit of 1.2 (write_margin, ff, clean-clone run of 6896aa5, stopped after that bench). Codes 0 to 3 give no pulse at all at ff, 1.65 V, 70 C, because the starved delay there ends before the start stage, so the two codes of the trim's guard do not cover the shift of the low codes from the trim point to ff. The fit therefore keeps its check 3.5 ns after the pulse, which asks a write to bring the cell near its level soon after WWL falls and keeps the ff trim at code 5. A later check needs a start stage that tracks the starved delay at ff, which is open in `signoff/pending`. With the generator of "Write pulse that tracks the cell", every code pulses at ff and the fit now reads the cell at the end of the cycle: the ff trim picks code 3, whose pulse at ff, 1.65 V, 70 C is 2.03 times the row's shortest write, and fs gives 1.66 (write_margin, clean-clone run of commit 48da95d).
 
 ## Sign-off run failed on the project's CI, passed in a clean clone
 
@@ -158,6 +158,8 @@ The third was the macro decks' setup. `rusage all` on read_access at tt showed 9
 
 With all three in, the clean-clone CI run of commit d54746f took 17,061 s of CPU and 3,118 s on 8 cores, and read every figure of the run of 12d33ab before it. That is still 1.42 times the budget. What remains is mostly transient that the rows need: the march at 1,116 to 1,219 s a corner (740 to 760 s of it its deck's transient), write_margin at 651 to 1,043 s, the model bench at 413 to 492 s, and a trim of 269 to 363 s in each of 13 benches. The budget stays open in `signoff/pending`.
 
+A fourth cut came with the new write pulse: write_margin starts its search from the trimmed pulse, which writes, and a quarter of it, and trim_sweep from the widths of the last code that fails and the first that writes, instead of from 0.05 and 18 ns. That saves three to four runs of a 130 ns row deck. trim_sweep at tt took 388 s of CPU against 674 s, and write_margin 3,373 s at the five corners against 3,806 s. The answers stay within the search's tolerance of 0.02 ns. With it, the clean-clone run of commit 48da95d took 15,869 s of CPU and 2,767 s on 8 cores without the array's configuration, still about 1.3 times the budget.
+
 ## Write pulse bias kicked by a start without operating point
 
 With the macro decks started by `tran uic` and only the replica output set by .ic, the replica node was kicked 12 mV high at the first step and was still there at the first clock edge, because the node settles over hundreds of nanoseconds. The deck writer now solves the operating point of namra_write_pulse alone at the deck's trim code (about 0.5 s) and sets every one of its nodes by .ic, which leaves the replica 1.5 mV from its DC level at the first edge at tt and sf. ngspice gives no warning for an .ic on a node that does not exist, so a test resolves every .ic path against the cell netlists.
@@ -172,7 +174,7 @@ The circuit fault of the write pulse generator (a starving device of the wrong w
 
 ## Same-row write 0 lost at ff
 
-With the same-row cycles in every corner's march deck, the write of 0x5555 into row 5 while row 5 was read left its 8 cells written from 1 to 0 at 1 at ff, 1.65 V, 70 C, and the next read of row 5 read them as 1 (march, ff, clean-clone run of commit 12d33ab). tt, ss, fs and sf wrote every cell. A probe of the same-row cycle with the trimmed code 5 at ff against tt showed where they part. The read raises RWL first and the cell, which holds 1 with n2 at 0, discharges RBL to 0 V through MN2 and MN4. The write pulse then pulls n1 to 0, but n2 is tied through MN2 to the discharged RBL of about 20 fF and must lift it too. At ff the far-end pulse is 0.56 ns and ends with n2 at 0.21 V, below the trip, so MP1 lifts n1 back to 1.65 V within 1 ns. At tt the 2.1 ns pulse keeps n1 low until n2 has passed the trip, and the write completes. A same-row cycle is outside the specification, and no other row is disturbed. The rows same_row_cells and same_row_reads now hold at every corner and stand in `signoff/pending` at ff. A write pulse that keeps its length to ff, or a comparator of the two row addresses that holds RWL low in a same-row cycle, would close it.
+With the same-row cycles in every corner's march deck, the write of 0x5555 into row 5 while row 5 was read left its 8 cells written from 1 to 0 at 1 at ff, 1.65 V, 70 C, and the next read of row 5 read them as 1 (march, ff, clean-clone run of commit 12d33ab). tt, ss, fs and sf wrote every cell. A probe of the same-row cycle with the trimmed code 5 at ff against tt showed where they part. The read raises RWL first and the cell, which holds 1 with n2 at 0, discharges RBL to 0 V through MN2 and MN4. The write pulse then pulls n1 to 0, but n2 is tied through MN2 to the discharged RBL of about 20 fF and must lift it too. At ff the far-end pulse is 0.56 ns and ends with n2 at 0.21 V, below the trip, so MP1 lifts n1 back to 1.65 V within 1 ns. At tt the 2.1 ns pulse keeps n1 low until n2 has passed the trip, and the write completes. A same-row cycle is outside the specification, and no other row is disturbed. The rows same_row_cells and same_row_reads now hold at every corner and stand in `signoff/pending` at ff. A write pulse that keeps its length to ff, or a comparator of the two row addresses that holds RWL low in a same-row cycle, would close it. The generator of "Write pulse that tracks the cell" keeps the pulse's length to ff (code 3, 0.73 ns at ff against 0.56 ns for the old code 5), and every same-row cell is written at every corner (march, clean-clone run of commit 48da95d).
 
 ## Write pulse that tracks the cell
 
@@ -190,3 +192,7 @@ The generator alone now gives step ratios of 1.78 to 2.01 at the nine conditions
 ## Narrow starving unit no longer caught
 
 The circuit fault of the write pulse generator drew XMW2 at XMW1's width. With the delay capacitors stepped by the code as well, that left the least step ratio at 1.41 at tt, above the row's 1.35, so the fault would not have been caught. The fault now draws XMW2 at XMW0's width (2 um): code 4 then leaves more starving width on than code 3 and the least step ratio is 1.11 (generator alone at tt).
+
+## Write pulse shortens over consecutive cycles
+
+In the clean-clone run of commit 48da95d the trimmed code-3 pulse on the cut row at tt was 2.18 ns in write_margin's first write and 1.70 ns in its fifth, and the model bench's sweep at ss gave code 4 a width of 5.79 ns against 6.71 to 7.27 ns in write_margin's static run. Probing the generator alone at tt with code 3 on a 20 ns clock showed the cause. vrep stands at 0.758 V before the first edge and climbs by 35 mV over eight cycles, and the pulse falls from 2.13 to 1.58 ns. Each pulse couples charge into vrep through the starving gates, from vx, which rises to about 150 mV in every low phase, and from sout. The source follower at once restores a kick that pulls vrep down, but only the diode sink pulls a kick up back, so the kicks ratchet vrep up until the sink balances them. The previous generator, with a quarter of the starving gate area, did the same on a smaller scale: code 5 fell by 9% over eight cycles with vrep 8 mV up. pulse_after_idle compares pulses 1 us apart and misses it. The march passes at every corner with the trimmed codes, but the model's width of each code depends on the cycle in which the fit's sweep meets it, and at tt the trim passes code 1 on a width (1.016 ns) above its steady value. A larger sink conductance, a dummy that injects the opposite charge into vrep, or a buffer that drives vrep both ways would remove it. This is open in `signoff/pending`.
