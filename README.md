@@ -51,7 +51,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" below means the clean-clone CI run of commit 48da95d (`.ci/run` in a fresh clone with an empty HOME, on 8 cores). It ran every bench and fault of namra, and its figures are the ones below, but it ended `SIGNOFF FAIL`, because the same-row rows at ff, which its new write pulse closed, were still on `signoff/pending`; the array's configuration (DRC, LVS, the RBL load and the layout fault) passed in the run of d54746f and did not run in this one. With those two lines taken off the pending list, every row that fails is on it, and namra is not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C.
+"CI" below means the clean-clone CI run of commit 48da95d (`.ci/run` in a fresh clone with an empty HOME, on 8 cores). It ran every bench and fault of namra, and its figures are the ones below, but it ended `SIGNOFF FAIL`, because the same-row rows at ff, which its new write pulse closed, were still on `signoff/pending`; the array's configuration (DRC, LVS, the RBL load and the layout fault) passed in the run of d54746f and did not run in this one. With those two lines taken off the pending list, the clean-clone run of commit 881fc8a (documents, tests and the pending list since) read the same rows and ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault). namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C.
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The project's own rows are met in the same run except two. The pulse tracking at
 
 ## Cost
 
-The sign-off is budgeted at 12,000 s of CPU, so that it lands within CI's 120 minutes on a machine of 2 cores. The CI run of 48da95d took 2,767 s on 8 cores and 15,869 s of CPU (`times` of `.ci/run`) without the array's configuration, which took about 240 s in the run of d54746f (17,061 s and 3,118 s then, 38,074 s and 6,399 s for commit 7d4eeae). That is still 1.3 times the budget, so a 2-core run would need at least 130 minutes, and it was not made. The cost stays open in `signoff/pending`, and the cuts that brought it here are in the design failures.
+The sign-off is budgeted at 12,000 s of CPU, so that it lands within CI's 120 minutes on a machine of 2 cores. The CI run of 48da95d took 2,767 s on 8 cores and 15,869 s of CPU (`times` of `.ci/run`) without the array's configuration, which took about 240 s in the run of d54746f (17,061 s and 3,118 s then, 38,074 s and 6,399 s for commit 7d4eeae). The run of 881fc8a, with both configurations, took 3,112 s and 17,810 s of CPU; its benches took 5 to 30% more CPU than the same benches in the run of 48da95d (write_mismatch 1,132 against 875 s, the model bench 549 to 584 against 404 to 484 s a corner), so CPU time varies between runs on this machine by that much. That is 1.3 to 1.5 times the budget, so a 2-core run would need at least 130 minutes, and it was not made. The cost stays open in `signoff/pending`, and the cuts that brought it here are in the design failures.
 
 The table gives each bench's CPU and wall time in that run, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 380 s short of `times`.
 
