@@ -2,7 +2,8 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* clock source edges at 3 ns and 23 ns, and an offset for each input at each edge
+* clock source edges at 3 ns and 23 ns, and an offset for each input at each edge, which the
+* runs below move by altering the input sources
 .param edge1=3.05e-9 edge2=23.05e-9
 .param o1_we=0 o1_re=0 o1_wa0=0 o1_wa1=0 o1_wa2=0 o1_wa3=0 o1_ra0=0 o1_ra1=0 o1_ra2=0
 .param o1_ra3=0 o1_wd0=0 o1_wd1=0 o1_wd2=0 o1_wd3=0 o1_wd4=0 o1_wd5=0 o1_wd6=0 o1_wd7=0
@@ -216,7 +217,7 @@ Cq15 q15 0 5f
 
 .control
 set num_threads=1
-save clk clki ckwd ren wpulse xck.ckr xck.ckwa xck.cd1 rwl5 wwl5 we re wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 we_q xck.re_q wa0_q wa1_q wa2_q wa3_q ra0_q ra1_q ra2_q ra3_q xwd0.store xwd1.store xwd2.store xwd3.store xwd4.store xwd5.store xwd6.store xwd7.store xwd8.store xwd9.store xwd10.store xwd11.store xwd12.store xwd13.store xwd14.store xwd15.store
+save vdd clk clki ckwd ren wpulse xck.ckr xck.ckwa xck.cd1 rwl5 wwl5 we re wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 we_q xck.re_q wa0_q wa1_q wa2_q wa3_q ra0_q ra1_q ra2_q ra3_q xwd0.store xwd1.store xwd2.store xwd3.store xwd4.store xwd5.store xwd6.store xwd7.store xwd8.store xwd9.store xwd10.store xwd11.store xwd12.store xwd13.store xwd14.store xwd15.store
 
 set pins = ( we re wa0 wa1 wa2 wa3 ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 )
 set nodes = ( we_q xck.re_q wa0_q wa1_q wa2_q wa3_q ra0_q ra1_q ra2_q ra3_q xwd0.store xwd1.store xwd2.store xwd3.store xwd4.store xwd5.store xwd6.store xwd7.store xwd8.store xwd9.store xwd10.store xwd11.store xwd12.store xwd13.store xwd14.store xwd15.store )
@@ -240,6 +241,10 @@ end
 * the pins at the first offsets that were not captured. Inputs that move within a few ps of each
 * other shift one another's boundary by a few ps, so run 14 is not asked to repeat a capture.
 let bracket_ok = 1
+* source edges and supply, as the deck's parameters set them
+let edge1 = 3.05e-9
+let edge2 = 23.05e-9
+let vsup = @vdd[dc]
 let read_hold = -1
 let read_setup = -1
 let write_hold = -1
@@ -263,11 +268,17 @@ while run lt 15
       let o1 = late1_$pin
       let o2 = late2_$pin
     end
-    alterparam o1_$pin = $&o1
-    alterparam o2_$pin = $&o2
+    * the pin's source takes its moves by alter, so the devices expand once for the 15 runs
+    set start = $starts[$&k]
+    let first = vsup*$start
+    let second = vsup - first
+    let m1 = edge1 + o1 - 0.05e-9
+    let n1 = edge1 + o1 + 0.05e-9
+    let m2 = edge2 + o2 - 0.05e-9
+    let n2 = edge2 + o2 + 0.05e-9
+    alter v$pin pwl = [ 0 $&first $&m1 $&first $&n1 $&second $&m2 $&second $&n2 $&first ]
     let k = k + 1
   end
-  reset
   tran 10p 34n 0 100p
   set tplot = $curplot
   meas tran vdd_level find v(vdd) at=1n

@@ -172,7 +172,10 @@ def start_state(first):
     return lines
 
 
-MARCH_STEP = "200p"     # largest time step; 500p took fewer points but more CPU at tt
+# Largest time step of the march. Against 200 ps, 1 ns read the same bits, cell levels within 10 uV
+# and the same word-line glitch at tt, at 10,472 time points and 553 s of transient against 14,873
+# and 666 s (2 ns: 10,101 and 545 s).
+MARCH_STEP = "1n"
 WORDLINES = [f"wwl{r}" for r in range(vectors.ROWS)] + [f"rwl{r}" for r in range(vectors.ROWS)]
 
 # Cycles run after the march and its compare of every cell, for the output flip-flops and the
@@ -245,7 +248,7 @@ def march_deck(cycles, trim=TRIM_CODE):
     cells = " ".join(f"xm.xarr.xr{r}c{b}.n1" for r in range(vectors.ROWS) for b in range(vectors.WIDTH))
     lines += [".control", "set num_threads=1", "option method=gear reltol=2e-3", START_OPTIONS,
               "save vdd clk " + q + " " + " ".join(f"xm.wwl{r} xm.rwl{r}" for r in range(vectors.ROWS)) + " " + cells,
-              f"tran {MARCH_STEP} {stop:g}n uic", "rusage tranpoints trantime", ""]
+              f"tran 200p {stop:g}n 0 {MARCH_STEP} uic", "rusage tranpoints trantime", ""]
 
     # read data, sampled late in the next cycle's high phase; Q changes after the falling edge
     lines.append("* read data")

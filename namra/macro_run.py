@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, slots, trim  # noqa: E402
+from namra import decks, session, slots, trim  # noqa: E402
 
 LIMIT_S = 40 * 60
 FIGURE = re.compile(r"^figure\s+(\S+)\s*=\s*(\S+)\s*$")
@@ -113,6 +113,7 @@ def write_pulse_levels(folder, trims, vdd):
     """Operating point of the write pulse at the deck's corner and code."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(bias_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], trims))
+    session.prepare(folder)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     output = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(output)
@@ -135,6 +136,7 @@ def run(folder):
     with slots.slot():
         report(folder, "deck started")
         begin = time.monotonic()
+        session.prepare(folder)
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
     output = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(output)

@@ -16,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import decks, timing, trim, write_fit, write_margin  # noqa: E402
+from namra import decks, session, timing, trim, write_fit, write_margin  # noqa: E402
 
 CODES = range(8)
 HIGH = 60.0
@@ -57,6 +57,7 @@ def run(folder, header, netlist, vdd):
     """Far-end WWL widths of codes 0 to 7, CLK to WWL delays, and the end of each pulse after CLK rises."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck(header, netlist))
+    session.prepare(folder)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "rror" in done.stdout + done.stderr:

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 sys.path.insert(0, str(ROOT))
+from namra import session  # noqa: E402
 
 LIMIT_S = 30 * 60
 ROWS = 16
@@ -142,10 +143,13 @@ def bias_voltages(vdd):
     return [vdd * (1 - 0.6 * k / (BIAS_POINTS - 1)) for k in range(BIAS_POINTS)]
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, reduced=True):
+    """ngspice on the deck; reduced=False starts it without the folder's .spiceinit (HSPICE mode)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
+    session.prepare(folder)
+    command = ["ngspice", "-b", f"{name}.sp"] if reduced else ["ngspice", "-n", "-b", f"{name}.sp"]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
     errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
@@ -231,7 +235,9 @@ def effective_current(load_ff, vdd, trip, discharge_ns, keeper_ua):
 
 
 def fit_column(folder, header, netlist, vdd, wire_ff):
-    output = run_deck(folder, "column", column_deck(header, netlist, wire_ff, vdd))
+    # In HSPICE mode the column's DC sweeps took 13 times the Newton iterations (70 s against 5 s at
+    # tt, the same figures), and its few devices expand in 2 s either way.
+    output = run_deck(folder, "column", column_deck(header, netlist, wire_ff, vdd), reduced=False)
     found = echoed(output, ["sense_trip_v", "sense_delay_ns", "column_access_ns", "column_discharge_ns"])
     caps = bias_caps(output)
     read = curve((folder / "read_current.txt").read_text())

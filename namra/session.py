@@ -13,6 +13,20 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|no such command|\bfailed!|simulation\(s
                    r"|no such file or directory|can't open|is not a valid|unknown subckt", re.I)
 
 
+# ngspice's HSPICE compatibility mode keeps, of the kit's binned model cards that each device's
+# subcircuit carries, only the card that the device's W and L select. A whole-macro deck then
+# expands in 82 s and 3.1 GB against 210 s and 3.6 GB, and a write-fit row deck in 9 s against 16 s,
+# with the same waveforms (design failures, Sign-off over its CPU budget). ngspice reads
+# .spiceinit from the folder it starts in before the deck.
+SPICEINIT = "* written by namra/session.py: binned kit models reduced to the card each device uses\nset ngbehavior=hs\n"
+
+
+def prepare(folder):
+    """Writes the ngspice settings into the folder where ngspice will start."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+
+
 class SessionError(RuntimeError):
     pass
 
@@ -27,6 +41,7 @@ class Session:
         self.folder = self.deck.parent
         self.log = self.folder / (self.deck.stem + ".log")
         self.log.write_text("")
+        prepare(self.folder)
         self.limit_s = limit_s
         self.cpu_s = None
         self._tags = itertools.count()

@@ -1,8 +1,9 @@
-"""Machine-wide slots for the whole-macro decks, which take about 3.7 GB each.
+"""Machine-wide slots for the whole-macro decks, which take about 3.1 GB each.
 
-The kit's models copy their binned model cards into every transistor instance, so a macro
-deck with the extracted array holds about 3.7 GB. Decks of every corner that run at once share
-these slots, which bounds the memory of a sign-off run.
+The kit's models put their binned model cards into every transistor instance; with ngspice's
+HSPICE mode (namra/session.py) each instance keeps only the card it uses, and a macro deck with
+the extracted array holds about 3.1 GB (3.6 GB without it). Decks of every corner that run at
+once share these slots, which bounds the memory of a sign-off run.
 """
 import contextlib
 import fcntl
@@ -12,7 +13,7 @@ import tempfile
 import time
 from pathlib import Path
 
-DECK_GB = 3.7
+DECK_GB = 3.2
 # Room for the other benches of a run: latch_timing takes 1.6 GB, the write benches up to three
 # decks of 0.7 GB, and mismatch samples run five at a time. With 5 GB spare, three macro decks
 # were killed for memory.

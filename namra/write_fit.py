@@ -16,6 +16,11 @@ TOLERANCE = 0.02
 # the loaded word needs 7.3 ns at fs, 1.35 V, 0 C
 LONG_PULSE = 13.0
 
+# Bisection bracket over the far-end cell's flip time under the long pulse. In every fit of the
+# clean-clone run of 45dd91f the shortest write 1 fell at 0.62 to 0.81 of it and the shortest write 0
+# at 2.4 to 3.6 times it; a bound on the wrong side moves out below.
+BRACKET = {"rise": (0.55, 0.9), "fall": (2.0, 4.0)}
+
 # start word, written word, far-end cell's edge
 CASES = {
     "WRITE01_LONE_NS": (0x7FFF, 0xFFFF, "rise"),
@@ -137,7 +142,9 @@ def search(row, folder, vdd, case, array):
     if not rise or not flip:
         raise ValueError(f"{folder.name}: no WWL rise or no flip of the far-end cell")
     flip_time = flip[0] - rise[0]
-    runs, results = {}, {}
+    # the long run counts as a passing run, so a high bound that doubles to it is not run again
+    runs = {LONG_PULSE: write_margin.widths(wwl_text, vdd, [case[1]], FIRST)[0]}
+    results = {LONG_PULSE: True}
 
     def passes(width):
         if width not in results:
@@ -146,7 +153,7 @@ def search(row, folder, vdd, case, array):
                 runs[width] = write_margin.widths(text, vdd, [case[1]], FIRST)[0]
         return results[width]
 
-    low, high = max(0.05, 0.5 * flip_time), flip_time + 0.4
+    low, high = (max(0.05, ratio * flip_time) for ratio in BRACKET[case[2]])
     # a cell past its trip point flips after WWL falls, so the low bound halves until it fails
     for _ in range(4):
         if low <= 0.05 or not passes(low):

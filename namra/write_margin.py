@@ -219,11 +219,13 @@ def parts(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, fi
     for k in range(0, len(ic), 4):
         lines.append(".ic " + " ".join(ic[k:k + 4]))
 
-    # A 50 ps largest step: with the 10 ps print step as the largest, the time step collapsed
-    # at the end of a 7.025 ns bench pulse at tt, whatever the integration method.
+    # A 200 ps largest step: with the 10 ps print step as the largest, the time step collapsed
+    # at the end of a 7.025 ns bench pulse at tt, whatever the integration method. Against 50 ps
+    # the write fit at tt, 1.5 V, 27 C moved by 0.007 ns at most, within its 0.02 ns tolerance, at
+    # 0.72 of the CPU; 500 ps and 1 ns gave the same as 200 ps.
     setup = ["set num_threads=1", "option method=gear reltol=1e-4 klu",
              "save vdd wwl " + " ".join(cell(c, array) for c in range(16)) + "".join(f" {p}" for p in probes)]
-    commands = [f"tran 10p {stop:g}n 0 50p", "wrdata wwl.txt wwl" + "".join(f" {p}" for p in probes),
+    commands = [f"tran 10p {stop:g}n 0 200p", "wrdata wwl.txt wwl" + "".join(f" {p}" for p in probes),
                 "meas tran supply find v(vdd) at=1n",
                 "echo \"vdd $&supply\" > cells.txt"]
     for k, t in enumerate(times):
@@ -240,6 +242,7 @@ def level(bit):
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
+    session.prepare(folder)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):

@@ -15,11 +15,11 @@ def test_slots_are_exclusive(tmp_path):
 
 
 def test_slot_count_follows_memory_and_cores():
-    assert slots.count(24, 8) == 3          # (24 - 9.5) / 3.7
+    assert slots.count(24, 8) == 4          # (24 - 9.5) / 3.2
     assert slots.count(24, 2) == 2          # cores bound first
     assert slots.count(64, 8) == 8
     assert slots.count(6, 8) == 1           # never none
-    assert slots.count(32, 8) == 6          # (32 - 9.5) / 3.7, not 8
+    assert slots.count(32, 8) == 7          # (32 - 9.5) / 3.2, not 8
 
 
 def test_oldest_live_ticket_goes_first(tmp_path):

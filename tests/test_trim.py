@@ -160,7 +160,7 @@ def test_pulse_edges_wrong_cycle_count_fails():
         write_fit.pulse_edges(times, wwl, clk, 1.5, 2)
 
 
-def stand_in_cell(monkeypatch, writes_from, flip_time=3.0):
+def stand_in_cell(monkeypatch, writes_from, flip_time=3.0, edge="rise"):
     """shortest() against a stand-in row: the long run flips the far-end cell flip_time after
     WWL rises, a bench pulse writes when its width reaches writes_from, and the far-end WWL width
     reads 0.1 ns more than the bench pulse."""
@@ -182,7 +182,8 @@ def stand_in_cell(monkeypatch, writes_from, flip_time=3.0):
 
     def traces(text, count):
         times = [0.0, 1.0, 1.0 + flip_time, 20.0]
-        return times, ([0.0, 1.5, 1.5, 1.5], [0.0, 0.0, 1.5, 1.5])
+        cell = [0.0, 0.0, 1.5, 1.5] if edge == "rise" else [1.5, 1.5, 0.0, 0.0]
+        return times, ([0.0, 1.5, 1.5, 1.5], cell)
 
     monkeypatch.setattr(write_fit, "attempt", attempt)
     monkeypatch.setattr(write_fit.write_margin, "Runs", Runs)
@@ -191,15 +192,25 @@ def stand_in_cell(monkeypatch, writes_from, flip_time=3.0):
     return asked
 
 
-@pytest.mark.parametrize("writes_from", [2.0, 0.6, 5.0])
-def test_shortest_write_known_answer(monkeypatch, tmp_path, writes_from):
-    # 2.0 ns lies inside the first bracket; 0.6 ns lies below half the flip time, where a cell
-    # past its trip point flips after WWL falls, so the low bound must halve twice; 5.0 ns lies
-    # above the flip time plus 0.4 ns, so the high bound must double once
-    asked = stand_in_cell(monkeypatch, writes_from)
-    found = write_fit.shortest(tmp_path, "h", "n", 1.5, (0x0000, 0x8000, "rise"))
+@pytest.mark.parametrize("edge, writes_from", [("rise", 1.5), ("rise", 0.4), ("rise", 3.0),
+                                               ("fall", 6.0), ("fall", 1.5), ("fall", 9.0)])
+def test_shortest_write_known_answer(monkeypatch, tmp_path, edge, writes_from):
+    # The stand-in's traces put the flip 2 ns after WWL's 50% crossing, so the first bracket is
+    # 1.1 to 1.8 ns for a write 1 and 4 to 8 ns for a write 0. 1.5 and 6.0 ns lie inside it;
+    # 0.4 and 1.5 ns lie below it, where a cell past its trip point flips after WWL falls, so the
+    # low bound must halve twice; 3.0 and 9.0 ns lie above it, so the high bound must double once
+    # (to the long pulse for the write 0, which is not run again).
+    asked = stand_in_cell(monkeypatch, writes_from, edge=edge)
+    found = write_fit.shortest(tmp_path, "h", "n", 1.5, (0x0000, 0x8000, edge))
     assert writes_from + 0.1 <= found <= writes_from + 0.1 + write_fit.TOLERANCE
     assert len(asked) == len(set(asked))
+
+
+def test_shortest_write_inside_the_first_bracket_runs_nine_times(monkeypatch, tmp_path):
+    # the long run, the two bounds, and six halvings of 0.7 ns down to the 0.02 ns tolerance
+    asked = stand_in_cell(monkeypatch, 1.5)
+    write_fit.shortest(tmp_path, "h", "n", 1.5, (0x0000, 0x8000, "rise"))
+    assert len(asked) == 9
 
 
 def test_shortest_write_with_no_failing_pulse_fails(monkeypatch, tmp_path):
