@@ -222,8 +222,9 @@ def parts(source, trim=decks.TRIM_CODE, width=None, start=START, words=WORDS, fi
     # A 200 ps largest step: with the 10 ps print step as the largest, the time step collapsed
     # at the end of a 7.025 ns bench pulse at tt, whatever the integration method. Against 50 ps
     # the write fit at tt, 1.5 V, 27 C moved by 0.007 ns at most, within its 0.02 ns tolerance, at
-    # 0.72 of the CPU; 500 ps and 1 ns gave the same as 200 ps.
-    setup = ["set num_threads=1", "option method=gear reltol=1e-4 klu",
+    # 0.72 of the CPU; 500 ps and 1 ns gave the same as 200 ps. A relative tolerance of 3e-4 against
+    # 1e-4 moved the write fit at tt by 0.01 ns at most, within the search's 0.02 ns, at 0.84 of the CPU.
+    setup = ["set num_threads=1", "option method=gear reltol=3e-4 klu",
              "save vdd wwl " + " ".join(cell(c, array) for c in range(16)) + "".join(f" {p}" for p in probes)]
     commands = [f"tran 10p {stop:g}n 0 200p", "wrdata wwl.txt wwl" + "".join(f" {p}" for p in probes),
                 "meas tran supply find v(vdd) at=1n",

@@ -118,7 +118,7 @@ def test_model_deck_reads_zero_then_the_far_one():
 
 def test_model_deck_runs_past_its_last_window():
     stop = [line for line in decks.model_access().splitlines() if line.startswith("tran ")]
-    assert stop == ["tran 20p 46n uic"]
+    assert stop == ["tran 20p 46n 0 100p uic"]
     assert max(end for _, end, _, _ in decks.read_access_windows(decks.MODEL_ACCESS)) == 45.5
 
 
