@@ -1,7 +1,7 @@
 NAMRA design review
 ===================
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what stands today and names the run of each figure. "CI" there means the clean-clone CI run of commit 48da95d (`.ci/run` with an empty HOME), which ran every bench of namra and stopped before the array's configuration; figures of the array's layout (DRC, LVS, RBL load) come from the run of d54746f on the same layout.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan, and a second reading of the plan added four cases. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. The last column says what stands today and names the run of each figure. "CI" there means the clean-clone CI run of commit 66c3a98 (`.ci/run` with an empty HOME on 2 cores, `taskset -c 0,1`), which ran every bench of namra and the array's configuration (DRC, LVS, RBL load).
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - Starving gates on a replica follower of MN1's size
      - write_margin at every corner with the code trimmed at the same process, 1.5 V, 27 C
-     - write_margin in CI: 1.73 at tt, 2.68 at ss, 2.03 at ff, 1.66 at fs (cut by the clock), 2.28 at sf; tracking from the trim point 1.008, 0.972, 1.055, 0.888, 0.923 (fs open, pulse_tracking)
+     - write_margin in CI: 1.76 at tt, 2.78 at ss, 2.02 at ff, 1.70 at fs (cut by the clock), 2.30 at sf; tracking from the trim point 1.014, 0.994, 1.058, 0.887, 0.924 (fs open, pulse_tracking)
    * - 4
      - A trim fitted at the judged corner passes by construction
      - high
@@ -42,13 +42,13 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - high
      - P(k+2) at least 1.35 P(k), first passing code at most 3 at tt, code 0 below the minimum write
      - trim_sweep (own rows pulse_law, code0_below_minimum, first_writing_code)
-     - trim_sweep at tt in CI: least step ratio 1.86, code 0 at 0.63 of the shortest write, first writing code 2; pulse_law at every corner, least step 1.45
+     - trim_sweep at tt in CI: least step ratio 1.87, code 0 at 0.63 of the shortest write, first writing code 2; pulse_law at every corner, least step 1.45
    * - 6
      - Latches reopen while a skewed enable still holds a word line high, so a new row glitches
      - high
      - Latch clock is CLK delayed four gates; the write-side latches also wait for the write pulse to end
      - march prints the highest unaddressed word line (own row wl_glitch, 200 mV)
-     - march at every corner in CI, worst 61.7 mV at ff, extracted array
+     - march at every corner in CI, worst 54.9 mV at tt, extracted array
    * - 7
      - Pass 3 and pass 4 met on row 0, reading the row being written
      - medium
@@ -78,7 +78,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
      - medium
      - Measure it; split the passes into decks started from .ic
      - march time points and CPU in the README
-     - march in CI, one deck a corner started by .ic without an operating point: 14,322 to 15,399 time points and 766 to 819 s of transient CPU
+     - march in CI, one deck a corner started by .ic without an operating point: 9,554 to 10,472 time points and 609 to 699 s of transient CPU
    * - 12
      - A word with a single 1 (0x0001 or 0x8000) droops WWL with 15 cells writing 0, and the checkerboard patterns never show it
      - high
@@ -124,13 +124,13 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - high
      - Each latch group closes from the first clock stage (a gate on the inverted CLK) and opens only after the delayed clock, and on the write side the write pulse, has fallen
      - latch_timing (own row input_hold, 0.5 ns at ss and ff); march and read_access at ss
-     - latch_timing in CI: hold 0.192 ns at ss and 0.094 ns at ff; march and read_access at ss in CI, 0 errors and 0.744 ns, extracted array
+     - latch_timing in CI: hold 0.193 ns at ss and 0.094 ns at ff; march and read_access at ss in CI, 0 errors and 0.745 ns, extracted array
    * - 17
      - At fs a row with 0x8000 over stored 0s was not written within the 9.4 ns that the falling clock left the pulse
      - high
      - MN1 2.4/1, a 144 um WWL output PMOS, and a clock high for 15 ns of its 20, stated in the README
      - write_margin and write_mismatch at fs; write_loading (own row loaded_write_fs); march at fs
-     - write_margin at fs in CI, 1.66 (14.95 ns over 9.03 ns); write_mismatch at fs 0 of 256; march at fs 0 errors, extracted array; write_loading at fs 1.28, open
+     - write_margin at fs in CI, 1.70 (14.96 ns over 8.80 ns); write_mismatch at fs 0 of 256; march at fs 0 errors, extracted array; write_loading at fs 1.29, open
    * - 18
      - The glitch window ended 1.5 ns after the falling clock and counted the addressed row's own pulse tail
      - medium
@@ -142,19 +142,19 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - low
      - Read-side driver of 4/2 um with its own predrivers
      - energy at tt; row_decoder (rwl_delay at ss)
-     - energy at tt in CI, 6.99 pJ, extracted array; rwl_delay 0.644 ns at ss in CI
+     - energy at tt in CI, 6.99 pJ, extracted array; rwl_delay 0.643 ns at ss in CI
    * - 20
-     - CI took 2,947 s on 8 cores, and each macro deck needs about 3 GB
+     - CI took 6,418 s on 2 cores, and each macro deck needs about 3.1 GB
      - medium
      - Every whole-macro deck takes a machine-wide slot, and the slots follow memory and cores; CPU of each macro deck printed
      - CI wall time and CPU in the README
-     - slots that follow the cores and memory the run sees; CI's CPU and wall time and each bench's CPU in the README; the 2-core run is not made (ci_time open)
+     - slots that follow the cores and memory the run sees; CI's CPU and wall time and each bench's CPU in the README, on 2 cores
    * - 21
      - A latch clock ORed after the delayed copy still passes two input stages, a NOR and a driver of 21 latches (0.51 ns at ss)
      - high
      - Own clock gates for the read address, write address and write data latches, each closing one gate after the clock input
      - latch_timing at ss and ff
-     - latch_timing at ss and ff in CI, and at the five crossings (0.09 to 0.22 ns, commit 7d4eeae)
+     - latch_timing at ss and ff in CI, and at the five crossings (0.09 to 0.22 ns, commit 66c3a98)
    * - 22
      - The replica follower models a lone cell and never sees the WWL droop of 15 cells writing 0
      - high
@@ -166,13 +166,13 @@ The first landing was run again in a clean clone and with a seeded random sequen
      - medium
      - The 15 ns high phase passes 0.9 P(k+2)/P(k-1) times the loaded write (about 11.4 ns at fs) with margin
      - write_margin at fs
-     - write_margin at fs in CI on the cut row and on row 15 of the whole extracted array, 1.66 on both
+     - write_margin at fs in CI on the cut row and on row 15 of the whole extracted array, 1.70 on both
    * - 24
      - A replica enabled from the latched WE would run the first write after an idle stretch on a wrong bias
      - medium
      - Replica always on, as built
      - write_pulse_idle
-     - write_pulse_idle in CI, 0.05% at tt and 7.82% at fs; 5.03% at most at the crossings with the previous generator, not rerun
+     - write_pulse_idle in CI, 0.05% at tt and 7.82% at fs; 4.62% at most at the crossings (commit 66c3a98)
    * - 25
      - The output flip-flop loaded the precharged state in a cycle without a read, so Q showed 0x0000
      - low
@@ -206,19 +206,19 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - A code with no WWL pulse on the transistors gives none in the model
      - trim and model known-answer tests with pulseless codes
-     - trim tests with pulseless codes (codes 0 to 2 without a pulse give code 5); the model takes each code's width from the fit's sweep, 0 for none (model tests); every code pulses at every corner and trim point in the clean-clone run of 48da95d (pulse_law)
+     - trim tests with pulseless codes (codes 0 to 2 without a pulse give code 5); the model takes each code's width from the fit's sweep, 0 for none (model tests); every code pulses at every corner and trim point in CI (pulse_law)
    * - 28
      - At ff, 1.65 V, 70 C the pulse is a small difference of two delays, codes 0 to 3 lose it, and the pulse's tracking from the trim point falls to about 0.76; the ff row passes only because the write fit checks the cell 3.5 ns after its pulse
      - high
      - Every code pulses at every corner, the pulse tracks the cell within 0.9 of the trim point, and the fit checks the cell where write_margin does
      - trim_sweep at each corner's own supply and temperature; write_margin at ff with that fit
-     - clean-clone run of 48da95d: every code pulses at every corner (pulse_law); tracking 1.008, 0.972, 1.055, 0.888 and 0.923 at tt, ss, ff, fs and sf (write_margin), so fs stays open (pulse_tracking); the write fit reads the cell at the end of the cycle and write_pulse_ratio is 2.03 at ff with it
+     - CI: every code pulses at every corner (pulse_law); tracking 1.014, 0.994, 1.058, 0.887 and 0.924 at tt, ss, ff, fs and sf (write_margin), so fs stays open (pulse_tracking); the write fit reads the cell at the end of the cycle and write_pulse_ratio is 2.02 at ff with it
    * - 29
      - At fs codes 4 to 7 all run past the falling clock, so a pulse law read on the WWL gives P(6)/P(4) = 1.00 there
      - medium
      - The law is judged on the generator's own delay with no clock cut, and at fs the cut pulse must be 1.2 times the loaded row's shortest write in every mismatch sample
      - trim_sweep; write_mismatch at fs
-     - pulse_law judges the law on the generator's own delay with a 60 ns high phase at every corner and its trim point, least step 1.45 (clean-clone run of 48da95d); the cut pulse at fs in every mismatch sample is not built (cut_pulse_mismatch_fs open)
+     - pulse_law judges the law on the generator's own delay with a 60 ns high phase at every corner and its trim point, least step 1.45 (CI); the cut pulse at fs in every mismatch sample is not built (cut_pulse_mismatch_fs open)
    * - 30
      - A replica read word line taken from the read decoder's enable leads a real far-end RWL by 0.34 ns at sf, more than a real RBL's whole fall to its trip
      - high
@@ -230,31 +230,31 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - Budget from measured costs with a reserve, and the levers named: one march deck a corner with no source-stepping operating point, bisections inside one ngspice session, one trim per bench, own rows in decks that run anyway
      - CI's CPU and wall time in a clean clone, and once on 2 cores
-     - CI 15,869 s of CPU and 2,767 s on 8 cores in the clean-clone run of 48da95d without the array's configuration, against 38,074 s and 6,399 s for commit 7d4eeae; the 2-core run is not made (ci_time open)
+     - CI on 2 cores: 12,105 s of CPU and 6,418 s, against 38,074 s and 6,399 s on 8 cores for commit 7d4eeae (README, Cost); 105 s over the 12,000 s, so ci_time stays open
    * - 32
      - The model's read access added the decoder delay, although the row compares RWL 50% to the sense output
      - high
      - The access starts at RWL 50%; the decoder delay adds to the clock-high time a read needs
      - model at every corner
-     - model at every corner in CI, the access timed from RWL 50% (2.38 to 2.66% against the transistors); the model itself is still fitted from the column's discharge (row 26)
+     - model at every corner in CI, the access timed from RWL 50% (2.27 to 2.98% against the transistors); the model itself is still fitted from the column's discharge (row 26)
    * - 33
      - The circuit fault meant to move a model figure failed trim_sweep's transistor row, and with it the trim raised an error, which is no catch
      - medium
      - The fault fails a row of the trim bench as a figure
      - the fault in CI
-     - narrow_starving_unit (XMW2 at XMW0's width) fails trim_pulse_law on its figure in the clean-clone run of 48da95d (generator alone at tt: 1.11 against 1.35)
+     - narrow_starving_unit (XMW2 at XMW0's width) fails trim_pulse_law on its figure in CI (1.094 against 1.35 at tt)
    * - 34
      - 1.35 times the tracking floor of 0.9 leaves 1.25% over the specification's 1.2 for any model error, and the law fitted to the tt sweep misses code 3 by 5.7%
      - high
      - The model takes each code's width from the sweep that the fit already runs, and the law stays as the printed step-ratio check
      - trim known-answer tests with a pulseless code; write_pulse_ratio at every corner
-     - the model takes PULSE_P0_NS to PULSE_P7_NS from the fit's sweep and the law is printed beside the step ratio (worst error 1.78% at tt); write_pulse_ratio 1.73, 2.68, 2.03, 1.66, 2.28 at tt, ss, ff, fs, sf (clean-clone run of 48da95d); the widths depend on the cycle in which the sweep meets each code (pulse_history open)
+     - the model takes PULSE_P0_NS to PULSE_P7_NS from the fit's sweep and the law is printed beside the step ratio (worst error 1.89% at tt); write_pulse_ratio 1.76, 2.78, 2.02, 1.70, 2.30 at tt, ss, ff, fs, sf (CI); the widths depend on the cycle in which the sweep meets each code (pulse_history open)
    * - 35
      - The budget lines did not add up: the march's transient alone is 4,669 s against 4,500 s, and 13 trims of 468 to 655 s need 6,084 to 8,515 s
      - high
      - The write fit's bisections run in one ngspice session, one trim per bench, and a reduced extraction of the array for the march; the total of 12,000 s is the gate
      - CI's printed CPU time; one march deck on the reduced extraction against the full one
-     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction, searches bracketed from the trimmed pulse; CI 15,869 s of CPU in the run of 48da95d without the array's configuration, against 12,000 (ci_time open)
+     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction, searches bracketed from the trimmed pulse, the kit's models reduced to each device's bin, larger time steps where the figures stay, latch_timing without re-expansion (design failures, Sign-off over its CPU budget); CI on 2 cores 12,105 s of CPU against 12,000 (ci_time open)
    * - 36
      - The reserve could not hold the drawn periphery and both later modes as decks of their own
      - high

@@ -47,60 +47,61 @@ The plan's cell area of 12 um2 is missed by a factor of two. For the comparison 
 
 ## Clock
 
-The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inputs are captured at the rising edge and must change no earlier than the hold time after it (at most 0.19 ns at ss). The write pulse ends with the falling clock at the latest. At fs, 1.35 V, 0 C the trimmed code-4 pulse would run past the falling clock on its own delay, so the clock cuts it at 14.95 ns, 1.66 times the shortest write of the row there. The low phase holds the RBL precharge (0.96 ns at ss) and the output flip-flops. The datasheet (doc/datasheet.md) gives the timing, the trim, energy, leakage, the read noise margin, the crossings and the model at each corner.
+The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inputs are captured at the rising edge and must change no earlier than the hold time after it (at most 0.19 ns at ss). The write pulse ends with the falling clock at the latest. At fs, 1.35 V, 0 C the trimmed code-4 pulse would run past the falling clock on its own delay, so the clock cuts it at 14.96 ns, 1.70 times the shortest write of the row there. The low phase holds the RBL precharge (0.96 ns at ss) and the output flip-flops. The datasheet (doc/datasheet.md) gives the timing, the trim, energy, leakage, the read noise margin, the crossings and the model at each corner.
 
 ## Results
 
-"CI" below means the clean-clone CI run of commit 48da95d (`.ci/run` in a fresh clone with an empty HOME, on 8 cores). It ran every bench and fault of namra, and its figures are the ones below, but it ended `SIGNOFF FAIL`, because the same-row rows at ff, which its new write pulse closed, were still on `signoff/pending`; the array's configuration (DRC, LVS, the RBL load and the layout fault) passed in the run of d54746f and did not run in this one. With those two lines taken off the pending list, the clean-clone run of commit 881fc8a (documents, tests and the pending list since) read the same rows and ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault). namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C.
+"CI" below means the clean-clone CI run of commit 66c3a98 (`.ci/run` in a fresh clone with an empty HOME, on 2 cores under `taskset -c 0,1`). It ran every bench and fault of namra and the array's configuration. It ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault); namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C.
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
 | Bit errors on the full pattern, 1,024 bits, trimmed code | 0 | tt, ss, ff, fs, sf | 0 at each | extracted array | march, CI |
-| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.744 ns | extracted array | read_access, CI |
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | tt, ss, ff, fs, sf | 1.73, 2.68, 2.03, 1.66, 2.28 (codes 3, 4, 3, 4, 3) | row 15 cut from the extracted array | write_margin, CI |
+| Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.745 ns | extracted array | read_access, CI |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | tt, ss, ff, fs, sf | 1.76, 2.78, 2.02, 1.70, 2.30 (codes 3, 4, 3, 4, 3) | row 15 cut from the extracted array | write_margin, CI |
 | Energy per simultaneous read-and-write cycle, trimmed code 3 | 8 pJ (stretch 4 pJ) | tt | 6.99 pJ (stretch missed) | extracted array | energy, CI |
 | Read noise margin, worst of 100 mismatch samples | 80 mV | tt, ss, ff, fs, sf | 490, 442, 484, 432, 381 mV | schematic cell | rnm, CI |
 | Array standby leakage | 1.5 uA | ff | 0.030 uA | extracted array | leakage, CI |
-| Model read access against the transistors | 15% | tt, ss, ff, fs, sf | 2.39, 2.45, 2.38, 2.66, 2.41% | model against extracted array | model, CI |
+| Model read access against the transistors | 15% | tt, ss, ff, fs, sf | 2.98, 2.58, 2.87, 2.41, 2.27% | model against extracted array | model, CI |
 | Self-test engine, failed checks and unknown outputs after reset | 0, 0 | | 0, 0 | model in Icarus | bist, CI |
 | Self-test engine after the stock flow, setup and hold slack, routing violations | 0 ns, 0 ns, 0 | slow and fast Liberty | 3.05 ns, 0.130 ns, 0 | sky130hd | bist_flow, CI |
-| Write pulse over the row's shortest write at the corner, over the same at its trim point (tracking, own) | 0.9 | tt, ss, ff, fs, sf | 1.008, 0.972, 1.055, 0.888 (missed), 0.923 | generator on its own delay, row 15 cut from the extracted array | write_margin, CI |
+| Write pulse over the row's shortest write at the corner, over the same at its trim point (tracking, own) | 0.9 | tt, ss, ff, fs, sf | 1.014, 0.994, 1.058, 0.887 (missed), 0.924 | generator on its own delay, row 15 cut from the extracted array | write_margin, CI |
 | Least P(k+2)/P(k), own delay, at the corner and at its process, 1.5 V, 27 C (own) | 1.35 | tt, ss, ff, fs, sf | 1.46, 1.51, 1.67, 1.78, 1.53 and 1.46, 1.45, 1.50, 1.53, 1.65; every code pulses at each | schematic row | pulse_law, CI |
 
-The project's own rows are met in the same run except two. The pulse tracking at fs is 0.888 against 0.9: there the row's shortest write grows 5.23 times from the trim point and the uncut pulses 4.65 to 4.68 times, and the trimmed pulse is cut by the clock at 1.66 times the shortest write. The loaded write at fs takes 1.28 times a lone one against 1.10 (write_loading). Both stand in `signoff/pending` with their causes and attempts, beside the cell area, the ratio current, the cut pulse in mismatch, the model's physical read path, the clock-high time of a read and the cost of the sign-off. A write of 0 into the row being read now completes at every corner (march). The pulse shortens over consecutive cycles, since each pulse lifts the replica bias a little (design failures); the trim and every row above ran with it.
+The project's own rows are met in the same run except two. The pulse tracking at fs is 0.887 against 0.9: there the row's shortest write grows 5.24 times from the trim point and the uncut pulses 4.65 to 4.68 times, and the trimmed pulse is cut by the clock at 1.70 times the shortest write. The loaded write at fs takes 1.29 times a lone one against 1.10 (write_loading). Both stand in `signoff/pending` with their causes and attempts, beside the cell area, the ratio current, the cut pulse in mismatch, the model's physical read path, the clock-high time of a read and the cost of the sign-off. A write of 0 into the row being read now completes at every corner (march). The pulse shortens over consecutive cycles, since each pulse lifts the replica bias a little (design failures); the trim and every row above ran with it.
 
 ## Cost
 
-The sign-off is budgeted at 12,000 s of CPU, so that it lands within CI's 120 minutes on a machine of 2 cores. The CI run of 48da95d took 2,767 s on 8 cores and 15,869 s of CPU (`times` of `.ci/run`) without the array's configuration, which took about 240 s in the run of d54746f (17,061 s and 3,118 s then, 38,074 s and 6,399 s for commit 7d4eeae). The run of 881fc8a, with both configurations, took 3,112 s and 17,810 s of CPU; its benches took 5 to 30% more CPU than the same benches in the run of 48da95d (write_mismatch 1,132 against 875 s, the model bench 549 to 584 against 404 to 484 s a corner), so CPU time varies between runs on this machine by that much. That is 1.3 to 1.5 times the budget, so a 2-core run would need at least 130 minutes, and it was not made. The cost stays open in `signoff/pending`, and the cuts that brought it here are in the design failures.
+The sign-off is budgeted at 12,000 s of CPU, so that it lands within CI's 120 minutes on a machine of 2 cores. The CI run of commit 66c3a98 on 2 cores (`taskset -c 0,1`, empty HOME) took 6,418 s and 12,105 s of CPU (`times` of `.ci/run`: 11,839 s user and 266 s system), within the 120 minutes but 105 s (0.9%) over the budget, so the cost stays open in `signoff/pending`. During its first 45 minutes, runs for the datasheet (crossings, latch_timing at tt, fs and sf, standby current, the cycle plot and a march deck at ff) took the machine's other six cores, and its march decks took 871 to 1,005 s of CPU against 800 to 927 s in the 8-core run of commit adc3b3b; an idle 2-core machine has not been run. The 8-core run of adc3b3b, before the read decks' 100 ps step and the write decks' tolerance of 3e-4, took 2,090 s and 12,349 s of CPU. Before this round of cuts the 8-core run of commit 45dd91f took 2,992 s and 16,741 s, and that of 7d4eeae 6,399 s and 38,074 s. The cuts are in the design failures (Sign-off over its CPU budget).
 
-The table gives each bench's CPU and wall time in that run, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 380 s short of `times`.
+The table gives each bench's CPU and wall time in the 2-core run, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 435 s short of `times`.
 
 | Configuration | Bench | Corners or items | CPU (s) | Wall, summed over corners (s) |
 |---|---|---|---|---|
-| namra | march | ff, fs, sf, ss, tt | 5,643 | 6,824 |
-| namra | write_margin | ff, fs, sf, ss, tt | 3,373 | 2,659 |
-| namra | model | ff, fs, sf, ss, tt | 2,222 | 1,514 |
-| namra | write_mismatch | fs | 875 | 360 |
-| namra | latch_timing | ff, ss | 675 | 702 |
-| namra | energy | tt | 563 | 541 |
-| namra | trim_sweep | tt | 421 | 453 |
-| namra | trim | tt | 349 | 235 |
-| namra | faults | bist_no_inverse, narrow_starving_unit, short_mp2 | 298 | 162 |
-| namra | read_access | ss | 280 | 344 |
-| namra | pulse_law | ff, fs, sf, ss, tt | 161 | 91 |
-| namra | row_decoder | fs, ss | 139 | 183 |
-| namra | write_loading | fs | 120 | 84 |
-| namra | leakage | ff | 100 | 100 |
-| namra | rnm | ff, fs, sf, ss, tt | 86 | 354 |
-| namra | read_column | ff, sf, ss | 74 | 76 |
-| namra | bist_flow | tt | 66 | 92 |
-| namra | write_pulse_idle | ff, fs, sf, ss, tt | 30 | 30 |
-| namra | write_window | ff, fs, sf, ss, tt | 10 | 10 |
-| namra | cells | namra_array | 2 | 2 |
-| namra_array.extract.namra_array | cells | namra_array | 2 | 3 |
-| | total sampled | | 15,489 | |
+| namra | march | ff, fs, sf, ss, tt | 4,657 | 5,276 |
+| namra | write_margin | ff, fs, sf, ss, tt | 2,097 | 2,138 |
+| namra | model | ff, fs, sf, ss, tt | 1,774 | 1,701 |
+| namra | write_mismatch | fs | 648 | 474 |
+| namra | latch_timing | ff, ss | 421 | 434 |
+| namra | energy | tt | 395 | 451 |
+| namra | trim_sweep | tt | 255 | 296 |
+| namra | pulse_law | ff, fs, sf, ss, tt | 199 | 269 |
+| namra | trim | tt | 195 | 168 |
+| namra | faults | narrow_starving_unit, short_mp2, bist_no_inverse | 155 | 90 |
+| namra | read_access | ss | 138 | 141 |
+| namra | leakage | ff | 104 | 104 |
+| namra | read_column | ff, sf, ss | 85 | 85 |
+| namra | bist_flow | tt | 78 | 172 |
+| namra | write_loading | fs | 68 | 58 |
+| namra | rnm | ff, fs, sf, ss, tt | 61 | 199 |
+| namra | row_decoder | fs, ss | 43 | 43 |
+| namra | write_pulse_idle | ff, fs, sf, ss, tt | 40 | 100 |
+| namra | write_window | ff, fs, sf, ss, tt | 11 | 14 |
+| namra | cells | namra_array | 2 | 3 |
+| namra_array | array_rbl | ff, ss, tt | 231 | 231 |
+| namra_array | drc, faults, cells | | 13 | 14 |
+| | total sampled | | 11,670 | |
 
-A trim takes about 290 to 350 s, about 190 to 235 s of it the write fit on row 15 cut from the extracted array, which now reads each cell at the end of the cycle, and 13 benches run one (the march and write_margin at each corner, energy, write_mismatch and the trim bench). write_margin and trim_sweep start their searches from the trimmed pulse or from the codes around the first writing one, three to four runs fewer than from 0.05 and 18 ns. The pulse_law bench and write_margin's tracking add about 32 s a corner. A whole-macro deck spends about 100 s and 3 GB expanding the kit's models before its transient, since each of its 3,300 transistors copies the 48 binned model cards of its device, and its operating point is not solved (every storage node is set by .ic and the transient starts with `uic`). The march is one deck a corner of 14,100 to 15,100 time points and 707 to 758 s of transient, with the Q-hold and same-row cycles after the full pattern. A run has 12 such decks, one march and one model deck at each corner, read_access at ss and energy at tt, and they share machine-wide memory slots that follow the cores and memory the run sees (three here). At fs write_margin also holds a slot for its deck and search on the whole extracted array.
+A trim takes about 150 to 230 s, about 130 to 190 s of it the write fit on row 15 cut from the extracted array, and 13 benches run one (the march and write_margin at each corner, energy, write_mismatch and the trim bench). Every ngspice deck that the project's Python starts runs in ngspice's HSPICE mode, which keeps of the kit's binned model cards only the one each device uses, so a whole-macro deck expands in about 82 s and 3.1 GB. Its operating point is not solved (every storage node is set by .ic and the transient starts with `uic`). The march is one deck a corner of 9,554 to 10,472 time points and 609 to 699 s of transient at a 1 ns largest step, with the Q-hold and same-row cycles after the full pattern. A run has 12 such decks, one march and one model deck at each corner, read_access at ss and energy at tt, and they share machine-wide memory slots that follow the cores and memory the run sees (two on 2 cores). At fs write_margin also holds a slot for its deck and search on the whole extracted array.
 
 ## Use
 

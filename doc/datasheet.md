@@ -4,7 +4,7 @@ NAMRA is a 256-bit SRAM hard macro on SKY130 for 1.35 to 1.65 V (1.5 V nominal) 
 
 A write raises the addressed WWL for a pulse whose length the 3-bit TRIM input sets. The pulse comes from a current-starved delay whose starving gates sit at the output of a replica of the cell's write-1 path, so the pulse lengthens where a cell writes a 1 more slowly. Each part is trimmed once at 1.5 V and 27 C. A read raises the addressed read word line (RWL), a cell holding 1 discharges its precharged RBL, and a skewed inverter senses it. Output flip-flops load Q at the falling clock edge of a cycle with RE set, so Q holds the last word read through cycles without a read.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, reduced by namra/extraction.py (every coupling between lines, between n1 and n2 of a cell and between a cell node and its own word lines kept, every other coupling put to ground on both sides, every net's capacitance kept), under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run (commit 48da95d, `.ci/run`, which runs `signoff run` on namra and then on the array's configuration; that run stopped after namra, so the array's DRC, LVS and RBL load come from the run of d54746f, on the same layout) or, for the input timing, from `signoff sim signoff/namra.toml latch_timing --corner CORNER` runs at commits c0fa2c8 and c5a24b8, whose latches are today's.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted array" means the array that Magic extracts from the drawn layout, reduced by namra/extraction.py (every coupling between lines, between n1 and n2 of a cell and between a cell node and its own word lines kept, every other coupling put to ground on both sides, every net's capacitance kept), under the transistor periphery. The periphery is simulated from its schematics with junction areas. Unless a row says otherwise, a figure comes from the last clean-clone CI run ("CI run": commit 66c3a98, `.ci/run` with an empty HOME on 2 cores, `taskset -c 0,1`, which runs `signoff run` on namra and then on the array's configuration) or, for the input timing at tt, fs and sf, from `signoff sim signoff/namra.toml latch_timing --corner CORNER` runs at the same commit.
 
 ## Corners
 
@@ -38,20 +38,24 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 
 | Figure | tt | ss | ff | fs | sf | Source |
 |---|---|---|---|---|---|---|
-| Setup, read inputs (ns) | -0.008 | 0.017 | -0.026 | 0.016 | -0.015 | latch_timing, schematic |
+| Setup, read inputs (ns) | -0.006 | 0.017 | -0.026 | 0.016 | -0.016 | latch_timing, schematic |
 | Setup, write inputs (ns) | -0.014 | 0.007 | -0.031 | 0.008 | -0.026 | latch_timing, schematic |
-| Hold, read inputs (ns) | 0.107 | 0.148 | 0.078 | 0.127 | 0.140 | latch_timing, schematic |
-| Hold, write inputs (ns) | 0.130 | 0.192 | 0.094 | 0.166 | 0.166 | latch_timing, schematic |
-| CLK to far-end RWL 50% (ns) | 0.422 | 0.644 | 0.304 | 0.555 | 0.531 | model bench read fit, schematic |
-| CLK to far-end WWL 50% (ns) | 0.98 | 1.51 | 0.68 | 1.32 | 1.25 | model bench write fit, row 15 cut from the extracted array |
-| Read access (ns) | 0.418 | 0.744 | 0.255 | 0.680 | 0.450 | model bench, extracted array |
+| Hold, read inputs (ns) | 0.105 | 0.149 | 0.077 | 0.129 | 0.140 | latch_timing, schematic |
+| Hold, write inputs (ns) | 0.130 | 0.193 | 0.094 | 0.165 | 0.166 | latch_timing, schematic |
+| CLK to far-end RWL 50% (ns) | 0.424 | 0.643 | 0.303 | 0.557 | 0.532 | model bench read fit, schematic |
+| CLK to far-end WWL 50% (ns) | 0.98 | 1.52 | 0.69 | 1.32 | 1.25 | model bench write fit, row 15 cut from the extracted array |
+| Read access (ns) | 0.421 | 0.745 | 0.256 | 0.678 | 0.449 | model bench, extracted array |
 | RBL precharge to 95% of VDD (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | read_column, schematic |
 | Clock high, needed by the trimmed write (ns) | 2.7 (code 3) | 7.3 (code 4) | 1.4 (code 3) | 16.3, cut (code 4) | 3.5 (code 3) | model bench write fit, row 15 cut from the extracted array |
 | Shortest period run | 20 | 20 | 20 | 20 | 20 | march, extracted array |
 
-The setup and hold at ss and ff come from runs at commit c5a24b8, the others from single-bench runs at commit c0fa2c8. The RWL and WWL delays, read access and clock high come from the model bench of the CI run (clean-clone run of commit 48da95d). A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
+The setup and hold at ss and ff come from the CI run, the others from single-bench runs at commit 66c3a98. The RWL and WWL delays, read access and clock high come from the model bench of the CI run. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
 
-The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-4 pulse at 14.95 ns. That cut pulse is 1.66 times the shortest write of row 15 cut from the extracted array (9.03 ns, write_margin, fs), and row 15 of the whole extracted array gives 1.66 as well (write_margin, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+One cycle that writes row 1 while it reads row 0, at tt, 1.5 V, 27 C with TRIM 5 (`python3 doc/plot_cycle.py` at commit 66c3a98, schematic array and periphery):
+
+![One simultaneous read-and-write cycle at tt](cycle_tt.png)
+
+The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-4 pulse at 14.95 ns. That cut pulse is 1.70 times the shortest write of row 15 cut from the extracted array (8.80 ns, write_margin, fs), and row 15 of the whole extracted array gives 1.70 as well (write_margin, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
 
 ## Write pulse and trim
 
@@ -74,16 +78,16 @@ The pulse law on the generator's own delay (pulse_law bench: the generator, the 
 | Least P(k+2)/P(k), corner's supply and temperature | 1.35 | 1.46 | 1.51 | 1.67 | 1.78 | 1.53 | pulse_law (CI run) |
 | Least P(k+2)/P(k), process at 1.5 V, 27 C | 1.35 | 1.46 | 1.45 | 1.50 | 1.53 | 1.65 | pulse_law (CI run) |
 | Codes with a pulse, corner and trim point | 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | pulse_law (CI run) |
-| Tracking: pulse over the row's shortest write at the corner, over the same at its trim point, least over codes 2 to 7 not cut by the clock | 0.9 | 1.008 | 0.972 | 1.055 | 0.888 (codes 2 to 4, missed) | 0.923 | write_margin (CI run) |
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 1.73 | 2.68 | 2.03 | 1.66 | 2.28 | write_margin at the trimmed code, row 15 cut from the extracted array (CI run) |
-| Shortest write of the row, every word of write_margin (ns) | | 0.982 | 2.505 | 0.357 | 9.035 | 0.994 | write_margin, row 15 cut from the extracted array (CI run) |
-| Shortest write, 0 to 1, lone cell (ns) | | 0.760 | 2.102 | 0.293 | 7.042 | 0.798 | model bench write fit, cut extracted row (CI run) |
-| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.990 | 2.512 | 0.339 | 9.045 | 0.998 | model bench write fit, cut extracted row (CI run) |
-| Shortest write, 1 to 0 (ns) | | 0.283 | 0.486 | 0.258 | 0.445 | 0.348 | model bench write fit, cut extracted row (CI run) |
+| Tracking: pulse over the row's shortest write at the corner, over the same at its trim point, least over codes 2 to 7 not cut by the clock | 0.9 | 1.014 | 0.994 | 1.058 | 0.887 (codes 2 to 4, missed) | 0.924 | write_margin (CI run) |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 1.76 | 2.78 | 2.02 | 1.70 | 2.30 | write_margin at the trimmed code, row 15 cut from the extracted array (CI run) |
+| Shortest write of the row, every word of write_margin (ns) | | 0.972 | 2.411 | 0.359 | 8.799 | 0.990 | write_margin, row 15 cut from the extracted array (CI run) |
+| Shortest write, 0 to 1, lone cell (ns) | | 0.757 | 2.037 | 0.273 | 6.809 | 0.793 | model bench write fit, cut extracted row (CI run) |
+| Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.985 | 2.433 | 0.339 | 8.814 | 0.989 | model bench write fit, cut extracted row (CI run) |
+| Shortest write, 1 to 0 (ns) | | 0.299 | 0.481 | 0.260 | 0.450 | 0.352 | model bench write fit, cut extracted row (CI run) |
 
-The tracking compares the pulse_law widths of each code at the corner and at its trim point with write_margin's shortest write at the corner and the trim fit's at the trim point (the largest of its lone, loaded and write-0 cases, which are the transitions of write_margin's words; at tt the two give 0.982 and 0.990 ns). At fs the row's shortest write grows 5.23 times from the trim point and the uncut pulses 4.65 to 4.68 times, so the tracking misses 0.9 there; the trimmed pulse at fs is cut by the clock and is 1.66 times the shortest write. The write fit reads each cell at the end of the cycle, where write_margin does, and its loaded write at fs (9.045 ns) now agrees with write_margin's shortest write (9.035 ns). The model takes each code's width from the fit's own sweep, and the law P(k) = F + S / (a + 7 - k), which C(c + k) / I(a + 7 - k) is with F - S for F, is printed beside it with its worst error (1.78% at tt, trim bench).
+The tracking compares the pulse_law widths of each code at the corner and at its trim point with write_margin's shortest write at the corner and the trim fit's at the trim point (the largest of its lone, loaded and write-0 cases, which are the transitions of write_margin's words; at tt the two give 0.972 and 0.985 ns). At fs the row's shortest write grows 5.24 times from the trim point and the uncut pulses 4.65 to 4.68 times, so the tracking misses 0.9 there; the trimmed pulse at fs is cut by the clock and is 1.70 times the shortest write. The write fit reads each cell at the end of the cycle, where write_margin does, and its loaded write at fs (8.814 ns) agrees with write_margin's shortest write (8.799 ns). The model takes each code's width from the fit's own sweep, and the law P(k) = F + S / (a + 7 - k), which C(c + k) / I(a + 7 - k) is with F - S for F, is printed beside it with its worst error (1.89% at tt, trim bench).
 
-The pulse shortens over consecutive cycles: each pulse lifts the replica bias a little, and on a 20 ns clock code 3 at tt falls from 2.13 to 1.58 ns over eight cycles (generator alone) and the trimmed pulse on the cut row from 2.18 to 1.70 ns over write_margin's five writes (CI run). The figures above were taken with it, and it stays open in `signoff/pending` (design failures).
+The pulse shortens over consecutive cycles: each pulse lifts the replica bias a little, and on a 20 ns clock code 3 at tt falls from 2.13 to 1.58 ns over eight cycles (generator alone) and the trimmed pulse on the cut row from 2.18 to 1.70 ns over write_margin's five writes (clean-clone run of commit 48da95d). The figures above were taken with it, and it stays open in `signoff/pending` (design failures).
 
 The replica bias is always on and settles within 1% of its final level 98 ns after the supply ramp at tt, 229 ns at ss and 474 ns at fs (`python3 doc/wakeup.py tt fs ss` at commit 48da95d, schematic). The first write should therefore come at least 0.5 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.05% at tt, 1.05% at ss, 0.19% at ff, 7.82% at fs and 0.11% at sf (write_pulse_idle, schematic, CI run).
 
@@ -93,21 +97,21 @@ The replica bias is always on and settles within 1% of its final level 98 ns aft
 |---|---|---|---|---|
 | Energy per simultaneous read-and-write cycle, checkerboard | 8 pJ | 6.99 pJ | tt | energy, extracted array, trimmed code 3 (CI run) |
 | Array standby leakage, clock stopped low | 1.5 uA | 0.030 uA | ff | leakage, extracted array (CI run) |
-| Array standby leakage | | 0.0025, 0.0036, 0.0018, 0.019 uA | tt, ss, fs, sf | `signoff sim signoff/namra.toml leakage --corner CORNER` at commit 7d4eeae, reduced extraction of the array |
-| Whole macro standby current, clock stopped low | | 35.1 uA | ff | `python3 doc/standby.py ff` at commit 7d4eeae, schematic |
+| Array standby leakage | | 0.0025, 0.0036, 0.0018, 0.019 uA | tt, ss, fs, sf | `signoff sim signoff/namra.toml leakage --corner CORNER` at commit 66c3a98, reduced extraction of the array |
+| Whole macro standby current, clock stopped low | | 35.8 uA | ff | `python3 doc/standby.py ff` at commit 66c3a98, schematic |
 
-The whole macro draws about a thousand times the array's standby current. The standby run puts each block on its own supply behind a 0 V source, and the split at ff, 1.65 V, 70 C is below. The write decoder draws most of it. Its 16 WWL drivers are sized for the loaded write 1 at fs (a 144 um output PMOS each), and how its current divides between the drivers' stages has not been measured. The write pulse generator's share is its always-on replica bias and the leaker on the starved stage's foot node, which draw current by design. Today's replica sink draws four times the current of the one measured here, and the split has not been rerun.
+The whole macro draws about a thousand times the array's standby current. The standby run puts each block on its own supply behind a 0 V source, and the split at ff, 1.65 V, 70 C is below. The write decoder draws most of it. Its 16 WWL drivers are sized for the loaded write 1 at fs (a 144 um output PMOS each), and how its current divides between the drivers' stages has not been measured. The write pulse generator's share is its always-on replica bias, whose sink draws current by design.
 
 | Block | Standby current at ff |
 |---|---|
 | Write decoder | 25.22 uA |
-| Write pulse generator | 5.20 uA |
+| Write pulse generator | 5.86 uA |
 | Read columns (16) | 1.97 uA |
 | Clock and input latches | 1.05 uA |
 | Read decoder | 1.03 uA |
 | Write drivers (16) | 0.63 uA |
 | Array | 0.02 uA |
-| Whole macro | 35.10 uA |
+| Whole macro | 35.77 uA |
 
 ## Read noise margin
 
@@ -127,7 +131,7 @@ The histogram is drawn by `doc/plot_datasheet.py` from the CI run's folders, whi
 
 ## Crossings
 
-Each block's shortest bench ran once at the crossings of the supply and temperature ranges (`make crossings` at commit 7d4eeae, schematic, outside CI). Every row of these benches is met at every crossing, and all four transitions of the cell are written at each. The write pulse row was run on the previous write pulse generator and has not been rerun on today's.
+Each block's shortest bench ran once at the crossings of the supply and temperature ranges (`make crossings` at commit 66c3a98, schematic, outside CI). Every row of these benches is met at every crossing, and all four transitions of the cell are written at each.
 
 | Block and figure | ss, 1.35 V, 0 C | ff, 1.35 V, 70 C | ff, 1.65 V, 0 C | fs, 1.35 V, 70 C | sf, 1.35 V, 0 C |
 |---|---|---|---|---|---|
@@ -136,10 +140,10 @@ Each block's shortest bench ran once at the crossings of the supply and temperat
 | Read column, read current (uA) | 63.8 | 110.6 | 192.7 | 62.0 | 113.1 |
 | Read column, keeper over read current | 0.034 | 0.027 | 0.038 | 0.053 | 0.016 |
 | Read column, precharge (ns) | 1.05 | 0.91 | 0.89 | 0.84 | 1.08 |
-| Row decoder, WWL droop with 8 cells writing 0 (mV) | 12.8 | 12.1 | 22.6 | 9.5 | 16.8 |
-| Row decoder, CLK to far-end RWL (ns) | 0.694 | 0.437 | 0.297 | 0.542 | 0.587 |
-| Write pulse, change after idle (%) | 5.03 | 0.68 | 0.13 | 3.88 | 1.34 |
-| Latches, input hold (ns) | 0.216 | 0.136 | 0.091 | 0.158 | 0.199 |
+| Row decoder, WWL droop with 8 cells writing 0 (mV) | 12.8 | 12.1 | 22.6 | 9.6 | 16.8 |
+| Row decoder, CLK to far-end RWL (ns) | 0.694 | 0.437 | 0.296 | 0.545 | 0.591 |
+| Write pulse, change after idle (%) | 4.62 | 0.09 | 0.10 | 1.57 | 0.15 |
+| Latches, input hold (ns) | 0.217 | 0.136 | 0.091 | 0.158 | 0.199 |
 
 ## Area
 
@@ -158,13 +162,13 @@ model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports
 
 | Corner | Model read access | Transistors, extracted array | Error | Limit |
 |---|---|---|---|---|
-| tt | 0.408 ns | 0.418 ns | 2.39% | 15% |
-| ss | 0.726 ns | 0.744 ns | 2.45% | 15% |
-| ff | 0.249 ns | 0.255 ns | 2.38% | 15% |
-| fs | 0.662 ns | 0.680 ns | 2.66% | 15% |
-| sf | 0.439 ns | 0.450 ns | 2.41% | 15% |
+| tt | 0.408 ns | 0.421 ns | 2.98% | 15% |
+| ss | 0.726 ns | 0.745 ns | 2.58% | 15% |
+| ff | 0.249 ns | 0.256 ns | 2.87% | 15% |
+| fs | 0.662 ns | 0.678 ns | 2.41% | 15% |
+| sf | 0.439 ns | 0.449 ns | 2.27% | 15% |
 
-The transistor figure comes from a short deck of the model bench (one read of 0 and one of 1 from the far row, 46 ns), which read the same access as the read_access bench at tt within 0.001%. The model still takes its read current from the read column's own discharge, so this agreement is not yet a prediction (NAMRA design review, finding 26).
+The transistor figure comes from a short deck of the model bench (one read of 0 and one of 1 from the far row, 46 ns, at a 100 ps largest step, which reads 0.6% slower at tt than the 20 ps step before it), and it reads the same access as the read_access bench at ss (0.745 ns). The model still takes its read current from the read column's own discharge, so this agreement is not yet a prediction (NAMRA design review, finding 26).
 
 ![Read access over the corners](read_access.png)
 
