@@ -71,7 +71,7 @@ The project's own rows are met in the same run except two. The pulse tracking at
 
 ## Cost
 
-The sign-off is budgeted at 12,000 s of CPU, so that it lands within CI's 120 minutes on a machine of 2 cores. The CI run of commit 66c3a98 on 2 cores (`taskset -c 0,1`, empty HOME) took 6,418 s and 12,105 s of CPU (`times` of `.ci/run`: 11,839 s user and 266 s system), within the 120 minutes but 105 s (0.9%) over the budget, so the cost stays open in `signoff/pending`. During its first 45 minutes, runs for the datasheet (crossings, latch_timing at tt, fs and sf, standby current, the cycle plot and a march deck at ff) took the machine's other six cores, and its march decks took 871 to 1,005 s of CPU against 800 to 927 s in the 8-core run of commit adc3b3b; an idle 2-core machine has not been run. The 8-core run of adc3b3b, before the read decks' 100 ps step and the write decks' tolerance of 3e-4, took 2,090 s and 12,349 s of CPU. Before this round of cuts the 8-core run of commit 45dd91f took 2,992 s and 16,741 s, and that of 7d4eeae 6,399 s and 38,074 s. The cuts are in the design failures (Sign-off over its CPU budget).
+The sign-off is budgeted at 12,000 s of CPU, so that it lands within CI's 120 minutes on a machine of 2 cores. The CI run of commit 66c3a98 on 2 cores (`taskset -c 0,1`, empty HOME) took 6,418 s and 12,105 s of CPU (`times` of `.ci/run`: 11,839 s user and 266 s system), within the 120 minutes but 105 s (0.9%) over the budget, so the cost stays open in `signoff/pending`. During its first 45 minutes, runs for the datasheet (crossings, latch_timing at tt, fs and sf, standby current, the cycle plot and a march deck at ff) took the machine's other six cores, and its march decks took 871 to 1,005 s of CPU against 800 to 927 s in the 8-core run of commit adc3b3b; an idle 2-core machine has not been run. The 8-core run of commit 1811f86 (documents only over 66c3a98), with nothing else on the machine, took 1,853 s and 10,538 s of CPU. The 8-core run of adc3b3b, before the read decks' 100 ps step and the write decks' tolerance of 3e-4, took 2,090 s and 12,349 s of CPU. Before this round of cuts the 8-core run of commit 45dd91f took 2,992 s and 16,741 s, and that of 7d4eeae 6,399 s and 38,074 s. The cuts are in the design failures (Sign-off over its CPU budget).
 
 The table gives each bench's CPU and wall time in the 2-core run, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 435 s short of `times`.
 

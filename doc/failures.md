@@ -168,7 +168,7 @@ A fifth cut went after what the others had left: the expansion of the kit's mode
 - latch_timing expanded its devices again before each of its 15 runs (`alterparam` needs `reset`), about 12 s a run. It now moves each input's edges by `alter` of its source: 206 s against 381 s at ss, with the hold and setup within 1 ps (write hold 0.1934 against 0.1924 ns) and every other figure the same.
 - The write fit's bisection starts from the far-end cell's flip time under the long pulse (0.55 to 0.9 of it for a write 1, 2 to 4 times it for a write 0, against the shortest writes found at 0.62 to 0.81 and 2.4 to 3.6 times in the fits of the run of 45dd91f), one run fewer a case, and a high bound that doubles to the long pulse is no longer run again.
 
-With the fifth cut in, the clean-clone CI run of commit adc3b3b (before the read decks' 100 ps step and the write decks' tolerance of 3e-4) took 12,349 s of CPU and 2,090 s on 8 cores, and the run of commit 66c3a98 on 2 cores under `taskset -c 0,1` took 12,105 s of CPU and 6,418 s, within CI's 120 minutes but 105 s over the budget. Runs for the datasheet took the other six cores of the machine during the first 45 minutes of that run, and its march decks took 871 to 1,005 s of CPU against 800 to 927 s in the 8-core run, so the budget stays open in `signoff/pending` with that figure.
+With the fifth cut in, the clean-clone CI run of commit adc3b3b (before the read decks' 100 ps step and the write decks' tolerance of 3e-4) took 12,349 s of CPU and 2,090 s on 8 cores, and the run of commit 66c3a98 on 2 cores under `taskset -c 0,1` took 12,105 s of CPU and 6,418 s, within CI's 120 minutes but 105 s over the budget. Runs for the datasheet took the other six cores of the machine during the first 45 minutes of that run, and its march decks took 871 to 1,005 s of CPU against 800 to 927 s in the 8-core run, so the budget stays open in `signoff/pending` with that figure. The 8-core run of commit 1811f86 (documents only over 66c3a98), alone on the machine, took 10,538 s of CPU and 1,853 s.
 
 ## Write pulse bias kicked by a start without operating point
 
