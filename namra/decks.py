@@ -314,8 +314,8 @@ def read_access(cycles=READ_ACCESS, title="read_access: whole macro, reads of 1 
     stop = end or stop
     senses = " ".join(f"xm.xrc{c}.sense" for c in range(vectors.WIDTH))
     # A 100 ps largest step: the model's read of 1 at tt took 0.4207 ns against 0.4181 ns with a 20 ps
-    # step, at 741 time points against 2,389 (0.4189 ns with trtol 2, which stopped at the first
-    # picosecond with trtol 1 and 3, since the deck starts by uic)
+    # step, at 741 time points against 2,389. trtol 2 gave 0.4189 ns, but trtol 1 and 3 stopped at the
+    # first picosecond, since the deck starts by uic, so the default trtol stays.
     lines = head + body + [".control", "set num_threads=1", "option method=gear", START_OPTIONS,
                            f"save xm.rwl0 xm.rwl15 {senses}", f"tran 20p {stop:g}n 0 {READ_STEP} uic",
                            "rusage tranpoints trantime",

@@ -15,8 +15,8 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|no such command|\bfailed!|simulation\(s
 
 # ngspice's HSPICE compatibility mode keeps, of the kit's binned model cards that each device's
 # subcircuit carries, only the card that the device's W and L select. A whole-macro deck then
-# expands in 82 s and 3.1 GB against 210 s and 3.6 GB, and a write-fit row deck in 9 s against 16 s,
-# with the same waveforms (design failures, Sign-off over its CPU budget). ngspice reads
+# expands in 82 s and 3.1 GB against 210 s and 3.6 GB, and a write-fit row deck in 4 s against about
+# 12 s, with the same march bits and write-fit widths (design failures, Sign-off over its CPU budget). ngspice reads
 # .spiceinit from the folder it starts in before the deck.
 SPICEINIT = "* written by namra/session.py: binned kit models reduced to the card each device uses\nset ngbehavior=hs\n"
 

@@ -16,8 +16,8 @@ TOLERANCE = 0.02
 # the loaded word needs 7.3 ns at fs, 1.35 V, 0 C
 LONG_PULSE = 13.0
 
-# Bisection bracket over the far-end cell's flip time under the long pulse. In every fit of the
-# clean-clone run of 45dd91f the shortest write 1 fell at 0.62 to 0.81 of it and the shortest write 0
+# Bisection bracket over the far-end cell's flip time under the long pulse. In the 30 fits of the
+# march and model benches of the clean-clone run of 45dd91f the shortest write 1 fell at 0.62 to 0.81 of it and the shortest write 0
 # at 2.4 to 3.6 times it; a bound on the wrong side moves out below.
 BRACKET = {"rise": (0.55, 0.9), "fall": (2.0, 4.0)}
 
