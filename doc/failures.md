@@ -166,6 +166,7 @@ A fifth cut went after what the others had left: the expansion of the kit's mode
 - `tran TSTEP TSTOP` takes TSTEP as the largest step (Tool notes for NAMRA, ngspice). The march's 200 ps print step made 5,810 of its 14,873 time points full-length steps through quiet phases. A 1 ns largest step read the same bits, levels within 10 uV and the same glitch (54.88 mV) at 10,472 time points and 553 s of transient against 666 s at tt, and the same glitch at ff (50.22 mV) at 10,380 time points against 15,099. A relative tolerance of 5e-3, trtol 14 or the trapezoidal method would have saved 20 to 35% more, but moved the glitch to 43.3, 47.9 and 79.6 mV, so none was kept. The row decks of the write benches went from a 50 ps to a 200 ps largest step (0.72 of the CPU at tt; the fit's widths moved by 0.007 ns at most, within its 0.02 ns tolerance; 500 ps and 1 ns gave the same as 200 ps). The row decoder bench, with a 20 ps step over 130 ns, now runs trtol 1 with a 200 ps step: 1,426 time points against 6,617, delays within 0.5% and falls within 3% at tt. The same trtol stopped the macro's read deck on a time step too small at its first picosecond (trtol 1 and 3 at tt; 2 ran), since that deck starts by `uic` (trtol 2 ran, 0.4189 ns, but a setting that runs between two that stop was not kept). The read decks instead take a 100 ps largest step at the default trtol: the model's read of 1 at tt took 0.4207 ns against 0.4181 ns with the 20 ps step (0.6% slower), at 741 time points against 2,389. Energy kept its 100 ps step, since 500 ps moved it by 0.65%.
 - The row decks of the write benches run at a relative tolerance of 3e-4 against 1e-4. The write fit at tt moved by 0.01 ns at most (lone write 1 0.757 against 0.754 ns, loaded 0.985 against 0.987 ns, write 0 0.299 against 0.290 ns), within its search's 0.02 ns and within what two bisection paths at 1e-4 gave (0.290 and 0.282 ns for the write 0), at 0.84 of the CPU. 1e-3 had moved the write 0 by 5%.
 - latch_timing expanded its devices again before each of its 15 runs (`alterparam` needs `reset`), about 12 s a run. It now moves each input's edges by `alter` of its source: 206 s against 381 s at ss, with the hold and setup within 1 ps (write hold 0.1934 against 0.1924 ns) and every other figure the same.
+- The first latch_timing without `reset` measured nothing at ss: `alter @v$pin[pwl]` read `$pin[pwl]` as an index into the variable pin, so no input moved, and the `save` list, which `reset` had dropped before, left out v(vdd), so the supply level and every threshold after it were empty. The sources are now altered as `alter v$pin pwl = [...]` and vdd is saved; a failed run shows as unmeasured rows, not as figures.
 - The write fit's bisection starts from the far-end cell's flip time under the long pulse (0.55 to 0.9 of it for a write 1, 2 to 4 times it for a write 0, against the shortest writes found at 0.62 to 0.81 and 2.4 to 3.6 times in the fits of the run of 45dd91f), one run fewer a case, and a high bound that doubles to the long pulse is no longer run again.
 
 With the fifth cut in, the clean-clone CI run of commit adc3b3b (before the read decks' 100 ps step and the write decks' tolerance of 3e-4) took 12,349 s of CPU and 2,090 s on 8 cores, and the run of commit 66c3a98 on 2 cores under `taskset -c 0,1` took 12,105 s of CPU and 6,418 s, within CI's 120 minutes but 105 s over the budget. Runs for the datasheet took the other six cores of the machine during the first 45 minutes of that run, and its march decks took 871 to 1,005 s of CPU against 800 to 927 s in the 8-core run, so the budget stays open in `signoff/pending` with that figure. The 8-core run of commit 1811f86 (documents only over 66c3a98), alone on the machine, took 10,538 s of CPU and 1,853 s.
