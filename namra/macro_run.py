@@ -41,7 +41,8 @@ def cell_nodes(text, flat):
 def write_deck(folder, body):
     """The deck with signoff's header and leaf cells after its title line and the macro typed in.
 
-    A deck that includes bias.spice gets it here, from the write pulse's own operating point.
+    A deck that includes bias.spice gets it here, from the write pulse's own operating point. The
+    deck reads the kit's cells and binned cards that it uses (session.kit_deck).
     """
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     flat = decks.extracted_array(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
@@ -49,13 +50,13 @@ def write_deck(folder, body):
     lines = cell_nodes(text, flat).splitlines()
     deck = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(session.kit_cells("\n".join(deck) + "\n", folder))
     if any(line.strip() == decks.BIAS_INCLUDE for line in lines):
         levels = write_pulse_levels(folder / "bias", trim_lines(lines), float(os.environ["SIGNOFF_VDD"]))
         ic = [f"v(xm.xwp.{node})={volts:.6g}" for node, volts in sorted(levels.items())]
         text = ["* write pulse at its operating point, solved alone by namra/macro_run.py"]
         text += [".ic " + " ".join(ic[start:start + 4]) for start in range(0, len(ic), 4)]
         (folder / "bias.spice").write_text("\n".join(text) + "\n")
+    (folder / "deck.sp").write_text(session.kit_deck("\n".join(deck) + "\n", folder))
 
 
 # The replica bias settles over up to a microsecond, and the nodes around it kick it through the starving

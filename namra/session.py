@@ -7,6 +7,8 @@ import signal
 import subprocess
 from pathlib import Path
 
+from namra import cards
+
 # the longest silence allowed while ngspice works on one batch of commands
 LIMIT_S = 900
 ERROR = re.compile(r"^\s*(error|fatal)\b|no such command|\bfailed!|simulation\(s\) aborted|timestep too small"
@@ -72,6 +74,16 @@ def kit_cells(text, folder):
     cells.write_text(f"* copied at run time by namra/session.py from {library_path}: the cells that the deck uses\n"
                      + "\n".join(kept) + "\n")
     return text[:match.start()] + f".include {cells.resolve()}" + text[match.end():]
+
+
+def kit_deck(text, folder, name="deck"):
+    """The deck NAME.sp as it runs in folder: the kit's cells that it uses and the kit's cards that its devices select.
+
+    Files that the deck includes by a relative path must be in folder already, since the listing
+    pass of namra/cards.py runs the deck there.
+    """
+    prepare(folder)
+    return cards.kit_cards(kit_cells(text, folder), folder, name)
 
 
 def prepare(folder):

@@ -1,9 +1,12 @@
-"""Machine-wide slots for the whole-macro decks, which take about 3.1 GB each.
+"""Machine-wide slots for the whole-macro decks.
 
 The kit's models put their binned model cards into every transistor instance; with ngspice's
 HSPICE mode (namra/session.py) each instance keeps only the card it uses, and a macro deck with
-the extracted array holds about 3.1 GB (3.6 GB without it). Decks of every corner that run at
-once share these slots, which bounds the memory of a sign-off run.
+the extracted array held about 3.1 GB (3.6 GB without that mode). With the kit's cards cut to
+those that its devices select (namra/cards.py) it holds about 1.1 GB, but a slot still counts
+DECK_GB, since four macro decks side by side already took more CPU a time point than two on
+the same machine. Decks of every corner that run at once share these slots, which bounds the
+memory of a sign-off run.
 """
 import contextlib
 import fcntl

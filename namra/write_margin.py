@@ -242,7 +242,7 @@ def level(bit):
 
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(session.kit_cells(text, folder))
+    (folder / "deck.sp").write_text(session.kit_deck(text, folder))
     session.prepare(folder)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
@@ -269,7 +269,7 @@ class Runs:
         lines, setup, commands = parts(**{**self.fixed, **changes})
         if self.session is None:
             self.folder.mkdir(parents=True, exist_ok=True)
-            (self.folder / "deck.sp").write_text(session.kit_cells("\n".join(lines + [".end", ""]), self.folder))
+            (self.folder / "deck.sp").write_text(session.kit_deck("\n".join(lines + [".end", ""]), self.folder))
             self.session = session.Session(self.folder / "deck.sp")
             prefix = setup
         else:

@@ -155,3 +155,9 @@ def test_kit_cells_fails_on_a_cell_the_library_lacks(tmp_path):
     deck = f"* deck\n.include {library}\nXb a 0 0 vdd vdd b sky130_fd_sc_hd__buf_16\n.end\n"
     with pytest.raises(ValueError, match="buf_16"):
         session.kit_cells(deck, tmp_path / "run")
+
+
+def test_kit_deck_prepares_the_folder_and_leaves_a_deck_without_kit_files(tmp_path):
+    deck = "* deck\nR1 a 0 1k\n.end\n"
+    assert session.kit_deck(deck, tmp_path / "run", "deck") == deck
+    assert (tmp_path / "run" / ".spiceinit").read_text() == session.SPICEINIT

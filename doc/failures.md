@@ -188,7 +188,15 @@ The plan's lever, one command bench a corner that trims once and prints the marc
 
 With these cuts in, the clean-clone CI run of commit 154222d on 2 cores under `taskset -c 0,1`, with nothing else on the machine, took 11,962 s of CPU and 6,118 s, against 12,105 s and 6,418 s for commit 66c3a98, and read the same figure on every row except those of the cuts above (the RBL load, the leakage and the input hold). The benches that the cuts changed by their counts took less (array_rbl 44 s against 231 s, leakage 20 s against 104 s, faults 95 s against 155 s, latch_timing 377 s against 421 s, the march 4,471 s against 4,657 s, write_margin 1,976 s against 2,097 s), but others took more for the same or fewer runs: the model bench 2,021 s against 1,774 s, write_mismatch 793 s against 648 s, trim_sweep 353 s against 255 s and pulse_law 303 s against 199 s, and the model bench's read access deck took 38 to 83 s of transient against 35 s in a single-bench run at tt the same day. The machine ran that much slower than in the run of 66c3a98, so the cuts do not show in the total, which stays 2,962 s over the budget in `signoff/pending`. The clean-clone run of commit 2f7792e on 8 cores, whose only change in code takes the decoder deck's measure lines from the bench and gives the same deck, took 12,575 s of CPU and 2,346 s with the same figures. What is left is the march's transient (626 to 692 s a corner at 61 to 68 ms a time point), about 100 s of expansion before each of the 12 whole-macro decks, and a trim in each of 13 benches.
 
-The expansion was looked at once more after that run, not changed: `listing e` of the march deck at tt, run to 0.4 ns, holds 69,161 model cards for its 3,455 transistors, since each instance of a kit device subcircuit gets its own copies of the cards, and the expansion took 118 s of CPU and about 3.1 GB. A third attempt against the budget was then measured on that deck, outside the flow. Its 3,455 transistors come in 29 sizes of nfet_01v8, 14 of pfet_01v8 and 2 of pfet_01v8_hvt, which select 29 of the 144 binned cards of those three devices, and a copy of the kit's models_fet.spice with only those 29 cards of the three (every other line as the kit has it), included by a copy of signoff's header in place of the kit's file, cut the expansion from 111 s to 19 s of CPU and the memory from 3.1 to 1.0 GB. A 30 ns transient of the march deck at tt gave the same 150 time points and the same values to the last digit on Q0, Q1, WWL0, RWL0, WWL1, RWL1 and CLK. It is not in the flow yet: the deck's device sizes came from one expansion with the kit's cards (`listing e`), and a deck must find them without that expansion before the cut cards can save anything; it would take about 90 s from each of the 12 whole-macro decks and a few seconds from every row deck, and it needs a CI run to land.
+The expansion was looked at once more after that run, not changed: `listing e` of the march deck at tt, run to 0.4 ns, holds 69,161 model cards for its 3,455 transistors, since each instance of a kit device subcircuit gets its own copies of the cards, and the expansion took 118 s of CPU and about 3.1 GB. A third attempt against the budget was then measured on that deck, outside the flow. Its 3,455 transistors come in 29 sizes of nfet_01v8, 14 of pfet_01v8 and 2 of pfet_01v8_hvt, which select 29 of the 144 binned cards of those three devices, and a copy of the kit's models_fet.spice with only those 29 cards of the three (every other line as the kit has it), included by a copy of signoff's header in place of the kit's file, cut the expansion from 111 s to 19 s of CPU and the memory from 3.1 to 1.0 GB. A 30 ns transient of the march deck at tt gave the same 150 time points and the same values to the last digit on Q0, Q1, WWL0, RWL0, WWL1, RWL1 and CLK. The deck's device sizes came from one expansion with the kit's cards (`listing e`), so a deck had to find them without that expansion before the cut cards could save anything.
+
+Every deck that the project's Python writes now does so (namra/cards.py, through session.kit_deck). A first ngspice pass on the same deck, in its own folder, includes a copy of models_fet.spice with one unbinned stand-in card for each model name and writes `listing e` to a file, which must end with the deck's .end line: 3 to 4 s for a whole-macro deck. The deck then includes a copy of signoff's header whose models_fet.spice is a copy of the kit's with only the cards whose closed bins (widened by a millionth) hold a device's length and its width or its width a finger, each card unchanged and in the kit's order, so every card that ngspice could pick for a device is still there, and a device that no card holds stops ngspice with "could not find a valid modelname" (a test drops a device's card and sees it). Measured against the previous commit in a worktree, both runs side by side at tt:
+
+- 20 ns of the march deck: the same raw file of every node to the byte, 58 s of CPU and 1.07 GB against 174 s and 3.1 GB.
+- The trim bench: the same code, least step ratio and first passing code, the same 38 result files of the write fit to the byte, and 157 s of CPU against 238 s.
+- The march bench: the same levels and word-line files to the byte, every row figure the same, 1,219 s of CPU against 1,474 s.
+
+Decks whose header switches the kit's mismatch on keep the kit's whole file. A write_mismatch sample (seed 3, tt) with the cut cards gave other cell levels (column 4 after the first write: 0.389 against 0.361 uV): in HSPICE mode the thresholds that the devices draw from the seed follow the cards that their subcircuits carry, and `listing e` gave the first eleven devices the same delvto and the twelfth and most later ones another. The cut cards would have drawn 16 new samples; the kit's file keeps the 16 of the last runs, at about 18 s more expansion a sample.
 
 ## Write pulse bias kicked by a start without operating point
 
