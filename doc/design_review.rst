@@ -230,7 +230,7 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - Budget from measured costs with a reserve, and the levers named: one march deck a corner with no source-stepping operating point, bisections inside one ngspice session, one trim per bench, own rows in decks that run anyway
      - CI's CPU and wall time in a clean clone, and once on 2 cores
-     - CI on 2 cores: 11,962 s of CPU and 6,118 s for commit 154222d (12,105 s and 6,418 s for 66c3a98), against 38,074 s and 6,399 s on 8 cores for commit 7d4eeae (README, Cost); 2,962 s over the plan's budget, now 9,000 s, so ci_time stays open
+     - CI on 2 cores: 11,962 s of CPU and 6,118 s for commit 154222d (12,105 s and 6,418 s for 66c3a98), against 38,074 s and 6,399 s on 8 cores for commit 7d4eeae; 14,503 s and 7,326 s for commit 1c2d15c on a day when the benches it does not touch ran 1.7 times slower (README, Cost); over the plan's budget, now 9,000 s, so ci_time stays open
    * - 32
      - The model's read access added the decoder delay, although the row compares RWL 50% to the sense output
      - high
@@ -254,7 +254,7 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - The write fit's bisections run in one ngspice session, one trim per bench, and a reduced extraction of the array for the march; the total of 12,000 s is the gate
      - CI's printed CPU time; one march deck on the reduced extraction against the full one
-     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction, searches bracketed from the trimmed pulse, the kit's models reduced to each device's bin, larger time steps where the figures stay, latch_timing without re-expansion (design failures, Sign-off over its CPU budget), then the read fit's decoder deck on its read side, kit cells copied per deck, trims searched until every code is decided and larger steps for array_rbl and leakage (Sign-off over the 9,000 s budget); CI on 2 cores 11,962 s of CPU against the 9,000 s budget (ci_time open); one bench a corner is blocked by the tool (one_bench_a_corner)
+     - bisections and the trim_sweep in one session, one trim per bench, the reduced extraction, searches bracketed from the trimmed pulse, the kit's models reduced to each device's bin, larger time steps where the figures stay, latch_timing without re-expansion (design failures, Sign-off over its CPU budget), then the read fit's decoder deck on its read side, kit cells copied per deck, trims searched until every code is decided and larger steps for array_rbl and leakage, then the kit's binned cards cut to those each deck's devices select (Sign-off over the 9,000 s budget); CI on 2 cores 11,962 s of CPU at best against the 9,000 s budget (ci_time open); one bench a corner is blocked by the tool (one_bench_a_corner)
    * - 36
      - The reserve could not hold the drawn periphery and both later modes as decks of their own
      - high

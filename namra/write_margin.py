@@ -15,9 +15,9 @@ row 15 cut from the extracted array that signoff supplies: its 16 drawn cells wi
 extracted capacitor that touches them or the array's lines, the other rows' MN1 kept as the
 junction load on WBL, and every other node of those rows, which holds still, taken as ground for
 the capacitance to it. At fs write_margin also writes row 15 of the whole extracted array (the
-other rows holding a checkerboard), at about 240 s and 3.2 GB a deck, so the cut and the whole
-array are compared there; no other corner compares them. write_loading writes a row of schematic
-cells.
+other rows holding a checkerboard), about 240 s and 3.2 GB a deck with the kit's whole card
+file, so the cut and the whole array are compared there; no other corner compares them.
+write_loading writes a row of schematic cells.
 """
 import contextlib
 import math

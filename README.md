@@ -51,7 +51,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" below means the clean-clone CI run of commit 154222d (`.ci/run` in a fresh clone with an empty HOME, on 2 cores under `taskset -c 0,1`, nothing else on the machine). It ran every bench and fault of namra and the array's configuration. It ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault); namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C. Every row read the same figure as in the run of commit 66c3a98 before it, except the RBL load (a larger time step, 0.6% less at tt), the leakage in its fifth digit and the setup and hold (a coarser bisection, within 8 ps), which the design failures give (Sign-off over the 9,000 s budget).
+"CI" below means the clean-clone CI run of commit 1c2d15c (`.ci/run` in a fresh clone with an empty HOME, on 2 cores under `taskset -c 0,1`, nothing else on the machine). It ran every bench and fault of namra and the array's configuration. It ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault); namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C. Every row read the same figure as in the run of commit 154222d before it, whose RBL load, leakage and setup and hold had moved against the run of 66c3a98 (a larger time step and a coarser bisection; design failures, Sign-off over the 9,000 s budget).
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
@@ -71,52 +71,52 @@ The project's own rows are met in the same run except two. The pulse tracking at
 
 ## Cost
 
-The sign-off is budgeted at 9,000 s of CPU on the machine where it runs (the plan's Proof budget), so that a machine of the same kind 40% slower still lands within CI's 120 minutes on 2 cores. The CI run of commit 154222d on 2 cores (`taskset -c 0,1`, empty HOME, nothing else on the machine) took 6,118 s and 11,962 s of CPU (`times` of `.ci/run`: 11,695 s user and 267 s system), within the 120 minutes but 2,962 s over the budget, so the cost stays open in `signoff/pending` (ci_time). The same commit on 8 cores right after, alone on the machine, took 2,463 s and 12,606 s of CPU, and the last commit with code, 2f7792e (the read fit's decoder deck takes the bench's own measure lines; the deck's text is the same), took 2,346 s and 12,575 s of CPU on 8 cores (`times`: 12,234 s user and 341 s system) in a clean clone with an empty HOME, with every row figure as in the run of 154222d. The run of commit 66c3a98 before it took 12,105 s and 6,418 s on 2 cores, and that of 1811f86 (documents only over 66c3a98) 10,538 s and 1,853 s on 8 cores, on the same machine on other days. The cuts of this round are in the design failures (Sign-off over the 9,000 s budget), which also say why their savings do not show in the total.
+The sign-off is budgeted at 9,000 s of CPU on the machine where it runs (the plan's Proof budget), so that a machine of the same kind 40% slower still lands within CI's 120 minutes on 2 cores. The CI run of commit 1c2d15c on 2 cores (`taskset -c 0,1`, empty HOME, nothing else on the machine) took 7,326 s and 14,503 s of CPU (`times` of `.ci/run`: 14,233 s user and 270 s system), 126 s past CI's 120 minutes and 5,503 s over the budget, so the cost stays open in `signoff/pending` (ci_time). That commit cuts the kit's binned transistor cards to those that each deck's devices select (design failures, Sign-off over the 9,000 s budget). The machine ran slower that day than in the run of commit 154222d before it (11,962 s of CPU and 6,118 s on 2 cores): the benches that the commit does not touch took 1,269 s against 737 s, and the march's transient 85 to 110 ms a time point against 61 to 68 ms. The same-day runs side by side with the commit before it give the cut's own share: 17% of the march bench at tt and 34% of the trim bench, with the same result files to the byte. The run of 154222d on 8 cores took 2,463 s and 12,606 s of CPU, and that of 2f7792e 2,346 s and 12,575 s.
 
-The table gives each bench's CPU and wall time in both runs, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 327 s (2 cores) and 387 s (8 cores) short of `times`.
+The table gives each bench's CPU and wall time, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 582 s (1c2d15c) and 327 s (154222d) short of `times`.
 
-| Configuration | Bench | Corners or items | CPU, 2 cores (s) | Wall, 2 cores, summed (s) | CPU, 8 cores (s) | Wall, 8 cores, summed (s) |
+| Configuration | Bench | Corners or items | CPU, 1c2d15c (s) | Wall, 1c2d15c, summed (s) | CPU, 154222d (s) | Touched by 1c2d15c |
 |---|---|---|---|---|---|---|
-| namra | march | ff, fs, sf, ss, tt | 4,471 | 4,520 | 4,917 | 6,167 |
-| namra | model | ff, fs, sf, ss, tt | 2,021 | 1,963 | 1,790 | 1,218 |
-| namra | write_margin | ff, fs, sf, ss, tt | 1,976 | 2,025 | 2,234 | 2,312 |
-| namra | write_mismatch | fs | 793 | 605 | 689 | 346 |
-| namra | energy | tt | 409 | 492 | 437 | 437 |
-| namra | latch_timing | ff, ss | 377 | 379 | 531 | 677 |
-| namra | trim_sweep | tt | 353 | 412 | 388 | 491 |
-| namra | pulse_law | ff, fs, sf, ss, tt | 303 | 447 | 205 | 159 |
-| namra | trim | tt | 190 | 153 | 168 | 139 |
-| namra | read_access | ss | 188 | 214 | 208 | 233 |
-| namra | faults | narrow_starving_unit, short_mp2, bist_no_inverse | 95 | 73 | 123 | 96 |
-| namra | write_loading | fs | 95 | 95 | 79 | 70 |
-| namra | read_column | ff, sf, ss | 77 | 81 | 76 | 94 |
-| namra | bist_flow | tt | 71 | 119 | 81 | 127 |
-| namra | row_decoder | fs, ss | 44 | 44 | 74 | 98 |
-| namra | rnm | ff, fs, sf, ss, tt | 42 | 264 | 60 | 361 |
-| namra | write_pulse_idle | ff, fs, sf, ss, tt | 36 | 81 | 35 | 50 |
-| namra | leakage | ff | 20 | 20 | 36 | 37 |
-| namra | write_window | ff, fs, sf, ss, tt | 10 | 22 | 10 | 10 |
-| namra | cells | namra_array | 1 | 1 | 2 | 2 |
-| namra_array | array_rbl | ff, ss, tt | 44 | 43 | 58 | 60 |
-| namra_array | drc, faults, cells |  | 15 | 15 | 15 | 12 |
-| | total sampled | | 11,635 | | 12,219 | |
-| | `times` of `.ci/run` | | 11,962 | 6,118 (whole run) | 12,606 | 2,463 (whole run) |
+| namra | march | ff, fs, sf, ss, tt | 5,834 | 5,901 | 4,471 | yes |
+| namra | write_margin | ff, fs, sf, ss, tt | 2,853 | 2,920 | 1,976 | yes |
+| namra | model | ff, fs, sf, ss, tt | 1,587 | 1,535 | 2,021 | yes |
+| namra | write_mismatch | fs | 884 | 652 | 793 | its trim only |
+| namra | latch_timing | ff, ss | 630 | 637 | 377 | no |
+| namra | trim_sweep | tt | 376 | 433 | 353 | yes |
+| namra | energy | tt | 369 | 422 | 409 | yes |
+| namra | pulse_law | ff, fs, sf, ss, tt | 262 | 350 | 303 | yes |
+| namra | read_access | ss | 144 | 168 | 188 | yes |
+| namra | trim | tt | 142 | 126 | 190 | yes |
+| namra | rnm | ff, fs, sf, ss, tt | 132 | 429 | 42 | no |
+| namra | bist_flow | tt | 116 | 221 | 71 | no |
+| namra | faults | narrow_starving_unit, short_mp2, bist_no_inverse | 114 | 90 | 95 | yes |
+| namra | read_column | ff, sf, ss | 101 | 102 | 77 | no |
+| namra | row_decoder | fs, ss | 99 | 101 | 44 | no |
+| namra | write_loading | fs | 91 | 70 | 95 | yes |
+| namra | write_pulse_idle | ff, fs, sf, ss, tt | 56 | 127 | 36 | no |
+| namra | leakage | ff | 33 | 32 | 20 | no |
+| namra | write_window | ff, fs, sf, ss, tt | 15 | 40 | 10 | no |
+| namra | cells | namra_array | 4 | 4 | 1 | no |
+| namra_array | array_rbl | ff, ss, tt | 65 | 63 | 44 | no |
+| namra_array | drc, faults, cells |  | 18 | 18 | 15 | no |
+| | total sampled | | 13,921 | | 11,635 | |
+| | `times` of `.ci/run` | | 14,503 | 7,326 (whole run) | 11,962 (6,118 s of wall, whole run) | |
 
-The march is one deck a corner of 9,554 to 10,472 time points at a 1 ns largest step, with the Q-hold and same-row cycles after the full pattern. Its transient took 626 to 692 s of CPU a corner on 2 cores, 61 to 68 ms a time point (642 s for 10,472 points at tt), and 717 to 891 s on 8 cores with four macro decks side by side, 69 to 85 ms a time point; a reader can scale the march by that figure on another machine. A run has 12 whole-macro decks, one march and one model deck at each corner, read_access at ss and energy at tt. Each spends about 100 s before its transient expanding the kit's device subcircuits in ngspice's HSPICE mode, which keeps of the kit's binned model cards only the one each device uses, and starts from .ic with `uic`. They share machine-wide memory slots that follow the cores and memory the run sees (two on 2 cores); at fs write_margin also holds a slot for its deck and search on the whole extracted array.
+The march is one deck a corner of 9,554 to 10,472 time points at a 1 ns largest step, with the Q-hold and same-row cycles after the full pattern. In the run of 1c2d15c its transient took 864 to 1,127 s of CPU a corner, 85 to 110 ms a time point (1,127 s for 10,472 points at tt), against 626 to 692 s and 61 to 68 ms in the run of 154222d; a reader can scale the march by that figure on another machine. A run has 12 whole-macro decks, one march and one model deck at each corner, read_access at ss and energy at tt. Each now reads only the kit's cards that its devices select, found by a listing pass of 3 to 4 s, and expands in about 19 s and 1.1 GB (march deck at tt) where it took about 110 s and 3.1 GB; they start from .ic with `uic`. They share machine-wide memory slots that follow the cores and memory the run sees (two on 2 cores), still counted at 3.2 GB a deck; at fs write_margin also holds a slot for its deck and search on the whole extracted array. Decks with the kit's mismatch switched on (write_mismatch's 16 samples) keep the kit's whole file, since the cut cards would draw other samples from the same seeds.
 
-A trim took 115 to 191 s on 2 cores, most of it the write fit on row 15 cut from the extracted array, and 13 benches run one (the march and write_margin at each corner, energy, write_mismatch and the trim bench), since signoff takes each row's figure from the bench that the row names and the benches share no results (`signoff/pending`, one_bench_a_corner). The march, energy, write_mismatch and the trim bench search the fit's shortest writes only until every code is decided; write_margin searches the largest of them to the tolerance, which its tracking needs.
+A trim took 142 s at tt in the trim bench, most of it the write fit on row 15 cut from the extracted array, and 13 benches run one (the march and write_margin at each corner, energy, write_mismatch and the trim bench), since signoff takes each row's figure from the bench that the row names and the benches share no results (`signoff/pending`, one_bench_a_corner). The march, energy, write_mismatch and the trim bench search the fit's shortest writes only until every code is decided; write_margin searches the largest of them to the tolerance, which its tracking needs.
 
-The plan's budget lines against the 2-core run:
+The plan's budget lines against the 2-core run of 1c2d15c:
 
 | Budget line (the plan's Proof budget) | Benches | Budget (s) | CPU, 2 cores (s) |
 |---|---|---|---|
-| Macro benches | march, write_margin, energy, read_access | 5,500 | 7,044 |
-| Model bench | model | 900 | 2,021 |
-| Write benches on the cut row | write_mismatch, trim_sweep, write_loading | 800 | 1,241 |
-| Everything else | the other benches and faults, the array's configuration, tests, and what the sampling misses | 1,300 | 1,656 |
+| Macro benches | march, write_margin, energy, read_access | 5,500 | 9,200 |
+| Model bench | model | 900 | 1,587 |
+| Write benches on the cut row | write_mismatch, trim_sweep, write_loading | 800 | 1,351 |
+| Everything else | the other benches and faults, the array's configuration, tests, and what the sampling misses | 1,300 | 2,365 |
 | Read replica timing | not built; its cycles go inside each corner's march deck | reserved, within the 500 s of the two modes | not run |
 | 1.2 V retention | not built; its entry, dwell and exit go inside each corner's march deck | reserved, within the 500 s of the two modes | not run |
-| Total | | 9,000 | 11,962 |
+| Total | | 9,000 | 14,503 |
 
 ## Use
 
