@@ -51,7 +51,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" below means the clean-clone CI run of commit 1c2d15c (`.ci/run` in a fresh clone with an empty HOME, on 2 cores under `taskset -c 0,1`, nothing else on the machine). It ran every bench and fault of namra and the array's configuration. It ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault); namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C. Every row read the same figure as in the run of commit 154222d before it, whose RBL load, leakage and setup and hold had moved against the run of 66c3a98 (a larger time step and a coarser bisection; design failures, Sign-off over the 9,000 s budget).
+"CI" below means the clean-clone CI run of commit 1c2d15c (`.ci/run` in a fresh clone with an empty HOME, on 2 cores under `taskset -c 0,1`, nothing else on the machine). It ran every bench and fault of namra and the array's configuration. It ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault); namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C. Every row met in the run of commit 154222d before it is met, and every figure that this README and the datasheet give read the same (the word-line glitch at ff, ss, fs and sf, which they do not give, was not compared, and the march's files at tt were the same to the byte in a same-day run; the write-0 margin, keeper and droop rows come from decks that the commit does not touch); in the run of 154222d the RBL load, leakage and setup and hold had moved against the run of 66c3a98 (a larger time step and a coarser bisection; design failures, Sign-off over the 9,000 s budget).
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
