@@ -202,8 +202,8 @@ def kit_cards(text, folder, name="deck"):
     The deck, NAME.sp, is to run in folder, where the listing pass runs too and leaves NAME.* files.
     A deck with no such header is returned as it is, and so is a deck whose header switches the
     kit's mismatch on: in HSPICE mode the draws that a device's mismatch takes from the seed
-    depend on the cards that its subcircuit carries (one sample's threshold shifts all moved
-    after the eleventh device), so the cut cards would change every fixed-seed sample.
+    depend on the cards that its subcircuit carries (in one sample every device after the
+    eleventh drew another threshold), so the cut cards would change every fixed-seed sample.
     """
     folder = Path(folder)
     found = _header(text)
