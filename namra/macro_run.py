@@ -113,8 +113,8 @@ def parse_bias(output, vdd):
 def write_pulse_levels(folder, trims, vdd):
     """Operating point of the write pulse at the deck's corner and code."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(bias_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], trims))
-    session.prepare(folder)
+    text = bias_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], trims)
+    (folder / "deck.sp").write_text(session.kit_deck(text, folder))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     output = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(output)

@@ -57,7 +57,6 @@ def run(folder, header, netlist, vdd):
     """Far-end WWL widths of codes 0 to 7, CLK to WWL delays, and the end of each pulse after CLK rises."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(session.kit_deck(deck(header, netlist), folder))
-    session.prepare(folder)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "rror" in done.stdout + done.stderr:

@@ -147,7 +147,6 @@ def run_deck(folder, name, text, reduced=True):
     """ngspice on the deck; reduced=False starts it without the folder's .spiceinit (HSPICE mode)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(session.kit_deck(text, folder, name))
-    session.prepare(folder)
     command = ["ngspice", "-b", f"{name}.sp"] if reduced else ["ngspice", "-n", "-b", f"{name}.sp"]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
     output = done.stdout + done.stderr

@@ -243,7 +243,6 @@ def level(bit):
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(session.kit_deck(text, folder))
-    session.prepare(folder)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.I | re.M):
