@@ -198,7 +198,7 @@ Every deck that the project's Python writes now does so (namra/cards.py, through
 
 Decks whose header switches the kit's mismatch on keep the kit's whole file. A write_mismatch sample (seed 3, tt) with the cut cards gave other cell levels (column 4 after the first write: 0.389 against 0.361 uV): in HSPICE mode the thresholds that the devices draw from the seed follow the cards that their subcircuits carry, and `listing e` gave the first eleven devices the same delvto and the twelfth to the fifteenth, the last ones compared, others. The cut cards would have drawn 16 new samples; the kit's file keeps the 16 of the last runs, at about 18 s more expansion a sample.
 
-The clean-clone CI run of commit 1c2d15c on 2 cores under `taskset -c 0,1`, with nothing else on the machine, was green with every row met that the run of 154222d met and every figure that the README and the datasheet give unchanged (the same two rows open on `signoff/pending`), but took 14,503 s of CPU and 7,326 s, 126 s past CI's 120 minutes. The machine was slow that day: the benches that the commit does not touch took 1,269 s against 737 s (latch_timing 630 against 377 s, rnm 132 against 42 s, row_decoder 99 against 44 s), and the march's transient 85 to 110 ms a time point against 61 to 68 ms; two 20 ns runs of the same march deck half an hour apart took 58 and 80 s of CPU. The benches that the cut touches took less or grew less than those (the model bench 1,587 against 2,021 s, the trim bench 142 against 190 s, read_access 144 against 188 s, energy 369 against 409 s, the march 5,834 against 4,471 s with its transient 4,832 against about 3,300 s), except write_margin, 2,853 against 1,976 s. The three attempts are spent and ci_time stays open in `signoff/pending` with its best figure, 11,962 s; what is left is the march's transient, a trim in each of 13 benches, and write_margin's searches.
+The clean-clone CI run of commit 1c2d15c on 2 cores under `taskset -c 0,1`, with nothing else on the machine, was green with every row met that the run of 154222d met and every figure that the README and the datasheet give unchanged (the same two rows open on `signoff/pending`), but took 14,503 s of CPU and 7,326 s, 126 s past CI's 120 minutes. The machine was slow that day: the benches that the commit does not touch took 1,269 s against 737 s (latch_timing 630 against 377 s, rnm 132 against 42 s, row_decoder 99 against 44 s), and the march's transient 85 to 110 ms a time point against 61 to 68 ms; two 20 ns runs of the same march deck half an hour apart took 58 and 80 s of CPU. The benches that the cut touches took less or grew less than those (the model bench 1,587 against 2,021 s, the trim bench 142 against 190 s, read_access 144 against 188 s, energy 369 against 409 s, the march 5,834 against 4,471 s with its transient 4,832 against about 3,300 s), except write_margin, 2,853 against 1,976 s. The clean-clone run of commit 892f76f on 8 cores that evening, which also gives the write pulse's operating-point deck the cut cards (the same node levels), took 13,717 s of CPU and 2,493 s with the same figures wherever they were compared. The three attempts are spent and ci_time stays open in `signoff/pending` with its best figure, 11,962 s; what is left is the march's transient, a trim in each of 13 benches, and write_margin's searches.
 
 ## Write pulse bias kicked by a start without operating point
 
