@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest generated signoff march trim model sizing netlists plots gds extraction crossings bist flow
+.PHONY: test pytest generated signoff march trim model model-table sizing netlists plots gds extraction crossings bist flow
 
 GDS := build/gds/namra_array.gds
 REF8T_GDS := build/gds/namra_ref8t.gds
@@ -65,6 +65,10 @@ trim: extraction
 
 model: extraction
 	signoff sim signoff/namra.toml model --corner tt --out build/model_tt
+
+# the model's default read table, written by namra/read_fit.py in the model bench at tt
+model-table: model
+	cp build/model_tt/spec/model/tt/read_fit/read_table.txt model/namra_read_tt.txt
 
 netlists:
 	$(PYTHON) spice/namra_array.py

@@ -3,8 +3,9 @@
 // Real-number model of the NAMRA macro, built from the equations of its write pulse, cell writes and
 // read path. The inputs are captured at the rising clock. The write pulse starts one word-line delay
 // later and is cut at the falling clock, and each cell takes its new value only if the pulse reached
-// that cell's shortest writing pulse. The read is timed from the read word line through the bit-line
-// discharge and the sense inverter, and Q takes the data at the falling clock.
+// that cell's shortest writing pulse. The read integrates the RBL discharge C dV / (I_read - I_keeper)
+// with the read current taken from a DC table over the RWL and RBL voltages along the far-end RWL
+// edge, and Q takes the data through the output flip-flop after the falling clock.
 module namra_macro #(
   parameter real VDD_V = 1.5,
 
@@ -26,13 +27,16 @@ module namra_macro #(
   parameter real WRITE01_LOADED_NS = 0.85,
   parameter real WRITE10_NS = 0.45,
 
-  // read side, fitted at tt, 1.5 V, 27 C on the extracted array
-  parameter real RWL_DELAY_NS = 0.422,
-  parameter real RBL_CAP_FF = 45.88,
-  parameter real READ_CURRENT_UA = 109.88,
-  parameter real KEEPER_CURRENT_UA = 3.015,
-  parameter real SENSE_TRIP_V = 0.830,
-  parameter real SENSE_DELAY_NS = 0.166
+  // read side: the model bench's read fit at tt, 1.5 V, 27 C; READ_TABLE holds the far-end RWL edge,
+  // the read current table and the keeper current (format in load_read_table), and
+  // model/namra_read_tt.txt is the one of tt (make model-table)
+  parameter string READ_TABLE = "namra_read_tt.txt",
+  parameter real RWL_DELAY_NS = 0.657,    // CLK 50% to far-end RWL 50%, through the clock block
+  parameter real RBL_CAP_FF = 31.75,      // charge from VDD to the trip over that swing, and the wire
+  parameter real SENSE_TRIP_V = 0.830,    // sense inverter's transfer curve, output = input
+  parameter real SENSE_DELAY_NS = 0.166,  // RBL at the trip to sense output 50%
+  parameter real FF_SETUP_NS = 0.225,     // sense output 50% to the master's fed-back node 50%
+  parameter real CLK_TO_Q_NS = 0.407      // falling CLK 50% to Q 50%, through the clock block
 ) (
   input  wire        CLK,
   input  wire        WE,
@@ -46,10 +50,24 @@ module namra_macro #(
   inout  wire        VSS
 );
 
-  // fF * V / uA gives ns
-  localparam real DISCHARGE_NS = RBL_CAP_FF * (VDD_V - SENSE_TRIP_V) / (READ_CURRENT_UA - KEEPER_CURRENT_UA);
-  localparam real READ_ACCESS_NS = DISCHARGE_NS + SENSE_DELAY_NS;
-  localparam real READY_NS = RWL_DELAY_NS + READ_ACCESS_NS;
+  // read table sizes that the model holds
+  localparam int EDGE_MAX = 64;
+  localparam int RWL_MAX = 16;
+  localparam int RBL_MAX = 512;
+  // integration step and the longest discharge before the model gives up (ns)
+  localparam real STEP_NS = 0.001;
+  localparam real LONGEST_NS = 100.0;
+
+  int  edge_points, rwl_points, rbl_points;
+  real edge_t [0:EDGE_MAX-1];          // ns from the RWL 50% crossing
+  real edge_v [0:EDGE_MAX-1];          // V
+  real rwl_v [0:RWL_MAX-1];            // V, rising
+  real rbl_v [0:RBL_MAX-1];            // V, rising
+  real read_ua [0:RWL_MAX*RBL_MAX-1];  // MN2 and MN4 of a cell storing 1, by RWL then RBL
+  real keeper_ua [0:RBL_MAX-1];        // keeper with the sense output low
+
+  real READ_ACCESS_NS;  // RWL 50% to sense output 50%
+  real READY_NS;        // shortest clock-high time of a read: CLK to RWL, access, flip-flop setup
 
   logic [15:0] memory [0:15];
 
@@ -111,9 +129,111 @@ module namra_macro #(
     write_pending = 1'b0;
   endtask
 
+  // READ_TABLE: a comment line, then numbers separated by white space:
+  //   E, then E pairs of the far-end RWL edge (ns from its 50% crossing, V), times rising
+  //   R B, then R RWL levels and B RBL levels (V, rising)
+  //   R x B read currents (uA), B for each RWL level, then B keeper currents (uA)
+  function automatic real next_number(input int file, input string what);
+    real value;
+    if ($fscanf(file, "%f", value) != 1) $fatal(1, "%s: cannot read %s", READ_TABLE, what);
+    return value;
+  endfunction
+
+  task automatic load_read_table();
+    int file;
+    string comment;
+    file = $fopen(READ_TABLE, "r");
+    if (file == 0) $fatal(1, "no read table %s", READ_TABLE);
+    if ($fgets(comment, file) == 0) $fatal(1, "%s is empty", READ_TABLE);
+    edge_points = int'(next_number(file, "the edge's length"));
+    if (edge_points < 2 || edge_points > EDGE_MAX) $fatal(1, "%s: %0d edge points", READ_TABLE, edge_points);
+    for (int k = 0; k < edge_points; k++) begin
+      edge_t[k] = next_number(file, "an edge time");
+      edge_v[k] = next_number(file, "an edge level");
+      if (k > 0 && edge_t[k] <= edge_t[k-1]) $fatal(1, "%s: edge times do not rise", READ_TABLE);
+    end
+    rwl_points = int'(next_number(file, "the RWL levels' count"));
+    rbl_points = int'(next_number(file, "the RBL levels' count"));
+    if (rwl_points < 2 || rwl_points > RWL_MAX || rbl_points < 2 || rbl_points > RBL_MAX)
+      $fatal(1, "%s: %0d RWL and %0d RBL levels", READ_TABLE, rwl_points, rbl_points);
+    for (int k = 0; k < rwl_points; k++) rwl_v[k] = next_number(file, "an RWL level");
+    for (int k = 0; k < rbl_points; k++) rbl_v[k] = next_number(file, "an RBL level");
+    for (int k = 0; k < rwl_points * rbl_points; k++) read_ua[k] = next_number(file, "a read current");
+    for (int k = 0; k < rbl_points; k++) keeper_ua[k] = next_number(file, "a keeper current");
+    if (!$feof(file) && $fscanf(file, "%s", comment) == 1) $fatal(1, "%s: more numbers than its sizes", READ_TABLE);
+    $fclose(file);
+    for (int k = 1; k < rwl_points; k++)
+      if (rwl_v[k] <= rwl_v[k-1]) $fatal(1, "%s: RWL levels do not rise", READ_TABLE);
+    for (int k = 1; k < rbl_points; k++)
+      if (rbl_v[k] <= rbl_v[k-1]) $fatal(1, "%s: RBL levels do not rise", READ_TABLE);
+    if (rbl_v[0] > SENSE_TRIP_V || rbl_v[rbl_points-1] < VDD_V)
+      $fatal(1, "%s: the RBL levels do not span the trip to VDD", READ_TABLE);
+  endtask
+
+  // how far x lies from below to above, as a fraction of the step
+  function automatic real fraction(input real x, input real below, input real above);
+    return (x - below) / (above - below);
+  endfunction
+
+  // far-end RWL at t ns from its 50% crossing: 0 before the edge, its last level after it
+  function automatic real rwl_at(input real t);
+    if (t <= edge_t[0]) return (t < edge_t[0]) ? 0.0 : edge_v[0];
+    for (int k = 1; k < edge_points; k++)
+      if (t <= edge_t[k]) return edge_v[k-1] + fraction(t, edge_t[k-1], edge_t[k]) * (edge_v[k] - edge_v[k-1]);
+    return edge_v[edge_points-1];
+  endfunction
+
+  // index of the level step that holds x, among the RWL levels or the RBL levels
+  function automatic int below(input real x, input int count, input bit rbl);
+    for (int k = 0; k < count - 2; k++)
+      if (x < (rbl ? rbl_v[k+1] : rwl_v[k+1])) return k;
+    return count - 2;
+  endfunction
+
+  // read current in uA, bilinear in the RWL and RBL voltages
+  function automatic real read_current(input real rwl, input real rbl);
+    int i, j;
+    real fi, fj, low, high;
+    if (rwl < rwl_v[0] || rwl > rwl_v[rwl_points-1] || rbl < rbl_v[0] || rbl > rbl_v[rbl_points-1])
+      $fatal(1, "read current asked outside the table: RWL %f V, RBL %f V", rwl, rbl);
+    i = below(rwl, rwl_points, 1'b0);
+    j = below(rbl, rbl_points, 1'b1);
+    fi = fraction(rwl, rwl_v[i], rwl_v[i+1]);
+    fj = fraction(rbl, rbl_v[j], rbl_v[j+1]);
+    low = read_ua[i*rbl_points + j] + fj * (read_ua[i*rbl_points + j + 1] - read_ua[i*rbl_points + j]);
+    high = read_ua[(i+1)*rbl_points + j] + fj * (read_ua[(i+1)*rbl_points + j + 1] - read_ua[(i+1)*rbl_points + j]);
+    return low + fi * (high - low);
+  endfunction
+
+  function automatic real keeper_current(input real rbl);
+    int j;
+    j = below(rbl, rbl_points, 1'b1);
+    return keeper_ua[j] + fraction(rbl, rbl_v[j], rbl_v[j+1]) * (keeper_ua[j+1] - keeper_ua[j]);
+  endfunction
+
+  // RBL from VDD to the sense trip: dV/dt = -(I_read(RWL(t), V) - I_keeper(V)) / C, with uA ns / fF in V;
+  // returns the time from the RWL 50% crossing
+  function automatic real discharge_ns();
+    real t, v;
+    t = edge_t[0];
+    v = VDD_V;
+    while (v > SENSE_TRIP_V) begin
+      v = v - (read_current(rwl_at(t), v) - keeper_current(v)) * STEP_NS / RBL_CAP_FF;
+      if (v > VDD_V) v = VDD_V;
+      t = t + STEP_NS;
+      if (t > edge_t[edge_points-1] + LONGEST_NS) $fatal(1, "the RBL never falls to the sense trip");
+    end
+    return t;
+  endfunction
+
   initial begin
     for (int r = 0; r < 16; r++) memory[r] = 'x;
     Q = 'x;
+    if (!(SENSE_TRIP_V > 0.0 && SENSE_TRIP_V < VDD_V) || RBL_CAP_FF <= 0.0)
+      $fatal(1, "sense trip %f V or RBL capacitance %f fF out of range", SENSE_TRIP_V, RBL_CAP_FF);
+    load_read_table();
+    READ_ACCESS_NS = discharge_ns() + SENSE_DELAY_NS;
+    READY_NS = RWL_DELAY_NS + READ_ACCESS_NS + FF_SETUP_NS;
   end
 
   // capture at the rising clock
@@ -136,17 +256,17 @@ module namra_macro #(
     if (RE !== 1'b0 && RE !== 1'b1) Q <= 'x;
   end
 
-  // write cut and read capture at the falling clock
+  // write cut and read capture at the falling clock; Q follows after the output flip-flop's delay
   // The read is resolved before the write lands, so a read of the row being written gives X here and
   // not the new data.
   always @(negedge CLK) begin
     if (read_pending) begin
       if (write_pending && write_row == read_row)
-        Q <= 'x;
+        Q <= #(CLK_TO_Q_NS) 'x;
       else if ($realtime < read_ready || $isunknown(read_row))
-        Q <= 'x;
+        Q <= #(CLK_TO_Q_NS) 'x;
       else
-        Q <= memory[read_row];
+        Q <= #(CLK_TO_Q_NS) memory[read_row];
     end
     read_pending = 1'b0;
     if (write_pending) finish_write($realtime);

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from namra import vectors  # noqa: E402
+from namra import model_sim, vectors  # noqa: E402
 
 ENGINE = ROOT / "rtl" / "namra_bist.sv"
 BENCH = ROOT / "rtl" / "tb" / "namra_bist_tb.sv"
@@ -61,7 +61,7 @@ def compile_bench(folder, model):
     name = "memory"
     if model:
         sources.insert(0, str(model))
-        defines = ["-DMODEL"]
+        defines = ["-DMODEL", f'-DNAMRA_READ_TABLE="{model_sim.DEFAULT_TABLE}"']
         name = "model"
     binary = folder / f"bench_{name}.vvp"
     result = subprocess.run(["iverilog", "-g2012", *defines, "-o", str(binary), *sources],

@@ -1,4 +1,16 @@
-"""Read-side parameters of the macro model, fitted from the read column, the row decoder and the array's RBL wiring."""
+"""Read-side parameters of the macro model, each a physical quantity measured on a block of its own.
+
+    deck        runs                                                  gives
+    dc          one cell, the sense inverter, the keeper column       read current table I(RWL, RBL), sense
+                                                                      trip, keeper current with the sense low
+    column      16 cells and the read column: two RBL ramps, a read   RBL charge from VDD to the trip, sense
+                                                                      delay, flip-flop setup
+    read_path   the macro's clock block, read decoder and columns     CLK to far-end RWL, the RWL edge, CLK to Q
+
+The RBL wire comes from the extracted array. No parameter is worked back from a read access: the
+model integrates C dV / (I_read - I_keeper) itself (model/namra_macro.sv), and the column's own
+discharge time is only printed beside it.
+"""
 import math
 import os
 import re
@@ -10,11 +22,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 sys.path.insert(0, str(ROOT))
-from namra import session  # noqa: E402
+from namra import session, timing  # noqa: E402
 
 LIMIT_S = 30 * 60
 ROWS = 16
-BIAS_POINTS = 8
+# RWL levels of the read current table, RBL step of its sweeps (V), and the charge ramp (ns)
+RWL_LEVELS = 11
+RBL_STEP_V = 0.01
+RAMP_NS = 2.0
+# fractions of VDD at which the far-end RWL edge is given to the model
+EDGE_FRACTIONS = (0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 0.995)
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 CAPACITOR = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -55,38 +72,86 @@ def rbl_wire_caps(netlist_text):
     return caps
 
 
-def column_deck(header, netlist, wire_ff, vdd):
-    """One column of 16 schematic cells with the read column, its RBL wire taken from the extraction."""
-    ac_points = "\n".join(f"alter vcap dc = {bias:.4f}\nac lin 1 1meg 1meg\n"
-                           f"let c_ff = -1e15*imag(i(vcap))/(2*pi*1e6)\necho \"cap_{k} = {bias:.4f} $&c_ff\""
-                           for k, bias in enumerate(bias_voltages(vdd)))
+def dc_deck(header, netlist, vdd):
+    """DC sweeps of one cell and the read column, each circuit alone, so a sweep solves only its own.
+
+    The read current of one cell storing 1 over the RBL voltage at each RWL level, the sense
+    inverter's transfer curve, and the keeper's current with the sense output held low on an RBL with
+    16 cells whose RWL is low.
+    """
+    sweeps = "\n".join(f"alter vwq dc = {level:.4f}\ndc vrq {vdd:.4f} 0 -{RBL_STEP_V:g}\n"
+                       f"let i_read = -i(vrq)\nwrdata read_{k}.txt i_read"
+                       for k, level in enumerate(rwl_levels(vdd)))
+    cells = "\n".join(f"Xk{r} 0 0 0 rbl_k vdd 0 namra_bitcell" for r in range(ROWS))
+    return f"""* read_fit dc: read current table, sense trip and keeper
+.include {header}
+.include {netlist}
+
+Vdd vdd 0 {{vdd}}
+
+* read current of one cell storing 1, RWL and RBL forced
+Vrq rbl_q 0 {{vdd}}
+Vwq rwl_q 0 {{vdd}}
+Xq 0 rwl_q 0 rbl_q vdd 0 namra_bitcell
+Vn1q xq.n1 0 {{vdd}}
+
+* sense trip, precharge off
+Vrt rbl_t 0 {{vdd}}
+Rclkt vdd clk_t 300
+Xtrip rbl_t clk_t vdd q_t vdd 0 namra_read_column
+
+* keeper, precharge off and the sense output held low
+Vk rbl_k 0 {{vdd}}
+Rclkk vdd clk_k 300
+{cells}
+Xk rbl_k clk_k vdd q_k vdd 0 namra_read_column
+Vsk xk.sense 0 0
+
+.control
+set num_threads=1
+{sweeps}
+
+dc vrt 0 {vdd:.4f} 1m
+meas dc trip find v(rbl_t) when v(xtrip.sense)=v(rbl_t)
+echo "sense_trip_v = $&trip"
+
+dc vk 0 {vdd:.4f} {RBL_STEP_V:g}
+let i_keeper = i(vk)
+wrdata keeper.txt i_keeper
+.endc
+.end
+"""
+
+
+def column_deck(header, netlist, wire_ff, vdd, trip):
+    """One column of 16 schematic cells with the read column, its RBL wire taken from the extraction.
+
+    The RBL charge from VDD to the trip by two ramps of T and 2T with the sense output held low, and
+    a read of 1 from row 15 for the sense delay and the flip-flop's setup.
+    """
     cells = "\n".join(f"Xc{r} 0 rwl{r} 0 rbl vdd 0 namra_bitcell" for r in range(ROWS))
     rwl_idle = "\n".join(f"Vrwl{r} rwl{r} 0 0" for r in range(ROWS - 1))
     stored = "\n".join(f".ic v(xc{r}.n1)={{vdd}} v(xc{r}.n2)=0" for r in range(ROWS))
-    cap_cells = "\n".join(f"Xk{r} 0 0 0 rbl_c vdd 0 namra_bitcell" for r in range(ROWS))
-    return f"""* read_fit column: read current, sense trip, keeper, RBL load and sense delay of one column
+    ramps = []
+    for k, ramp in enumerate((RAMP_NS, 2 * RAMP_NS), 1):
+        ramps.append(f"Vh{k} rbl_h{k} 0 dc {{vdd}} pwl(0 {{vdd}} 1n {{vdd}} {1 + ramp:g}n 0)")
+        ramps.append(f"Rclkh{k} vdd clk_h{k} 300")
+        ramps += [f"Xh{k}c{r} 0 0 0 rbl_h{k} vdd 0 namra_bitcell" for r in range(ROWS)]
+        ramps.append(f"Xh{k} rbl_h{k} clk_h{k} vdd q_h{k} vdd 0 namra_read_column")
+        # the sense output stays low while RBL falls to the trip
+        ramps.append(f"Vsh{k} xh{k}.sense 0 0")
+        ramps.append(f"Xbh{k} q_h{k} 0 0 vdd vdd q_h{k}_out sky130_fd_sc_hd__buf_2")
+    ramps = "\n".join(ramps)
+    return f"""* read_fit column: RBL charge, sense delay and setup of one column
 .include {header}
 .include {netlist}
 .include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 Vdd vdd 0 {{vdd}}
 
-* read current of one cell storing 1
-Vrr rbl_r 0 {{vdd}}
-Xr 0 vdd 0 rbl_r vdd 0 namra_bitcell
-Vn1r xr.n1 0 {{vdd}}
-
-* sense trip and keeper, precharge off
-Vrt rbl_t 0 {{vdd}}
-Rclkt vdd clk_t 300
-Xtrip rbl_t clk_t vdd q_t vdd 0 namra_read_column
-
-* RBL load, 16 cells storing 1 with RWL low and the read column with precharge off
-Vcap rbl_c 0 dc {{vdd}} ac 1
-Rclkc vdd clk_c 300
-{cap_cells}
-Xcap rbl_c clk_c vdd q_c vdd 0 namra_read_column
-Xbc q_c 0 0 vdd vdd q_c_out sky130_fd_sc_hd__buf_2
+* RBL charge: 16 cells with RWL low and the read column with precharge off and the sense output
+* held low, RBL ramped from VDD to 0 in {RAMP_NS:g} and {2 * RAMP_NS:g} ns
+{ramps}
 
 * read of 1 from row 15, RBL wire from the extracted array
 Vclk clk_s 0 pwl(0 {{vdd}} 20n {{vdd}} 20.1n 0)
@@ -105,42 +170,32 @@ Xbq q 0 0 vdd vdd q_out sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-op
-let v_sup = v(vdd)
-let v_mid = 0.5*v(vdd)
-set sup = "$&v_sup"
-set half = "$&v_mid"
-
-dc vrr $sup 0 -5m
-let i_read = -i(vrr)
-wrdata read_current.txt i_read
-
-dc vrt 0 $sup 1m
-meas dc trip find v(rbl_t) when v(xtrip.sense)=v(rbl_t)
-let i_keeper = i(vrt)
-wrdata keeper.txt i_keeper
-echo "sense_trip_v = $&trip"
-set trip_v = "$&trip"
-
-{ac_points}
 tran 10p 16n
-meas tran t_rwl when v(rwl{ROWS - 1})=$half rise=1 from=9n
-meas tran t_trip when v(rbl)=$trip_v fall=1 from=9n
-meas tran t_sense when v(xrc.sense)=$half rise=1 from=9n
+meas tran t_h1 when v(rbl_h1)={trip:.6f} fall=1
+meas tran t_h2 when v(rbl_h2)={trip:.6f} fall=1
+meas tran q_h1 integ i(vh1) from=1n to=t_h1
+meas tran q_h2 integ i(vh2) from=1n to=t_h2
+* the keeper's charge doubles with the ramp's time, the RBL's does not
+let charge_fc = 1e15*(2*q_h1 - q_h2)
+echo "rbl_charge_fc = $&charge_fc"
+meas tran t_rwl when v(rwl{ROWS - 1})={vdd / 2:.4f} rise=1 from=9n
+meas tran t_trip when v(rbl)={trip:.6f} fall=1 from=9n
+meas tran t_sense when v(xrc.sense)={vdd / 2:.4f} rise=1 from=9n
+meas tran t_master when v(xrc.master_f)={vdd / 2:.4f} rise=1 from=9n
 let sense_delay_ns = 1e9*(t_sense - t_trip)
-let access_ns = 1e9*(t_sense - t_rwl)
+let setup_ns = 1e9*(t_master - t_sense)
 let discharge_ns = 1e9*(t_trip - t_rwl)
 echo "sense_delay_ns = $&sense_delay_ns"
-echo "column_access_ns = $&access_ns"
+echo "ff_setup_ns = $&setup_ns"
 echo "column_discharge_ns = $&discharge_ns"
 .endc
 .end
 """
 
 
-def bias_voltages(vdd):
-    """RBL voltages of the AC points, from VDD down to 0.4 VDD, which covers every sense trip seen."""
-    return [vdd * (1 - 0.6 * k / (BIAS_POINTS - 1)) for k in range(BIAS_POINTS)]
+def rwl_levels(vdd):
+    """RWL voltages of the read current table, 0 to VDD in tenths."""
+    return [vdd * k / (RWL_LEVELS - 1) for k in range(RWL_LEVELS)]
 
 
 def run_deck(folder, name, text, reduced=True):
@@ -175,18 +230,6 @@ def echoed(output, names):
     return found
 
 
-def bias_caps(output):
-    """(RBL voltage, capacitance in fF) of the AC points."""
-    points = []
-    for line in output.splitlines():
-        match = re.match(r"^cap_(\d+) = (\S+) (\S+)$", line.strip())
-        if match:
-            points.append((float(match.group(2)), float(match.group(3))))
-    if len(points) != BIAS_POINTS or any(c <= 0 or not math.isfinite(c) for _, c in points):
-        raise ValueError(f"RBL load: {len(points)} good AC points of {BIAS_POINTS}")
-    return points
-
-
 def curve(text):
     """wrdata columns (voltage, current) as a list of pairs."""
     pairs = []
@@ -199,6 +242,8 @@ def curve(text):
         pairs.append((float(fields[0]), float(fields[1])))
     if len(pairs) < 10:
         raise ValueError("the curve has fewer than 10 points")
+    if any(not math.isfinite(x) or not math.isfinite(y) for x, y in pairs):
+        raise ValueError("the curve has a point that is not a number")
     return sorted(pairs)
 
 
@@ -211,112 +256,196 @@ def interpolate(pairs, x):
     return pairs[-1][1]
 
 
-def discharge(caps, read, keeper, vdd, trip, steps=200):
-    """Time in ns from VDD to the trip by the integral of C/(I_read - I_keeper) dV; fF, A in, ns out."""
-    if not 0 < trip < vdd:
-        raise ValueError(f"sense trip {trip:g} V is outside 0 to {vdd:g} V")
-    cap_curve = sorted(caps)
-    total = 0.0
-    for n in range(steps):
-        v = trip + (vdd - trip) * (n + 0.5) / steps
-        current = interpolate(read, v) - interpolate(keeper, v)
-        if current <= 0:
-            raise ValueError(f"the keeper holds RBL at {v:.3f} V against the read current")
-        total += interpolate(cap_curve, v) * 1e-15 / current * (vdd - trip) / steps
-    return total * 1e9
+def current_table(texts, vdd):
+    """(RBL levels, currents in uA by RWL level) from the wrdata files of the RWL levels' sweeps."""
+    levels, rows = None, []
+    for text in texts:
+        pairs = curve(text)
+        volts = [round(v, 6) for v, _ in pairs]
+        if levels is None:
+            levels = volts
+        elif volts != levels:
+            raise ValueError("the RWL levels' sweeps have different RBL points")
+        rows.append([1e6 * i for _, i in pairs])
+    if len(rows) != RWL_LEVELS:
+        raise ValueError(f"{len(rows)} RWL levels, expected {RWL_LEVELS}")
+    if levels[0] > 1e-6 or abs(levels[-1] - vdd) > 1e-6:
+        raise ValueError(f"the RBL sweep runs {levels[0]:g} to {levels[-1]:g} V, not 0 to {vdd:g} V")
+    return levels, rows
 
 
-def effective_current(load_ff, vdd, trip, discharge_ns, keeper_ua):
-    """Read current in uA that discharges load_ff from VDD to the trip in discharge_ns against the keeper."""
-    if discharge_ns <= 0 or load_ff <= 0 or not 0 < trip < vdd:
-        raise ValueError(f"no discharge: {load_ff:g} fF, {discharge_ns:g} ns, trip {trip:g} V")
-    return load_ff * (vdd - trip) / discharge_ns + keeper_ua
+def rwl_edge(text, vdd, fractions=EDGE_FRACTIONS, after=0.0):
+    """(ns from the 50% crossing, V) of the first rising edge after the given time (ns) of a wrdata
+    (time, volts) waveform."""
+    pairs = [(t, v) for t, v in curve(text) if 1e9 * t >= after]
+    if len(pairs) < 10:
+        raise ValueError(f"the RWL waveform has fewer than 10 points after {after:g} ns")
+    times = [1e9 * t for t, _ in pairs]
+    values = [v for _, v in pairs]
+    crossings = []
+    for fraction in fractions:
+        level = fraction * vdd
+        found = timing.crossings(times, values, level, "rise")
+        if not found:
+            raise ValueError(f"the RWL edge never reaches {fraction:g} of VDD")
+        crossings.append(found[0])
+    middle = timing.crossings(times, values, vdd / 2, "rise")[0]
+    edge = [(t - middle, f * vdd) for t, f in zip(crossings, fractions)]
+    if any(b[0] <= a[0] for a, b in zip(edge, edge[1:])):
+        raise ValueError("the RWL edge does not rise through its levels in order")
+    return edge
+
+
+def table_text(comment, edge, rwl, rbl, currents, keeper):
+    """The model's READ_TABLE: a comment line, then the edge, the levels, the currents and the keeper."""
+    if "\n" in comment:
+        raise ValueError("the comment must be one line")
+    if len(currents) != len(rwl) or any(len(row) != len(rbl) for row in currents) or len(keeper) != len(rbl):
+        raise ValueError("the current table does not match its levels")
+    lines = [f"// {comment}", str(len(edge))]
+    lines += [f"{t:.6f} {v:.6f}" for t, v in edge]
+    lines += [f"{len(rwl)} {len(rbl)}", " ".join(f"{v:.6f}" for v in rwl), " ".join(f"{v:.6f}" for v in rbl)]
+    lines += [" ".join(f"{i:.6g}" for i in row) for row in currents]
+    lines.append(" ".join(f"{i:.6g}" for i in keeper))
+    return "\n".join(lines) + "\n"
+
+
+def charge_cap(charge_fc, vdd, trip, wire_ff):
+    """RBL capacitance in fF: the column's charge from VDD to the trip over that swing, plus the wire."""
+    if not 0 < trip < vdd or charge_fc <= 0 or wire_ff < 0:
+        raise ValueError(f"no RBL charge: {charge_fc:g} fC, trip {trip:g} V, wire {wire_ff:g} fF")
+    return charge_fc / (vdd - trip) + wire_ff
 
 
 def fit_column(folder, header, netlist, vdd, wire_ff):
+    """Column parameters, and the RBL levels, read current table and keeper current for the read table."""
     # In HSPICE mode the column's DC sweeps took 13 times the Newton iterations (70 s against 5 s at
-    # tt, the same figures), and its few devices expand in 2 s either way.
-    output = run_deck(folder, "column", column_deck(header, netlist, wire_ff, vdd), reduced=False)
-    found = echoed(output, ["sense_trip_v", "sense_delay_ns", "column_access_ns", "column_discharge_ns"])
-    caps = bias_caps(output)
-    read = curve((folder / "read_current.txt").read_text())
-    keeper = curve((folder / "keeper.txt").read_text())
+    # tt, the same figures), and its few devices expand in 2 s either way. The sweeps run in a deck
+    # of their own: in the column deck each DC point solved the ramps' and the read's circuits too.
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in list(folder.glob("read_*.txt")) + [folder / "keeper.txt"]:
+        old.unlink(missing_ok=True)
+    found = echoed(run_deck(folder, "dc", dc_deck(header, netlist, vdd), reduced=False), ["sense_trip_v"])
     trip = found["sense_trip_v"]
-    caps = [(v, c + wire_ff) for v, c in caps]
-    load = sum(interpolate(sorted(caps), trip + (vdd - trip) * (n + 0.5) / 20) for n in range(20)) / 20
-    keeper_ua = 1e6 * sum(interpolate(keeper, trip + (vdd - trip) * (n + 0.5) / 20) for n in range(20)) / 20
-    # The DC integral counts the sense inverter's Miller peak at its trip as RBL load, which the
-    # transient discharge never sees, and read 19% slow at sf. The current comes from the column's
-    # own discharge, and the integral stays as a check.
-    found["dc_discharge_ns"] = discharge(caps, read, keeper, vdd, trip)
-    effective_ua = effective_current(load, vdd, trip, found["column_discharge_ns"], keeper_ua)
-    return {"RBL_CAP_FF": load, "READ_CURRENT_UA": effective_ua, "KEEPER_CURRENT_UA": keeper_ua,
-            "SENSE_TRIP_V": trip, "SENSE_DELAY_NS": found["sense_delay_ns"]}, found
+    output = run_deck(folder, "column", column_deck(header, netlist, wire_ff, vdd, trip), reduced=False)
+    found.update(echoed(output, ["rbl_charge_fc", "sense_delay_ns", "ff_setup_ns", "column_discharge_ns"]))
+    rbl, currents = current_table([(folder / f"read_{k}.txt").read_text() for k in range(RWL_LEVELS)], vdd)
+    keeper_curve = curve((folder / "keeper.txt").read_text())
+    keeper = [1e6 * interpolate(keeper_curve, v) for v in rbl]
+    params = {"RBL_CAP_FF": charge_cap(found["rbl_charge_fc"], vdd, trip, wire_ff), "SENSE_TRIP_V": trip,
+              "SENSE_DELAY_NS": found["sense_delay_ns"], "FF_SETUP_NS": found["ff_setup_ns"]}
+    return params, (rbl, currents, keeper), found
 
 
-# the write decoder and the cells of its rows, by instance and net name
-WRITE_SIDE = re.compile(r"\b(xwd|xw\d+c\d+|vwbl\S*|rwbl\S*)\b|wwl|wbl", re.I)
-IC_TERM = re.compile(r"v\(([^)]+)\)=\S+", re.I)
-# the fifth read's CLK edge is at 85 ns
-READ_STOP_NS = 90
-# the bench's own lines for CLK to the far-end RWL, taken from its .control section
-READ_MEASURES = re.compile(r"^(option trtol=|meas tran vdd_t |let half =|meas tran d_rwl_\d |let clk_to_wl_ns =|echo \"clk_to_wl_ns =)")
+# the macro's instances that the read path deck keeps: the clock block with its wire loads, the read
+# decoder and the read columns. The 16 write drivers' data latches load CKWD; with them the deck gave
+# CLK to RWL 0.6588 ns and CLK to Q 0.4067 ns at tt, without them 0.6566 and 0.4068 ns at 0.78 of
+# the CPU, so they are left out.
+READ_PATH_PARTS = re.compile(r"^(XCLK|Cclki|Cckwd|Cren|Cresel|XRDEC|XRC\d+)$", re.I)
+READ_PATH_COUNTS = {"XCLK": 1, "XRDEC": 1, "XRC": 16}
+# the two cycles of the read path deck: rising edges at 2 and 12 ns, 5 ns high; the second is timed
+PATH_RISES = (2.0, 12.0)
+PATH_HIGH = 5.0
+PATH_STOP_NS = PATH_RISES[-1] + PATH_HIGH + 2.0
 
 
-def read_decoder_deck(bench, header, netlist):
-    """The row decoder bench cut to its read side, for CLK to the far-end RWL.
+def macro_parts(macro_text):
+    """The namra_macro instances of the read path, each with its continuation lines, in the netlist's order."""
+    match = re.search(r"^\.subckt\s+namra_macro\b.*?$(.*?)^\.ends", macro_text, re.I | re.M | re.S)
+    if not match:
+        raise ValueError("no namra_macro subcircuit")
+    kept, keeping = [], False
+    for line in match.group(1).splitlines():
+        if line.startswith("+"):
+            if keeping:
+                kept[-1] += "\n" + line
+            continue
+        fields = line.split()
+        keeping = bool(fields) and bool(READ_PATH_PARTS.match(fields[0]))
+        if keeping:
+            kept.append(line)
+    counts = {name: sum(1 for part in kept if re.match(rf"{name}\d*\s", part, re.I)) for name in READ_PATH_COUNTS}
+    if counts != READ_PATH_COUNTS:
+        raise ValueError(f"namra_macro read path parts {counts}, expected {READ_PATH_COUNTS}")
+    return kept
 
-    The write decoder, its word-line loads and the cells and WBL drivers of its rows go, and the
-    transient stops after the fifth read; the measures are the bench's own lines. Both enables
-    stay, so CLK keeps its load. At tt, 1.5 V, 27 C the delay moved from 0.4235 to 0.4233 ns at
-    0.18 of the CPU (design failures, Sign-off over the 9,000 s budget).
+
+def read_path_deck(header, netlist, macro_text, vdd):
+    """The macro's clock block, read decoder and read columns from its CLK pin, for the CLK to far-end
+    RWL delay, the far-end RWL edge and CLK to Q.
+
+    CLK comes through the kit buffer of the macro decks. RE is high and RA selects row 15 in both
+    cycles; WE is low, so the write pulse generator's only load on CLKI is its clock gate, given here
+    as its two gates. Each RWL carries the row decoder bench's row load (two 25 ohm segments with
+    5 fF, and 12 fF of 16 MN2 gates). Every RBL is held at VDD by a source and pulled to 0 in the
+    second high phase, so every Q rises after the second falling edge.
     """
-    lines = bench.splitlines()
-    if not any(line.lower().startswith(".control") for line in lines):
-        raise ValueError("the row decoder bench has no .control section")
-    cut = next(k for k, line in enumerate(lines) if line.lower().startswith(".control"))
-    kept, dropping = [lines[0], f".include {header}", f".include {netlist}"], False
-    for line in lines[1:cut]:
-        if line.startswith("+") and dropping:
-            continue
-        dropping = False
-        if line.lower().startswith(".ic"):
-            terms = [m.group(0) for m in IC_TERM.finditer(line) if not WRITE_SIDE.search(m.group(1))]
-            if terms:
-                kept.append(".ic " + " ".join(terms))
-            continue
-        if not line.startswith("*") and WRITE_SIDE.search(line):
-            dropping = True
-            continue
-        kept.append(line)
-    text = "\n".join(kept)
-    if not re.search(r"^XRD\b", text, re.M) or re.search(r"^XWD\b", text, re.M | re.I):
-        raise ValueError("the read side of the row decoder bench was not found")
-    measures = [line for line in lines[cut:] if READ_MEASURES.match(line)]
-    if len(measures) != 10:
-        raise ValueError(f"{len(measures)} of the row decoder bench's 10 lines for CLK to RWL were found")
-    control = [".control", "set num_threads=1", measures[0],
-               "save vdd clk " + " ".join(f"rwl{r}_far" for r in range(ROWS)),
-               f"tran 20p {READ_STOP_NS}n 0 200p", *measures[1:], ".endc", ".end"]
-    return text + "\n" + "\n".join(control) + "\n"
+    t0, t1 = PATH_RISES
+    clock = " ".join(f"{t:g}n 0 {t + 0.1:g}n {{vdd}} {t + PATH_HIGH:g}n {{vdd}} {t + PATH_HIGH + 0.1:g}n 0"
+                     for t in PATH_RISES)
+    fall = t1 + 2.0
+    rbl = f"pwl(0 {{vdd}} {fall:g}n {{vdd}} {fall + 0.1:g}n 0 {t1 + PATH_HIGH + 1:g}n 0 {t1 + PATH_HIGH + 1.1:g}n {{vdd}})"
+    lines = ["* read_fit read path: the macro's clock block, read decoder and read columns",
+             f".include {header}", f".include {netlist}",
+             f".include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", "",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "",
+             "* CLK through the macro decks' kit buffer",
+             f"Vclk clk_s 0 pwl(0 0 {clock})", "Xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_8", "",
+             "* read row 15, no write",
+             "Vwe we 0 0", "Vre re 0 {vdd}", "Vwpulse wpulse 0 0"]
+    lines += [f"Vwa{b} wa{b} 0 0" for b in range(4)] + [f"Vra{b} ra{b} 0 {{vdd}}" for b in range(4)]
+    lines += ["", "* namra_macro's own instances"] + macro_parts(macro_text)
+    lines += ["", "* the write pulse generator's clock gate on CLKI (namra_write_pulse Xgate and Xgclk)",
+              "Xwpg clki we_q wpg_b vdd vss namra_nand2 wn=0.84 wp=0.84",
+              "Xwpgi wpg_b wpg vdd vss namra_inv wn=1.68 wp=3.36", "", "* row loads"]
+    for r in range(ROWS):
+        lines += [f"Rrwl{r}a rwl{r} rwl{r}_mid 25", f"Rrwl{r}b rwl{r}_mid rwl{r}_far 25",
+                  f"Crwl{r}m rwl{r}_mid 0 11f", f"Crwl{r}f rwl{r}_far 0 11f"]
+    lines += ["", "* bit lines"]
+    for c in range(16):
+        lines += [f"Vrbl{c} rbl{c} 0 {rbl}", f"Cq{c} q{c} 0 5f"]
+    half = f"{vdd / 2:.4f}"
+    control = [".control", "set num_threads=1", f"save clk rwl{ROWS - 1}_far " + " ".join(f"q{c}" for c in range(16)),
+               f"tran 20p {PATH_STOP_NS:g}n 0 100p",
+               f"meas tran t_clk when v(clk)={half} rise=2", f"meas tran t_rwl when v(rwl{ROWS - 1}_far)={half} rise=2",
+               f"meas tran t_fall when v(clk)={half} fall=2"]
+    for c in range(16):
+        control += [f"meas tran t_q{c} when v(q{c})={half} rise=1 from={t1 + PATH_HIGH - 1:g}n",
+                    f"let q_ns_{c} = 1e9*(t_q{c} - t_fall)", f"echo \"clk_to_q_{c}_ns = $&q_ns_{c}\""]
+    control += ["let clk_to_wl_ns = 1e9*(t_rwl - t_clk)", "echo \"clk_to_wl_ns = $&clk_to_wl_ns\"",
+                f"wrdata rwl_edge.txt v(rwl{ROWS - 1}_far)", ".endc", ".end"]
+    return "\n".join(lines + [""] + control) + "\n"
 
 
-def fit_decoder(folder, header, netlist):
-    deck = read_decoder_deck((ROOT / "benches" / "row_decoder.sp").read_text(), header, netlist)
-    output = run_deck(folder, "row_decoder", deck)
-    return echoed(output, ["clk_to_wl_ns"])["clk_to_wl_ns"]
+def fit_path(folder, header, netlist, vdd):
+    """CLK to the far-end RWL of row 15, its edge in the second read, and the slowest CLK to Q."""
+    deck = read_path_deck(header, netlist, (ROOT / "spice" / "namra_macro.sp").read_text(), vdd)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rwl_edge.txt").unlink(missing_ok=True)
+    output = run_deck(folder, "read_path", deck)
+    names = ["clk_to_wl_ns"] + [f"clk_to_q_{c}_ns" for c in range(16)]
+    found = echoed(output, names)
+    edge = rwl_edge((folder / "rwl_edge.txt").read_text(), vdd, after=PATH_RISES[-1] - 1)
+    return found["clk_to_wl_ns"], max(found[f"clk_to_q_{c}_ns"] for c in range(16)), edge
 
 
-def fit(folder, header, netlist, vdd):
-    """Read-side model parameters at the corner that header sets."""
+def fit(folder, header, netlist, vdd, corner="corner"):
+    """Read-side model parameters at the corner that header sets, and the path of its read table."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     wire = max(rbl_wire_caps(Path(netlist).read_text()).values())
+    # each deck in its own folder, since a folder holds one copy of the kit cells its decks use
     with ThreadPoolExecutor(max_workers=2) as pool:
-        column = pool.submit(fit_column, folder, header, netlist, vdd, wire)
-        decoder = pool.submit(fit_decoder, folder, header, netlist)
-        params, found = column.result()
-        params["RWL_DELAY_NS"] = decoder.result()
+        column = pool.submit(fit_column, folder / "column", header, netlist, vdd, wire)
+        path = pool.submit(fit_path, folder / "path", header, netlist, vdd)
+        params, (rbl, currents, keeper), found = column.result()
+        params["RWL_DELAY_NS"], params["CLK_TO_Q_NS"], edge = path.result()
     params["VDD_V"] = vdd
+    table = folder / "read_table.txt"
+    comment = (f"NAMRA read table at {corner}, {vdd:g} V, generated by namra/read_fit.py: far-end RWL edge of the "
+               f"read path run, MN2 and MN4 read current over RWL and RBL, keeper with the sense output low")
+    table.write_text(table_text(comment, edge, rwl_levels(vdd), rbl, currents, keeper))
+    found["rbl_wire_ff"] = wire
     for name, value in found.items():
         print(f"fit {name} = {value:g}", file=sys.stderr)
-    return params
+    return params, table

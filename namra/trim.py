@@ -57,14 +57,15 @@ def loaded_cycles():
     return vectors.check(cycles)
 
 
-def model_passes(params, folder):
-    """A pass function over codes: the full march and the loaded words, no bit wrong."""
+def model_passes(params, folder, table=None):
+    """A pass function over codes: the full march and the loaded words, no bit wrong; table is the
+    model's read table (its default at tt when None)."""
     from namra import model_sim
 
     def passes(code):
         errors = 0
         for name, cycles in (("march", vectors.full_pattern()), ("loaded", loaded_cycles())):
-            result = model_sim.run_cycles(params, code, cycles, folder / f"code{code}_{name}")
+            result = model_sim.run_cycles(params, code, cycles, folder / f"code{code}_{name}", table=table)
             if result["bits_expected"] <= 0:
                 raise RuntimeError(f"the model checked no bit of the {name} pattern")
             errors += result["bit_errors"]
@@ -75,8 +76,9 @@ def model_passes(params, folder):
 
 
 def read_side(folder, header, netlist):
+    """The model's read parameters and read table at the trim point."""
     from namra import read_fit
-    return read_fit.fit(folder / "read_fit", header, netlist, TRIM_VDD)
+    return read_fit.fit(folder / "read_fit", header, netlist, TRIM_VDD, "the trim point")
 
 
 def step_ratio(pulses, cut):
@@ -110,8 +112,9 @@ def run_detail(folder, law=False, code_only=False, largest=False):
     params, pulses, cut = write_fit.measure(folder / "write_fit", header, netlist, TRIM_VDD, True, code_only, largest)
     if law:
         print(f"fit_step_ratio = {step_ratio(pulses, cut):.4f}", flush=True)
-    params.update(read_side(folder, header, netlist))
-    passes = model_passes(params, folder / "model")
+    read_params, table = read_side(folder, header, netlist)
+    params.update(read_params)
+    passes = model_passes(params, folder / "model", table)
     outcomes = {}
 
     def recorded(code):

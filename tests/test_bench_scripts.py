@@ -118,7 +118,10 @@ def test_model_deck_reads_zero_then_the_far_one():
 
 def test_model_deck_runs_past_its_last_window():
     stop = [line for line in decks.model_access().splitlines() if line.startswith("tran ")]
-    assert stop == ["tran 20p 46n 0 100p uic"]
+    # 2 ns past the last falling clock at 45 ns, for Q
+    assert stop == ["tran 20p 47n 0 100p uic"]
+    assert any(line.startswith("wrdata timing.txt clk xm.xrc0.master_f") and line.endswith(" q15")
+               for line in decks.model_access().splitlines())
     assert max(end for _, end, _, _ in decks.read_access_windows(decks.MODEL_ACCESS)) == 45.5
 
 
@@ -243,3 +246,50 @@ def test_every_start_node_is_inside_its_subcircuit():
         for instance in parts[1:-1]:
             ports, inside, instances = circuits[instances[instance]]
         assert parts[-1] in inside and parts[-1] not in ports, node
+
+
+def timing_traces(master_ns, q_ns, cycles=decks.MODEL_ACCESS):
+    """CLK, 16 master nodes and 16 Q of a model deck: the last read's master nodes rise master_ns after
+    its rising clock and its Q q_ns after its falling clock."""
+    last = len(cycles) - 1
+    rows = []
+    for i in range(int((decks.rise(last) + decks.HIGH + decks.MODEL_AFTER_FALL) * 100) + 1):
+        t = i * 0.01
+        high = any(decks.rise(c) <= t < decks.rise(c) + decks.HIGH for c in range(len(cycles)))
+        values = [VDD if high else 0.0]
+        values += [VDD if t >= decks.rise(last) + m else 0.0 for m in master_ns]
+        values += [VDD if t >= decks.rise(last) + decks.HIGH + q else 0.0 for q in q_ns]
+        rows.append(" ".join(f"{t * 1e-9:.6e} {v}" for v in values))
+    return "\n".join(rows) + "\n"
+
+
+def test_read_timing_takes_the_slowest_master_and_q():
+    from namra import model_run
+    master, q = [0.9] * 16, [0.3] * 16
+    master[4], q[11] = 1.2, 0.5
+    times, columns = read_access_post.read_traces(timing_traces(master, q), 33)
+    high, clk_to_q = model_run.read_timing(times, columns, VDD)
+    # each edge is a 10 ps step from 0 to VDD, so its 50% crossing is 5 ps before the step's sample
+    assert high == pytest.approx(1.2, abs=0.011)
+    assert clk_to_q == pytest.approx(0.5, abs=0.011)
+    master[4], master[7], q[11], q[2] = 0.9, 1.6, 0.3, 0.8
+    times, columns = read_access_post.read_traces(timing_traces(master, q), 33)
+    high, clk_to_q = model_run.read_timing(times, columns, VDD)
+    assert high == pytest.approx(1.6, abs=0.011)
+    assert clk_to_q == pytest.approx(0.8, abs=0.011)
+
+
+def test_read_timing_fails_without_an_edge():
+    from namra import model_run
+    master, q = [0.9] * 16, [0.3] * 16
+    # a master node that never rises within the high phase, a Q past the end of the deck
+    master[3] = decks.HIGH + 1
+    times, columns = read_access_post.read_traces(timing_traces(master, q), 33)
+    with pytest.raises(ValueError, match="master"):
+        model_run.read_timing(times, columns, VDD)
+    master[3], q[5] = 0.9, decks.MODEL_AFTER_FALL + 1
+    times, columns = read_access_post.read_traces(timing_traces(master, q), 33)
+    with pytest.raises(ValueError, match="Q"):
+        model_run.read_timing(times, columns, VDD)
+    with pytest.raises(ValueError):
+        model_run.read_timing(times, columns[:-1], VDD)

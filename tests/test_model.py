@@ -97,15 +97,109 @@ def test_pulse_is_cut_at_falling_clock(tmp_path):
     assert result["bit_errors"] == 32
 
 
+# the model's read path: known answers for C dV / (I_read - I_keeper) along the far-end RWL edge
+
+STEP_EDGE = [(-0.0005, 0.0), (0.0005, 1.5)]
+READ_PARAMS = {"RBL_CAP_FF": 20.0, "SENSE_TRIP_V": 1.0, "SENSE_DELAY_NS": 0.2, "RWL_DELAY_NS": 0.4,
+               "FF_SETUP_NS": 0.25, "CLK_TO_Q_NS": 0.3}
+
+
+def read_table(folder, read_ua=100.0, keeper_ua=0.0, edge=STEP_EDGE, vdd=1.5, name="table.txt"):
+    """A read table whose current is read_ua(rwl, rbl) (or a constant) at 0.01 V steps of RBL and tenths of VDD on RWL."""
+    rbl = [round(k * 0.01, 6) for k in range(int(round(vdd / 0.01)) + 1)]
+    rwl = [vdd * k / 10 for k in range(11)]
+    current = read_ua if callable(read_ua) else (lambda w, b: read_ua)
+    table = Path(folder) / name
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    table.write_text(read_fit.table_text("test table", edge, rwl, rbl, [[current(w, b) for b in rbl] for w in rwl],
+                                         [keeper_ua] * len(rbl)))
+    return table
+
+
+def model_read(tmp_path, name, params=None, **table):
+    folder = tmp_path / name
+    return model_sim.read_access(dict(READ_PARAMS, **(params or {})), folder, read_table(folder, **table))
+
+
 @icarus
-def test_model_read_access_and_late_read(tmp_path):
-    # 20 fF over 0.5 V at 100 uA less 0 uA keeper is 0.1 ns, plus 0.2 ns of sense delay
-    params = {"RBL_CAP_FF": 20.0, "SENSE_TRIP_V": 1.0, "READ_CURRENT_UA": 100.0, "KEEPER_CURRENT_UA": 0.0,
-              "SENSE_DELAY_NS": 0.2}
-    assert model_sim.read_access(params, tmp_path / "fast") == pytest.approx(0.3, abs=1e-4)
-    slow = dict(params, READ_CURRENT_UA=0.6)
-    result = model_sim.run_cycles(slow, 5, vectors.full_pattern(), tmp_path / "slow")
+def test_model_read_access_known_answer(tmp_path):
+    # 20 fF over 0.5 V at 100 uA less no keeper is 0.1 ns, plus 0.2 ns of sense delay;
+    # the clock-high time adds 0.4 ns of RWL delay and 0.25 ns of setup
+    access, high = model_read(tmp_path, "base")
+    assert access == pytest.approx(0.3, abs=0.002)
+    assert high == pytest.approx(0.95, abs=0.002)
+
+
+@icarus
+def test_model_read_access_moves_with_c_current_and_trip(tmp_path):
+    base = model_read(tmp_path, "base")[0]
+    # twice the capacitance, half the current, or the keeper taking half: twice the 0.1 ns discharge
+    assert model_read(tmp_path, "c40", {"RBL_CAP_FF": 40.0})[0] == pytest.approx(0.4, abs=0.002)
+    assert model_read(tmp_path, "c10", {"RBL_CAP_FF": 10.0})[0] == pytest.approx(0.25, abs=0.002)
+    assert model_read(tmp_path, "i50", read_ua=50.0)[0] == pytest.approx(0.4, abs=0.002)
+    assert model_read(tmp_path, "i200", read_ua=200.0)[0] == pytest.approx(0.25, abs=0.002)
+    assert model_read(tmp_path, "k50", keeper_ua=50.0)[0] == pytest.approx(0.4, abs=0.002)
+    # a lower trip is a larger swing: 1.0 V instead of 0.5 V
+    assert model_read(tmp_path, "trip", {"SENSE_TRIP_V": 0.5})[0] == pytest.approx(0.4, abs=0.002)
+    assert model_read(tmp_path, "trip_high", {"SENSE_TRIP_V": 1.25})[0] == pytest.approx(0.25, abs=0.002)
+    assert base == pytest.approx(0.3, abs=0.002)
+
+
+@icarus
+def test_model_read_current_follows_rbl_and_the_rwl_edge(tmp_path):
+    # I = 100 uA * V / 1.5 gives C * 1.5 V / 100 uA * ln(1.5 / 1.0)
+    access = model_read(tmp_path, "rbl", read_ua=lambda w, b: 100.0 * b / 1.5)[0]
+    assert access - 0.2 == pytest.approx(20e-15 * 1.5 / 100e-6 * math.log(1.5) * 1e9, abs=0.002)
+    # I = 100 uA * RWL / 1.5 on a 1 ns linear edge centred on its 50% crossing: 100 fF over 0.5 V is
+    # 50 fC, which the rising current delivers exactly at the end of the edge, 0.5 ns after 50%
+    ramp = [(-0.5, 0.0), (0.5, 1.5)]
+    access = model_read(tmp_path, "rwl", {"RBL_CAP_FF": 100.0}, read_ua=lambda w, b: 100.0 * w / 1.5, edge=ramp)[0]
+    assert access == pytest.approx(0.7, abs=0.003)
+    # the same edge, moved 0.3 ns later against its own 50% point, reads 0.3 ns sooner after it
+    late = [(-0.2, 0.0), (0.8, 1.5)]
+    access = model_read(tmp_path, "late", {"RBL_CAP_FF": 100.0}, read_ua=lambda w, b: 100.0 * w / 1.5, edge=late)[0]
+    assert access == pytest.approx(1.0, abs=0.003)
+
+
+@icarus
+def test_model_late_read_and_late_q(tmp_path):
+    # 0.6 uA needs 16.7 ns to the trip, so every read of the full pattern is past the 15 ns high phase
+    folder = tmp_path / "slow"
+    result = model_sim.run_cycles(READ_PARAMS, 5, vectors.full_pattern(), folder, table=read_table(folder, read_ua=0.6))
     assert result["read_bit_errors"] == result["bits_expected"]
+    # Q comes CLK_TO_Q after the falling clock; the bench looks 1 ns after it
+    folder = tmp_path / "late_q"
+    table = read_table(folder)
+    assert model_sim.run_cycles(READ_PARAMS, 5, vectors.full_pattern(), folder, table=table)["bit_errors"] == 0
+    late = dict(READ_PARAMS, CLK_TO_Q_NS=1.5)
+    result = model_sim.run_cycles(late, 5, vectors.full_pattern(), tmp_path / "late_q2", table=table)
+    assert result["read_bit_errors"] > 0
+
+
+@icarus
+@pytest.mark.parametrize("damage", ["missing", "word", "short", "long", "narrow", "keeper_wins", "edge_back"])
+def test_model_refuses_a_bad_read_table(tmp_path, damage):
+    folder = tmp_path / damage
+    table = read_table(folder, keeper_ua=150.0 if damage == "keeper_wins" else 0.0)
+    lines = table.read_text().splitlines()
+    if damage == "missing":
+        table.unlink()
+    elif damage == "word":
+        lines[5] = lines[5].replace(lines[5].split()[0], "abc", 1)
+    elif damage == "short":
+        lines = lines[:-1]
+    elif damage == "long":
+        lines.append("1.0")
+    elif damage == "narrow":
+        # an RBL range that stops below VDD
+        table.write_text(read_fit.table_text("narrow", STEP_EDGE, [0.15 * k for k in range(11)],
+                                             [0.1 * k for k in range(13)], [[100.0] * 13] * 11, [0.0] * 13))
+    elif damage == "edge_back":
+        lines[2], lines[3] = lines[3], lines[2]
+    if damage not in ("missing", "narrow", "keeper_wins"):
+        table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RuntimeError):
+        model_sim.read_access(READ_PARAMS, folder / "run", table)
 
 
 # read fit
@@ -131,31 +225,6 @@ def test_rbl_wire_caps_fail_without_extraction():
         read_fit.rbl_wire_caps("* nothing\n")
 
 
-def test_discharge_known_answer():
-    # constant 30 fF, 100 uA read and 10 uA keeper over 0.6 V gives 0.2 ns
-    caps = [(0.0, 30.0), (1.5, 30.0)]
-    read = [(v / 10, 100e-6) for v in range(16)]
-    keeper = [(v / 10, 10e-6) for v in range(16)]
-    assert read_fit.discharge(caps, read, keeper, 1.5, 0.9) == pytest.approx(0.2, rel=1e-6)
-
-
-def test_discharge_follows_the_current_curve():
-    # current falling linearly toward 0 V, I = 100 uA * V / 1.5, gives C*1.5/100uA*ln(1.5/0.9)
-    caps = [(0.0, 30.0), (1.5, 30.0)]
-    read = [(v / 100, 100e-6 * (v / 100) / 1.5) for v in range(151)]
-    keeper = [(0.0, 0.0), (1.5, 0.0)]
-    expected = 30e-15 * 1.5 / 100e-6 * math.log(1.5 / 0.9) * 1e9
-    assert read_fit.discharge(caps, read, keeper, 1.5, 0.9) == pytest.approx(expected, rel=1e-3)
-
-
-def test_discharge_fails_when_the_keeper_wins():
-    caps = [(0.0, 30.0), (1.5, 30.0)]
-    with pytest.raises(ValueError):
-        read_fit.discharge(caps, [(0.0, 1e-6), (1.5, 1e-6)], [(0.0, 2e-6), (1.5, 2e-6)], 1.5, 0.9)
-    with pytest.raises(ValueError):
-        read_fit.discharge(caps, [(0.0, 1e-4), (1.5, 1e-4)], [(0.0, 0.0), (1.5, 0.0)], 1.5, 1.6)
-
-
 def test_echoed_figures():
     text = "x = 1\nsense_trip_v = 0.83\nsense_delay_ns = 0.17\n"
     assert read_fit.echoed(text, ["sense_trip_v", "sense_delay_ns"]) == {"sense_trip_v": 0.83, "sense_delay_ns": 0.17}
@@ -165,16 +234,6 @@ def test_echoed_figures():
         read_fit.echoed(text + "sense_trip_v = 0.9\n", ["sense_trip_v"])
     with pytest.raises(ValueError):
         read_fit.echoed("sense_trip_v = nan\n", ["sense_trip_v"])
-
-
-def test_bias_caps_needs_every_point():
-    good = "\n".join(f"cap_{k} = {1.5 - 0.1 * k:.4f} {20 + k}" for k in range(read_fit.BIAS_POINTS))
-    points = read_fit.bias_caps(good)
-    assert points[0] == (1.5, 20.0) and len(points) == read_fit.BIAS_POINTS
-    with pytest.raises(ValueError):
-        read_fit.bias_caps(good.rsplit("\n", 1)[0])
-    with pytest.raises(ValueError):
-        read_fit.bias_caps(good.replace(" 20\n", " -3\n"))
 
 
 def test_curve_and_interpolation():
@@ -187,6 +246,67 @@ def test_curve_and_interpolation():
         read_fit.curve(text + "\n1.0\n")
 
 
+def sweep_text(levels, current):
+    return "\n".join(f" {v:.4f} {current(v):.6e}" for v in levels)
+
+
+def test_current_table_from_the_rwl_sweeps():
+    levels = [1.5 - 0.01 * k for k in range(151)]
+    texts = [sweep_text(levels, lambda v, k=k: 1e-6 * k * v) for k in range(read_fit.RWL_LEVELS)]
+    rbl, rows = read_fit.current_table(texts, 1.5)
+    assert rbl[0] == 0.0 and rbl[-1] == 1.5 and len(rbl) == 151
+    # uA, rising RBL, one row a level
+    assert rows[3][-1] == pytest.approx(4.5) and rows[10][75] == pytest.approx(7.5)
+    with pytest.raises(ValueError, match="different RBL points"):
+        read_fit.current_table(texts[:-1] + [sweep_text(levels[:-1], lambda v: 1e-6)], 1.5)
+    with pytest.raises(ValueError, match="RWL levels"):
+        read_fit.current_table(texts[:-1], 1.5)
+    with pytest.raises(ValueError, match="not 0 to"):
+        read_fit.current_table(texts, 1.65)
+    with pytest.raises(ValueError):
+        read_fit.current_table(texts[:-1] + [texts[1].replace("e-0", "x-0", 1)], 1.5)
+
+
+def test_rwl_edge_of_a_known_ramp():
+    # 0 to 1.5 V from 10 to 10.2 ns: 10% is 0.08 ns before the 50% point, 90% 0.08 ns after it
+    rows = [(t / 1000, 0.0 if t < 10000 else min(1.5, 1.5 * (t - 10000) / 200)) for t in range(9000, 12000, 5)]
+    text = "\n".join(f"{t * 1e-9:.6e} {v:.6f}" for t, v in rows)
+    edge = read_fit.rwl_edge(text, 1.5, (0.1, 0.5, 0.9))
+    assert edge == [(pytest.approx(-0.08, abs=1e-6), pytest.approx(0.15)), (0.0, 0.75),
+                    (pytest.approx(0.08, abs=1e-6), pytest.approx(1.35))]
+    # a falling edge has no rising crossing; an edge that stops at 80% never reaches 90%
+    falling = "\n".join(f"{t * 1e-9:.6e} {1.5 - v:.6f}" for t, v in rows)
+    with pytest.raises(ValueError):
+        read_fit.rwl_edge(falling, 1.5, (0.1, 0.5, 0.9))
+    low = "\n".join(f"{t * 1e-9:.6e} {0.8 * v:.6f}" for t, v in rows)
+    with pytest.raises(ValueError, match="0.9"):
+        read_fit.rwl_edge(low, 1.5, (0.1, 0.5, 0.9))
+    # a second, slower edge from 30 to 30.4 ns is taken after 29 ns, and only then
+    second = rows + [(t / 1000, 0.0 if t < 30000 else min(1.5, 1.5 * (t - 30000) / 400)) for t in range(25000, 32000, 5)]
+    second = [(t, 0.0) if 15 <= t < 30 else (t, v) for t, v in second]
+    text = "\n".join(f"{t * 1e-9:.6e} {v:.6f}" for t, v in second)
+    assert read_fit.rwl_edge(text, 1.5, (0.1, 0.5, 0.9), after=29)[0][0] == pytest.approx(-0.16, abs=1e-6)
+    assert read_fit.rwl_edge(text, 1.5, (0.1, 0.5, 0.9))[0][0] == pytest.approx(-0.08, abs=1e-6)
+
+
+def test_charge_cap_known_answer():
+    # 10 fC over 1.5 - 1.0 V is 20 fF, plus 5 fF of wire
+    assert read_fit.charge_cap(10.0, 1.5, 1.0, 5.0) == pytest.approx(25.0)
+    assert read_fit.charge_cap(10.0, 1.5, 0.5, 5.0) == pytest.approx(15.0)
+    for args in [(-10.0, 1.5, 1.0, 5.0), (10.0, 1.5, 1.6, 5.0), (10.0, 1.5, 1.0, -1.0)]:
+        with pytest.raises(ValueError):
+            read_fit.charge_cap(*args)
+
+
+def test_table_text_refuses_mismatched_sizes():
+    text = read_fit.table_text("c", [(-0.1, 0.0), (0.1, 1.5)], [0.0, 1.5], [0.0, 0.75, 1.5], [[1, 2, 3], [4, 5, 6]], [0, 0, 1])
+    assert text.splitlines()[:5] == ["// c", "2", "-0.100000 0.000000", "0.100000 1.500000", "2 3"]
+    with pytest.raises(ValueError):
+        read_fit.table_text("c", [(0, 0), (1, 1)], [0.0, 1.5], [0.0, 1.5], [[1, 2]], [0, 0])
+    with pytest.raises(ValueError):
+        read_fit.table_text("c\nd", [(0, 0), (1, 1)], [0.0, 1.5], [0.0, 1.5], [[1, 2], [3, 4]], [0, 0])
+
+
 # bench figure
 
 def test_error_pct_both_orders():
@@ -196,69 +316,31 @@ def test_error_pct_both_orders():
         model_run.error_pct(1.0, 0.0)
 
 
-def test_effective_current_from_a_known_discharge():
-    # 40 fF over 0.6 V in 0.2 ns is 120 uA, plus 3 uA of keeper
-    assert read_fit.effective_current(40.0, 1.5, 0.9, 0.2, 3.0) == pytest.approx(123.0)
-    assert read_fit.effective_current(40.0, 1.5, 0.9, 0.4, 3.0) == pytest.approx(63.0)
+# read path deck: the macro's own clock block, read decoder and read columns
+
+MACRO = (Path(__file__).parents[1] / "spice" / "namra_macro.sp").read_text()
 
 
-@pytest.mark.parametrize("args", [(40.0, 1.5, 0.9, 0.0, 3.0), (40.0, 1.5, 1.6, 0.2, 3.0), (-1.0, 1.5, 0.9, 0.2, 3.0)])
-def test_effective_current_without_a_discharge_fails(args):
-    with pytest.raises(ValueError):
-        read_fit.effective_current(*args)
-
-
-# read side of the row decoder bench
-
-DECODER_BENCH = """* row_decoder: test text
-Vclk clk 0 0
-XENW en_write_b en_write vdd 0 namra_inv wn=4 wp=8
-XRD a0 a0b en_read
-+ rwl0 rwl1 vdd 0 namra_row_decoder
-XWD a0 a0b en_write
-+ wwl0 wwl1 vdd 0 namra_row_decoder
-Rwwl0a wwl0 wwl0_mid 25
-Vwbl5_0 wbl5_0_source 0 0
-XW5C0 wwl5_far 0 wbl5_0 vdd vdd 0 namra_bitcell
-XR5C0 0 rwl5_far 0 rbl5_0 vdd 0 namra_bitcell
-.ic v(xw5c0.n1)=0 v(xw5c0.n2)={vdd} v(xr5c0.n1)={vdd} v(xr5c0.n2)=0
-.control
-option trtol=1
-tran 20p 130n
-meas tran vdd_t find v(vdd) at=1n
-let half = 0.5*vdd_t
-meas tran d_rwl_0 trig v(clk) val=$&half rise=1 targ v(rwl5_far) val=$&half rise=1
-meas tran d_rwl_1 trig v(clk) val=$&half rise=2 targ v(rwl10_far) val=$&half rise=1
-meas tran d_rwl_2 trig v(clk) val=$&half rise=3 targ v(rwl15_far) val=$&half rise=1
-meas tran d_rwl_3 trig v(clk) val=$&half rise=4 targ v(rwl0_far) val=$&half rise=1
-meas tran d_rwl_4 trig v(clk) val=$&half rise=5 targ v(rwl5_far) val=$&half rise=2
-meas tran d_wwl_0 trig v(clk) val=$&half rise=1 targ v(wwl5_far) val=$&half rise=1
-let clk_to_wl_ns = 1e9*max(max(max(max(d_rwl_0, d_rwl_1), d_rwl_2), d_rwl_3), d_rwl_4)
-echo "clk_to_wl_ns = $&clk_to_wl_ns"
-.endc
-"""
-
-
-def test_read_decoder_deck_keeps_the_read_side_only():
-    deck = read_fit.read_decoder_deck(DECODER_BENCH, "h.spice", "n.spice")
+def test_read_path_deck_takes_the_macros_own_instances():
+    deck = read_fit.read_path_deck("h.spice", "n.spice", MACRO, 1.5)
     lines = deck.splitlines()
-    assert lines[:3] == ["* row_decoder: test text", ".include h.spice", ".include n.spice"]
-    assert "XRD a0 a0b en_read" in lines and "+ rwl0 rwl1 vdd 0 namra_row_decoder" in lines
-    assert "XENW en_write_b en_write vdd 0 namra_inv wn=4 wp=8" in lines
-    assert "XR5C0 0 rwl5_far 0 rbl5_0 vdd 0 namra_bitcell" in lines
-    assert ".ic v(xr5c0.n1)={vdd} v(xr5c0.n2)=0" in lines
-    for gone in ("XWD", "+ wwl0", "Rwwl0a", "Vwbl5_0", "XW5C0", "tran 20p 130n"):
-        assert not any(line.startswith(gone) for line in lines), gone
-    assert "tran 20p 90n 0 200p" in lines
-    assert sum(line.startswith("meas tran d_rwl_") for line in lines) == 5
-    assert not any(line.startswith("meas tran d_wwl_") for line in lines)
-    assert lines[-3] == 'echo "clk_to_wl_ns = $&clk_to_wl_ns"' and "option trtol=1" in lines
+    assert lines[1:3] == [".include h.spice", ".include n.spice"]
+    # the clock block with its continuation lines and wire loads, the read decoder with its sizes
+    assert "XCLK CLK WE WA0 WA1 WA2 WA3 RE RA0 RA1 RA2 RA3 wpulse" in lines and "Cclki clki VSS 20f" in lines
+    assert "+ VDD VSS namra_row_decoder wpo=4 wno=2 wpm=1.68 wnm=0.84 wpi=0.84 wni=0.42" in lines
+    assert sum(line.startswith("XRC") for line in lines) == 16
+    # no write decoder, write pulse generator, write drivers or array
+    assert not any(line.split()[0] in ("XWDEC", "XWP", "XARR", "XWD0") for line in lines if line.strip())
+    assert "Xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_8" in lines
+    assert "meas tran t_rwl when v(rwl15_far)=0.7500 rise=2" in lines
+    assert sum(line.startswith("meas tran t_q") for line in lines) == 16
+    assert lines[-3] == "wrdata rwl_edge.txt v(rwl15_far)"
 
 
-def test_read_decoder_deck_fails_without_its_parts():
-    with pytest.raises(ValueError):
-        read_fit.read_decoder_deck(DECODER_BENCH.replace(".control", "* no control"), "h", "n")
-    with pytest.raises(ValueError):
-        read_fit.read_decoder_deck(DECODER_BENCH.replace("XRD", "XQD"), "h", "n")
-    with pytest.raises(ValueError, match="10 lines"):
-        read_fit.read_decoder_deck(DECODER_BENCH.replace("meas tran d_rwl_4", "* meas tran d_rwl_4"), "h", "n")
+def test_read_path_deck_fails_without_its_parts():
+    with pytest.raises(ValueError, match="XRC"):
+        read_fit.read_path_deck("h", "n", MACRO.replace("XRC15 ", "* XRC15 "), 1.5)
+    with pytest.raises(ValueError, match="XCLK"):
+        read_fit.read_path_deck("h", "n", MACRO.replace("XCLK ", "XCLQ "), 1.5)
+    with pytest.raises(ValueError, match="namra_macro"):
+        read_fit.read_path_deck("h", "n", MACRO.replace(".subckt namra_macro", ".subckt other"), 1.5)

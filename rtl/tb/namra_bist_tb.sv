@@ -35,8 +35,13 @@ module namra_bist_tb;
   supply1 vdd;
   supply0 vss;
 
+  // the model's read table, given by the bench's runner
+`ifndef NAMRA_READ_TABLE
+  `define NAMRA_READ_TABLE "namra_read_tt.txt"
+`endif
+
   // The longest write pulse, so that the bench judges the engine and not the trim.
-  namra_macro macro (
+  namra_macro #(.READ_TABLE(`NAMRA_READ_TABLE)) macro (
     .CLK(clock), .WE(write_enable), .WA(write_address), .WD(write_data),
     .RE(read_enable), .RA(read_address), .TRIM(3'd7), .Q(read_data), .VDD(vdd), .VSS(vss)
   );
