@@ -200,7 +200,7 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - The model's read path from quantities measured on their own: RBL charge between VDD and the trip, MN2 and MN4 current as a table over RWL and RBL voltage driven by the decoder's far-end RWL edge, the sense trip, the keeper current and the sense delay
      - model at every corner; a known-answer test in which the access moves with capacitance, current and trip
-     - none yet; the model bench still fits the current from the column's discharge
+     - model bench at every corner in the CI run of 424019b: the model integrates the discharge from the RBL charge (31.0 to 32.2 fF), the read current table over RWL and RBL on the read path run's far-end RWL edge, the keeper with the sense output low, the sense trip and delay; 0.22 to 1.22% against the transistors; tests/test_model.py moves the access with C, current, keeper, trip and the RWL edge by known amounts
    * - 27
      - The model gives every code a pulse from the fitted law, while the transistors give none to codes 0 to 3 at ff, 1.65 V, 70 C, so the trim can keep a code whose first passing code has no pulse
      - high
@@ -236,7 +236,7 @@ The landed model, trim, march engine and datasheet were read against their netli
      - high
      - The access starts at RWL 50%; the decoder delay adds to the clock-high time a read needs
      - model at every corner
-     - model at every corner in CI, the access timed from RWL 50% (2.27 to 2.98% against the transistors); the model itself is still fitted from the column's discharge (row 26)
+     - model at every corner in the CI run of 424019b, the access timed from RWL 50% (0.22 to 1.22% against the transistors); CLK to RWL (0.465 to 1.016 ns) adds only to the clock-high time of a read
    * - 33
      - The circuit fault meant to move a model figure failed trim_sweep's transistor row, and with it the trim raised an error, which is no catch
      - medium
@@ -272,4 +272,4 @@ The landed model, trim, march engine and datasheet were read against their netli
      - low
      - CLK to Q from the falling edge; the shortest clock-high time of a read from the model beside the transistors
      - model bench at every corner
-     - none yet
+     - model bench at every corner in the CI run of 424019b: clock high of a read 0.854 to 2.158 ns on the model against 0.859 to 2.163 ns on the transistors (at most 2.1% apart, fs), CLK to Q from the falling edge 0.279 to 0.633 against 0.279 to 0.648 ns; both from the macro's own clock block (read_path), since the row decoder bench's CLK to RWL (0.423 ns at tt) left out the clock block's 0.23 ns

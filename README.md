@@ -51,7 +51,7 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 
 ## Results
 
-"CI" below means the clean-clone CI run of commit 1c2d15c (`.ci/run` in a fresh clone with an empty HOME, on 2 cores under `taskset -c 0,1`, nothing else on the machine). It ran every bench and fault of namra and the array's configuration. It ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault); namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C. Every row met in the run of commit 154222d before it is met, and every figure that this README and the datasheet give read the same (the word-line glitch at ff, ss, fs and sf, which they do not give, was not compared, and the march's files at tt were the same to the byte in a same-day run; the write-0 margin, keeper and droop rows come from decks that the commit does not touch); in the run of 154222d the RBL load, leakage and setup and hold had moved against the run of 66c3a98 (a larger time step and a coarser bisection; design failures, Sign-off over the 9,000 s budget).
+"CI" below means the clean-clone CI run of commit 1c2d15c (`.ci/run` in a fresh clone with an empty HOME, on 2 cores under `taskset -c 0,1`, nothing else on the machine). It ran every bench and fault of namra and the array's configuration. It ended `SIGNOFF OPEN` for namra, since every row that fails is on `signoff/pending`, and `SIGNOFF PASS` for namra_array (DRC, LVS, the RBL load and the layout fault); namra is therefore not signed off. The macro benches simulate the transistor periphery from its schematics with junction areas, over the drawn array as the project's reduced extraction of Magic's netlist (extracted array below). Every bench that rests on the trimmed code first runs the trim at its corner's process, 1.5 V and 27 C. Every row met in the run of commit 154222d before it is met, and every figure that this README and the datasheet give read the same (the word-line glitch at ff, ss, fs and sf, which they do not give, was not compared, and the march's files at tt were the same to the byte in a same-day run; the write-0 margin, keeper and droop rows come from decks that the commit does not touch); in the run of 154222d the RBL load, leakage and setup and hold had moved against the run of 66c3a98 (a larger time step and a coarser bisection; design failures, Sign-off over the 9,000 s budget). The model's rows come from the clean-clone CI run of commit 424019b on 8 cores (empty HOME, no taskset), which gave the model its read path from physical quantities (datasheet, Model); that run ended the same way and read every other figure of the table below as the run of 1c2d15c, the trimmed codes and the read noise margins included.
 
 | Figure | Limit | Corner | Value | Netlist | Run |
 |---|---|---|---|---|---|
@@ -61,17 +61,20 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 | Energy per simultaneous read-and-write cycle, trimmed code 3 | 8 pJ (stretch 4 pJ) | tt | 6.99 pJ (stretch missed) | extracted array | energy, CI |
 | Read noise margin, worst of 100 mismatch samples | 80 mV | tt, ss, ff, fs, sf | 490, 442, 484, 432, 381 mV | schematic cell | rnm, CI |
 | Array standby leakage | 1.5 uA | ff | 0.030 uA | extracted array | leakage, CI |
-| Model read access against the transistors | 15% | tt, ss, ff, fs, sf | 2.98, 2.58, 2.87, 2.41, 2.27% | model against extracted array | model, CI |
+| Model read access against the transistors, the model's read path from physical quantities | 15% | tt, ss, ff, fs, sf | 0.46, 0.22, 1.22, 0.64, 0.45% | model against extracted array | model, CI run of 424019b |
+| Clock-high time of a read and CLK to Q from the falling edge, model against the transistors (printed, no limit) | | tt, ss, ff, fs, sf | 1.301 against 1.318 ns to 2.158 against 2.163 ns (at most 2.1% apart, fs); CLK to Q at most 2.3% apart (ss) | model against extracted array | model, CI run of 424019b |
 | Self-test engine, failed checks and unknown outputs after reset | 0, 0 | | 0, 0 | model in Icarus | bist, CI |
 | Self-test engine after the stock flow, setup and hold slack, routing violations | 0 ns, 0 ns, 0 | slow and fast Liberty | 3.05 ns, 0.130 ns, 0 | sky130hd | bist_flow, CI |
 | Write pulse over the row's shortest write at the corner, over the same at its trim point (tracking, own) | 0.9 | tt, ss, ff, fs, sf | 1.014, 0.994, 1.058, 0.887 (missed), 0.924 | generator on its own delay, row 15 cut from the extracted array | write_margin, CI |
 | Least P(k+2)/P(k), own delay, at the corner and at its process, 1.5 V, 27 C (own) | 1.35 | tt, ss, ff, fs, sf | 1.46, 1.51, 1.67, 1.78, 1.53 and 1.46, 1.45, 1.50, 1.53, 1.65; every code pulses at each | schematic row | pulse_law, CI |
 
-The project's own rows are met in the same run except two. The pulse tracking at fs is 0.887 against 0.9: there the row's shortest write grows 5.24 times from the trim point and the uncut pulses 4.65 to 4.68 times, and the trimmed pulse is cut by the clock at 1.70 times the shortest write. The loaded write at fs takes 1.29 times a lone one against 1.10 (write_loading). Both stand in `signoff/pending` with their causes and attempts, beside the cell area, the ratio current, the cut pulse in mismatch, the model's physical read path, the clock-high time of a read and the cost of the sign-off. A write of 0 into the row being read now completes at every corner (march). The pulse shortens over consecutive cycles, since each pulse lifts the replica bias a little (design failures); the trim and every row above ran with it.
+The project's own rows are met in the same run except two. The pulse tracking at fs is 0.887 against 0.9: there the row's shortest write grows 5.24 times from the trim point and the uncut pulses 4.65 to 4.68 times, and the trimmed pulse is cut by the clock at 1.70 times the shortest write. The loaded write at fs takes 1.29 times a lone one against 1.10 (write_loading). Both stand in `signoff/pending` with their causes and attempts, beside the cell area, the ratio current, the cut pulse in mismatch, the pulse over consecutive cycles and the cost of the sign-off. A write of 0 into the row being read now completes at every corner (march). The pulse shortens over consecutive cycles, since each pulse lifts the replica bias a little (design failures); the trim and every row above ran with it.
 
 ## Cost
 
 The sign-off is budgeted at 9,000 s of CPU on the machine where it runs (the plan's Proof budget), so that a machine of the same kind 40% slower still lands within CI's 120 minutes on 2 cores. The CI run of commit 1c2d15c on 2 cores (`taskset -c 0,1`, empty HOME, nothing else on the machine) took 7,326 s and 14,503 s of CPU (`times` of `.ci/run`: 14,233 s user and 270 s system), 126 s past CI's 120 minutes and 5,503 s over the budget, so the cost stays open in `signoff/pending` (ci_time). That commit cuts the kit's binned transistor cards to those that each deck's devices select (design failures, Sign-off over the 9,000 s budget). The machine ran slower that day than in the run of commit 154222d before it (11,962 s of CPU and 6,118 s on 2 cores): the benches that the commit does not touch took 1,269 s against 737 s, and the march's transient 85 to 110 ms a time point against 61 to 68 ms. The same-day runs side by side with the commit before it give the cut's own share: 17% of the march bench at tt and 34% of the trim bench, with the same result files to the byte. The run of 154222d on 8 cores took 2,463 s and 12,606 s of CPU, and that of 2f7792e 2,346 s and 12,575 s. The last commit with code, 892f76f (the write pulse's operating-point deck reads the cut cards too, with the same node levels, and the deck writers no longer prepare the folder twice), took 2,493 s and 13,717 s of CPU on 8 cores (`times`: 13,490 s user and 228 s system) in a clean clone with an empty HOME, with the same row figures as the 2-core run of 1c2d15c wherever they were compared (those that the README and datasheet give, the word-line glitch, write-0 margin, keeper and droop); its march transient took 847 to 989 s a corner, 81 to 104 ms a time point.
+
+The CI run of commit 424019b on 8 cores (empty HOME, no taskset) took 2,645 s and 14,528 s of CPU (`times`: 14,297 s user and 231 s system). That commit gives the model its read path from physical quantities: the read fit runs three decks of 4, 5 and 7.6 s of CPU at tt (DC sweeps, the column's charge and read, and the macro's clock block with the read decoder and columns) where it ran two of 5 and 7 s, in the model bench at each corner and in every trim, and the model bench's transistor deck runs 1 ns longer, for Q. The model bench took 1,737 s over five corners (327 to 365 s a corner). The march's transient, which the commit does not touch, took 827 to 1,064 s a corner (80 to 102 ms a time point) against 847 to 989 s (81 to 104 ms) in the run of 892f76f on 8 cores. The whole run took 811 s of CPU more than that one; that run's per-bench figures were not kept, and latch_timing, which neither commit touches, took 808 s here against 630 s in the 2-core run of 1c2d15c, so the commit's own share (about 4.6 s a read fit and the model deck's extra nanosecond) is not separated from the run-to-run spread.
 
 The table gives each bench's CPU and wall time, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 582 s (1c2d15c) and 327 s (154222d) short of `times`.
 
@@ -129,7 +132,8 @@ The project needs the sign-off tool `signoff`, ngspice, Magic, netgen, Icarus Ve
 
 | Other targets | What it does |
 |---|---|
-| `make model` | the model bench at tt: fits the model from block runs, runs it in Icarus and compares its read access with the transistors |
+| `make model` | the model bench at tt: fits the model from block runs, runs it in Icarus and compares its read access, clock-high time of a read and CLK to Q with the transistors |
+| `make model-table` | the model bench at tt, then copies its read table to `model/namra_read_tt.txt`, the table that the model reads by default |
 | `make trim` | the trim procedure at tt, printing the code and the conditions used |
 | `make bist` | the self-test engine's Icarus bench and reset test |
 | `make flow` | the engine through the stock OpenROAD flow on sky130hd, printing slacks and routing violations |

@@ -42,20 +42,24 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 | Setup, write inputs (ns) | -0.014 | 0.014 | -0.026 | 0.008 | -0.026 | latch_timing, schematic |
 | Hold, read inputs (ns) | 0.105 | 0.149 | 0.081 | 0.129 | 0.140 | latch_timing, schematic |
 | Hold, write inputs (ns) | 0.130 | 0.193 | 0.093 | 0.165 | 0.166 | latch_timing, schematic |
-| CLK to far-end RWL 50% (ns) | 0.423 | 0.642 | 0.303 | 0.555 | 0.531 | model bench read fit, schematic |
+| CLK to far-end RWL 50% (ns) | 0.657 | 1.016 | 0.465 | 0.901 | 0.851 | model bench read path run (the macro's clock block, read decoder and read columns), schematic, CI run of 424019b |
 | CLK to far-end WWL 50% (ns) | 0.98 | 1.52 | 0.69 | 1.32 | 1.25 | model bench write fit, row 15 cut from the extracted array |
 | Read access (ns) | 0.421 | 0.745 | 0.256 | 0.678 | 0.449 | model bench, extracted array |
+| Clock high, needed by a read (ns) | 1.318 | 2.163 | 0.859 | 1.880 | 1.580 | model bench, extracted array, CI run of 424019b |
+| CLK to Q, from the falling edge (ns) | 0.404 | 0.648 | 0.279 | 0.558 | 0.498 | model bench, extracted array, CI run of 424019b |
 | RBL precharge to 95% of VDD (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | read_column, schematic |
 | Clock high, needed by the trimmed write (ns) | 2.7 (code 3) | 7.3 (code 4) | 1.4 (code 3) | 16.3, cut (code 4) | 3.5 (code 3) | model bench write fit, row 15 cut from the extracted array |
+| Shortest high phase (ns) | 2.7 | 7.3 | 1.4 | 15, cut | 3.5 | the larger of the two clock-high rows above |
+| Shortest low phase (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | the larger of the precharge and CLK to Q above |
 | Shortest period run | 20 | 20 | 20 | 20 | 20 | march, extracted array |
 
-The setup and hold at ss and ff come from the CI run (commit 154222d, bisected to 7.8 ps), the others from single-bench runs at commit 66c3a98 (bisected to 1 ps). The RWL and WWL delays, read access and clock high come from the model bench of the CI run. A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
+The setup and hold at ss and ff come from the CI run (commit 154222d, bisected to 7.8 ps), the others from single-bench runs at commit 66c3a98 (bisected to 1 ps). The WWL delay, the read access and the write's clock high come from the model bench of the CI run, and the rows that name commit 424019b from the model bench of that commit's CI run (the read access read the same in both). A negative setup means that an input may change up to that long after the clock edge and still be taken. Inputs should still change no earlier than the hold time after the rising edge, and the benches change them 1 ns after it.
 
 One cycle that writes row 1 while it reads row 0, at tt, 1.5 V, 27 C with TRIM 5 (`python3 doc/plot_cycle.py` at commit 66c3a98, schematic array and periphery):
 
 ![One simultaneous read-and-write cycle at tt](cycle_tt.png)
 
-The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-4 pulse at 14.95 ns. That cut pulse is 1.70 times the shortest write of row 15 cut from the extracted array (8.80 ns, write_margin, fs), and row 15 of the whole extracted array gives 1.70 as well (write_margin, fs). The low phase needs the precharge above plus the output flip-flop. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-4 pulse at 14.95 ns. That cut pulse is 1.70 times the shortest write of row 15 cut from the extracted array (8.80 ns, write_margin, fs), and row 15 of the whole extracted array gives 1.70 as well (write_margin, fs). The clock high time needed by a read runs from CLK at 50% to the fed-back node of the slowest output flip-flop's master at 50%, the point after which the master holds the word when CLK falls; it is CLK to RWL, the read access and the flip-flop's setup. Q changes after the falling edge, so CLK to Q runs from the falling CLK at 50% to the slowest Q at 50% (5 fF on each Q) and is the flip-flop's delay through the clock block. Both come from the model bench's transistor deck (a read of 0, then a read of 1 from the far row). The shortest phases in the table are composed from these measured figures; the march has run only the 15 ns high and 5 ns low phases. The low phase needs the RBL precharge, which is longer than CLK to Q at every corner. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
 
 ## Write pulse and trim
 
@@ -158,19 +162,41 @@ The cell misses the plan's 12 um2 by a factor of two, set by the wide MN1 and MN
 
 ## Model
 
-model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports. A write completes in a cell only if the pulse of code TRIM, cut at the falling clock, reaches that cell's shortest writing pulse. The pulse of each code is the far-end WWL width that the write fit's sweep measured for it, and a code that gave no pulse there gives none in the model. A 1 written over a 0 needs longer the more cells of the word are written 0, since their ratio currents droop the word line. The read access is the RWL delay, then the RBL discharge C dV / I from the fitted RBL capacitance, read and keeper currents down to the sense trip, then the sense delay. The model bench (namra/model_run.py) fits these parameters at each corner from block runs of the read column, the row decoder, the write pulse generator with its trim sweep and row 15 cut from the extracted array, runs the model in Icarus, and compares its read access with the transistor macro on the extracted array at the same corner. No model parameter is taken from the read access that it is compared with.
+model/namra_macro.sv is a real-number SystemVerilog model with the macro's ports. A write completes in a cell only if the pulse of code TRIM, cut at the falling clock, reaches that cell's shortest writing pulse. The pulse of each code is the far-end WWL width that the write fit's sweep measured for it, and a code that gave no pulse there gives none in the model. A 1 written over a 0 needs longer the more cells of the word are written 0, since their ratio currents droop the word line.
 
-| Corner | Model read access | Transistors, extracted array | Error | Limit |
-|---|---|---|---|---|
-| tt | 0.408 ns | 0.421 ns | 2.98% | 15% |
-| ss | 0.726 ns | 0.745 ns | 2.58% | 15% |
-| ff | 0.249 ns | 0.256 ns | 2.87% | 15% |
-| fs | 0.662 ns | 0.678 ns | 2.41% | 15% |
-| sf | 0.439 ns | 0.449 ns | 2.27% | 15% |
+The read integrates the RBL discharge from VDD to the sense trip,
 
-The transistor figure comes from a short deck of the model bench (one read of 0 and one of 1 from the far row, 46 ns, at a 100 ps largest step, which reads 0.6% slower at tt than the 20 ps step before it), and it reads the same access as the read_access bench at ss (0.745 ns). The model still takes its read current from the read column's own discharge, so this agreement is not yet a prediction (NAMRA design review, finding 26).
+    dV/dt = -(I_read(V_RWL(t), V) - I_keeper(V)) / C_RBL,
+
+with V_RWL(t) the far-end RWL edge, and adds the sense delay. The read access runs from the far-end RWL at 50% to the sense output at 50%. The clock-high time that a read needs is CLK to RWL, the access and the output flip-flop's setup, and Q follows the falling clock by CLK to Q. The model bench (namra/model_run.py) measures each quantity on a block run of its own at the corner (namra/read_fit.py), runs the model in Icarus, and compares it with a transistor deck of the whole macro on the extracted array at the same corner. No parameter is taken from a timing that it is compared with, or from one that contains it.
+
+| Parameter | Quantity | Block run | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|---|---|
+| RBL_CAP_FF | charge of the column from VDD to the trip over that swing, plus the extracted RBL wire (15.44 fF) | column: 16 cells with RWL low and the read column with the sense output held low, RBL ramped in 2 and 4 ns | 31.75 | 31.99 | 32.21 | 32.14 | 30.99 |
+| READ_TABLE: I_read | MN2 and MN4 of a cell storing 1, over 11 RWL levels and the RBL in 10 mV steps; at RWL and RBL at VDD (uA) | dc: one cell, n1 forced to VDD | 115.9 | 59.8 | 177.0 | 64.7 | 105.8 |
+| READ_TABLE: I_keeper | keeper with the sense output low, over RBL; at the trip (uA) | dc: read column with 16 cells | 5.19 | 2.86 | 8.85 | 3.56 | 2.71 |
+| READ_TABLE: RWL edge | far-end RWL of row 15 at 18 levels from 1 to 99.5% of VDD; its 10 to 90% rise (ns) | read_path | 0.139 | 0.212 | 0.099 | 0.167 | 0.157 |
+| SENSE_TRIP_V | sense inverter's output equal to its input (V) | dc: transfer curve | 0.830 | 0.762 | 1.067 | 0.755 | 0.729 |
+| SENSE_DELAY_NS | RBL at the trip to the sense output at 50% | column: a read of 1 | 0.166 | 0.312 | 0.109 | 0.267 | 0.191 |
+| FF_SETUP_NS | sense output at 50% to the master's fed-back node at 50% | column: a read of 1 | 0.225 | 0.399 | 0.135 | 0.345 | 0.271 |
+| RWL_DELAY_NS | CLK at 50% to the far-end RWL at 50% | read_path: the macro's clock block, read decoder and 16 read columns from the CLK pin | 0.657 | 1.016 | 0.465 | 0.901 | 0.851 |
+| CLK_TO_Q_NS | falling CLK at 50% to the slowest Q at 50% | read_path | 0.407 | 0.633 | 0.279 | 0.551 | 0.491 |
+
+All from the model bench in the CI run of commit 424019b. The read table of each corner is a file that the fit writes (format in the model's load_read_table); model/namra_read_tt.txt is the one of tt, which the model reads by default (`make model-table` writes it from the model bench at tt; the committed one is the same to the byte as the CI run's at tt). The read path run drives CLK through the macro decks' kit buffer, RE high and RA on row 15, every RBL held by a source and pulled low in the timed read; the write drivers' data latches on CKWD are left out (0.3% on CLK to RWL at tt, design failures). The RBL's coupling to its neighbours is counted to ground, which fits a 1 read beside columns that stay high; the transistor deck reads 0xFFFF, so every RBL falls together.
+
+| Corner | Read access, model | Transistors | Error | Limit | Clock high of a read, model | Transistors | CLK to Q, model | Transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.419 ns | 0.421 ns | 0.46% | 15% | 1.301 ns | 1.318 ns | 0.407 ns | 0.404 ns |
+| ss | 0.743 ns | 0.745 ns | 0.22% | 15% | 2.158 ns | 2.163 ns | 0.633 ns | 0.648 ns |
+| ff | 0.253 ns | 0.256 ns | 1.22% | 15% | 0.854 ns | 0.859 ns | 0.279 ns | 0.279 ns |
+| fs | 0.674 ns | 0.678 ns | 0.64% | 15% | 1.920 ns | 1.880 ns | 0.551 ns | 0.558 ns |
+| sf | 0.447 ns | 0.449 ns | 0.45% | 15% | 1.568 ns | 1.580 ns | 0.491 ns | 0.498 ns |
+
+The transistor figures come from a short deck of the model bench (one read of 0 and one of 1 from the far row, 47 ns, at a 100 ps largest step, which reads 0.6% slower at tt than a 20 ps step), the macro on the extracted array; its read access is the same as the read_access bench's at ss (0.745 ns). The transistors' clock high of a read is CLK at 50% to the slowest column's master fed-back node at 50%.
 
 ![Read access over the corners](read_access.png)
+
+The read access plot is drawn by `python3 doc/plot_datasheet.py` from the CI run of commit 424019b.
 
 
 ## Self-test engine

@@ -116,13 +116,13 @@ The first model bench run at sf gave 0.543 ns against 0.454 ns for the transisto
 
 ## Model read access that only returned the column's own time
 
-The read fit of "Model read access 19% slow at sf" took the read current from the column deck's own discharge, so the model's C dV / I gave back that deck's time whatever the capacitance, trip and keeper were (NAMRA design review, finding 26). The model now integrates the discharge itself from quantities measured on their own (namra/read_fit.py, model/namra_macro.sv): the RBL charge from VDD to the trip, the read current of MN2 and MN4 as a DC table over the RWL and RBL voltages, driven by the far-end RWL edge of a run of the macro's clock block and read decoder, the keeper current, the sense trip and the sense delay. Three things went wrong on the way, each found at tt or sf against the column deck's transient read before the model bench ran:
+The read fit of "Model read access 19% slow at sf" took the read current from the column deck's own discharge, so the model's C dV / I gave back that deck's time whatever the capacitance, trip and keeper were (NAMRA design review, finding 26). The model now integrates the discharge itself from quantities measured on their own (namra/read_fit.py, model/namra_macro.sv): the RBL charge from VDD to the trip, the read current of MN2 and MN4 as a DC table over the RWL and RBL voltages, driven by the far-end RWL edge of a run of the macro's clock block and read decoder, the keeper current, the sense trip and the sense delay. Three things went wrong on the way, found in development runs at tt and sf:
 
-- The AC points were not what made the old integral slow. With the sense output held low, the charge that the column takes from VDD to the trip is 10.93 fC at tt, 16.3 fF over the swing, plus 15.4 fF of extracted wire: 31.75 fF. The AC points gave 45.6 fF, since the point nearest the trip read the sense inverter's small-signal Miller peak (95.8 fF at 0.857 V at tt, 162 fF at 0.771 V at sf) and the linear interpolation between eight points spread it over a seventh of the swing. With the charge and the DC table on the column deck's own RWL edge, the integral read 0.2400 ns against the deck's 0.2417 ns at tt.
+- The old integral's capacitance was a small-signal one. With the sense output held low, the charge that the column takes from VDD to the trip is 10.93 fC at tt, 16.3 fF over the swing, plus 15.4 fF of extracted wire: 31.75 fF. The AC points gave 45.6 fF, since the point nearest the trip read the sense inverter's Miller peak (95.8 fF at 0.857 V at tt, 162 fF at 0.771 V at sf), which is narrow, and the linear interpolation spread it over the 0.13 V between two of the eight points. With the charge and the DC table on the column deck's own RWL edge, the integral read 0.2400 ns against the deck's 0.2417 ns at tt.
 - A first check at sf read 0.296 ns against 0.247 ns. The table's sweeps were appended to one file, which an earlier run in the same folder at another supply had already filled, so the table held two runs and the current at one RWL level came from the other. Each RWL level now writes its own file, which is removed before the run, and the fit refuses sweeps whose RBL points differ. The same check then read 0.2470 ns against 0.2474 ns.
-- The model's clock-high time of a read came out 1.065 ns against 1.318 ns on the transistors at tt, and its CLK to Q 0.2375 ns against 0.404 ns. The delays came from the row decoder bench and the column deck, which drive their clock straight from a source. In the macro, CLK passes two inverters to CLKI, which carries the 16 read columns, the write pulse generator's clock gate and the delay chain, and the read enable is a minimum NAND2 and a 2/4 inverter: CLK to the far-end RWL is 0.659 ns there against the bench's 0.423 ns. The read fit now runs the macro's own clock block, read decoder and read columns from the CLK pin through the macro decks' kit buffer (read_path), and the model gives 1.303 ns and 0.407 ns against the transistors' 1.318 and 0.404 ns (model bench, tt, dev run). The datasheet's CLK to far-end RWL row now gives that path; before, it gave the bench's.
+- The model's clock-high time of a read came out 1.065 ns against 1.318 ns on the transistors at tt, and its CLK to Q 0.2375 ns against 0.404 ns. The delays came from the row decoder bench and the column deck, which drive their clock straight from a source. In the macro, CLK passes two inverters to CLKI, which carries the 16 read columns, the write pulse generator's clock gate and the delay chain, and the read enable is a minimum NAND2 and a 2/4 inverter: CLK to the far-end RWL is 0.657 ns there against the bench's 0.423 ns. The read fit now runs the macro's own clock block, read decoder and read columns from the CLK pin through the macro decks' kit buffer (read_path), and the model gives 1.301 ns and 0.407 ns against the transistors' 1.318 and 0.404 ns (model bench, tt, CI run of 424019b). The datasheet's CLK to far-end RWL row now gives that path; before, it gave the bench's.
 
-The column deck first ran the DC sweeps beside the ramps and the read, and each DC point solved every circuit of the deck: 21 s at tt against 5 s before. The sweeps now run in a deck of their own (4 s), the charge and the read in another (5 s), and the read path takes 10 s.
+The column deck first ran the DC sweeps beside the ramps and the read, and each DC point solved every circuit of the deck: 21 s at tt against 5 s before. The sweeps now run in a deck of their own (4 s), the charge and the read in another (5 s), and the read path takes 7.6 s without the write drivers (10 s with them, for 0.3% on CLK to RWL). In the CI run of commit 424019b the model then read 0.22 to 1.22% from the transistors at the five corners, the clock-high time of a read at most 2.1% (fs) and CLK to Q at most 2.3% (ss).
 
 ## Write fit at fs, first pulse too short
 
