@@ -273,3 +273,9 @@ The landed model, trim, march engine and datasheet were read against their netli
      - CLK to Q from the falling edge; the shortest clock-high time of a read from the model beside the transistors
      - model bench at every corner
      - model bench at every corner in the CI run of 424019b: clock high of a read 0.854 to 2.158 ns on the model against 0.859 to 2.163 ns on the transistors (at most 2.1% apart, fs), CLK to Q from the falling edge 0.279 to 0.633 against 0.279 to 0.648 ns; both from the macro's own clock block (read_path), since the row decoder bench's CLK to RWL (0.423 ns at tt) left out the clock block's 0.23 ns
+   * - 39
+     - Every Q that the model bench times rises, and write_pulse_ratio is the narrowest of five writes, yet the documents gave both without saying so
+     - low
+     - Both named for what was run
+     - the model bench's transistor deck and write_margin read for what they time
+     - documents only; no run

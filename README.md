@@ -57,18 +57,18 @@ The clock period is 20 ns (50 MHz). CLK is high for 15 ns and low for 5 ns. Inpu
 |---|---|---|---|---|---|
 | Bit errors on the full pattern, 1,024 bits, trimmed code | 0 | tt, ss, ff, fs, sf | 0 at each | extracted array | march, CI |
 | Read access, RWL 50% to sense output 50% | 5 ns (stretch 3.5 ns) | ss | 0.745 ns | extracted array | read_access, CI |
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | tt, ss, ff, fs, sf | 1.76, 2.78, 2.02, 1.70, 2.30 (codes 3, 4, 3, 4, 3) | row 15 cut from the extracted array | write_margin, CI |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | tt, ss, ff, fs, sf | 1.76, 2.78, 2.02, 1.70, 2.30 (codes 3, 4, 3, 4, 3) | row 15 cut from the extracted array | write_margin, CI: narrowest of write_margin's five consecutive writes |
 | Energy per simultaneous read-and-write cycle, trimmed code 3 | 8 pJ (stretch 4 pJ) | tt | 6.99 pJ (stretch missed) | extracted array | energy, CI |
 | Read noise margin, worst of 100 mismatch samples | 80 mV | tt, ss, ff, fs, sf | 490, 442, 484, 432, 381 mV | schematic cell | rnm, CI |
 | Array standby leakage | 1.5 uA | ff | 0.030 uA | extracted array | leakage, CI |
 | Model read access against the transistors, the model's read path from physical quantities | 15% | tt, ss, ff, fs, sf | 0.46, 0.22, 1.22, 0.64, 0.45% | model against extracted array | model, CI run of 424019b |
-| Clock-high time of a read and CLK to Q from the falling edge, model against the transistors (printed, no limit) | | tt, ss, ff, fs, sf | 1.301 against 1.318 ns to 2.158 against 2.163 ns (at most 2.1% apart, fs); CLK to Q at most 2.3% apart (ss) | model against extracted array | model, CI run of 424019b |
+| Clock-high time of a read and CLK to Q from the falling edge, Q rising, model against the transistors (printed, no limit) | | tt, ss, ff, fs, sf | 1.301 against 1.318 ns to 2.158 against 2.163 ns (at most 2.1% apart, fs); CLK to Q at most 2.3% apart (ss) | model against extracted array | model, CI run of 424019b |
 | Self-test engine, failed checks and unknown outputs after reset | 0, 0 | | 0, 0 | model in Icarus | bist, CI |
 | Self-test engine after the stock flow, setup and hold slack, routing violations | 0 ns, 0 ns, 0 | slow and fast Liberty | 3.05 ns, 0.130 ns, 0 | sky130hd | bist_flow, CI |
 | Write pulse over the row's shortest write at the corner, over the same at its trim point (tracking, own) | 0.9 | tt, ss, ff, fs, sf | 1.014, 0.994, 1.058, 0.887 (missed), 0.924 | generator on its own delay, row 15 cut from the extracted array | write_margin, CI |
 | Least P(k+2)/P(k), own delay, at the corner and at its process, 1.5 V, 27 C (own) | 1.35 | tt, ss, ff, fs, sf | 1.46, 1.51, 1.67, 1.78, 1.53 and 1.46, 1.45, 1.50, 1.53, 1.65; every code pulses at each | schematic row | pulse_law, CI |
 
-The project's own rows are met in the same run except two. The pulse tracking at fs is 0.887 against 0.9: there the row's shortest write grows 5.24 times from the trim point and the uncut pulses 4.65 to 4.68 times, and the trimmed pulse is cut by the clock at 1.70 times the shortest write. The loaded write at fs takes 1.29 times a lone one against 1.10 (write_loading). Both stand in `signoff/pending` with their causes and attempts, beside the cell area, the ratio current, the cut pulse in mismatch, the pulse over consecutive cycles and the cost of the sign-off. A write of 0 into the row being read now completes at every corner (march). The pulse shortens over consecutive cycles, since each pulse lifts the replica bias a little (design failures); the trim and every row above ran with it.
+The project's own rows are met in the same run except two. The pulse tracking at fs is 0.887 against 0.9: there the row's shortest write grows 5.24 times from the trim point and the uncut pulses 4.65 to 4.68 times, and the trimmed pulse is cut by the clock at 1.70 times the shortest write. The loaded write at fs takes 1.29 times a lone one against 1.10 (write_loading). Both stand in `signoff/pending` with their causes and attempts, beside the cell area, the ratio current, the cut pulse in mismatch, the pulse over consecutive cycles and the cost of the sign-off. A write of 0 into the row being read now completes at every corner (march). The pulse shortens over consecutive cycles, since each pulse lifts the replica bias a little (design failures). The figures above include it over write_margin's five writes only. Longer runs of back-to-back writes shorten the pulse further, most at ss.
 
 ## Cost
 

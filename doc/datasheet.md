@@ -46,7 +46,7 @@ The macro runs on a 20 ns clock, high for 15 ns and low for 5 ns. The write puls
 | CLK to far-end WWL 50% (ns) | 0.98 | 1.52 | 0.69 | 1.32 | 1.25 | model bench write fit, row 15 cut from the extracted array |
 | Read access (ns) | 0.421 | 0.745 | 0.256 | 0.678 | 0.449 | model bench, extracted array |
 | Clock high, needed by a read (ns) | 1.318 | 2.163 | 0.859 | 1.880 | 1.580 | model bench, extracted array, CI run of 424019b |
-| CLK to Q, from the falling edge (ns) | 0.404 | 0.648 | 0.279 | 0.558 | 0.498 | model bench, extracted array, CI run of 424019b |
+| CLK to Q, Q rising, from the falling edge (ns) | 0.404 | 0.648 | 0.279 | 0.558 | 0.498 | model bench, extracted array, CI run of 424019b |
 | RBL precharge to 95% of VDD (ns) | 0.89 | 0.96 | 0.87 | 0.88 | 1.00 | read_column, schematic |
 | Clock high, needed by the trimmed write (ns) | 2.7 (code 3) | 7.3 (code 4) | 1.4 (code 3) | 16.3, cut (code 4) | 3.5 (code 3) | model bench write fit, row 15 cut from the extracted array |
 | Shortest high phase (ns) | 2.7 | 7.3 | 1.4 | 15, cut | 3.5 | the larger of the two clock-high rows above |
@@ -59,7 +59,7 @@ One cycle that writes row 1 while it reads row 0, at tt, 1.5 V, 27 C with TRIM 5
 
 ![One simultaneous read-and-write cycle at tt](cycle_tt.png)
 
-The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-4 pulse at 14.95 ns. That cut pulse is 1.70 times the shortest write of row 15 cut from the extracted array (8.80 ns, write_margin, fs), and row 15 of the whole extracted array gives 1.70 as well (write_margin, fs). The clock high time needed by a read runs from CLK at 50% to the fed-back node of the slowest output flip-flop's master at 50%, the point after which the master holds the word when CLK falls; it is CLK to RWL, the read access and the flip-flop's setup. Q changes after the falling edge, so CLK to Q runs from the falling CLK at 50% to the slowest Q at 50% (5 fF on each Q) and is the flip-flop's delay through the clock block. Both come from the model bench's transistor deck (a read of 0, then a read of 1 from the far row). The shortest phases in the table are composed from these measured figures; the march has run only the 15 ns high and 5 ns low phases. The low phase needs the RBL precharge, which is longer than CLK to Q at every corner. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
+The clock high time needed by a write is the WWL delay plus the trimmed pulse. Where it says cut, the pulse runs past the falling clock on its own delay and the clock ends it. At fs, 1.35 V, 0 C codes 4 to 7 run past the falling clock on their own delay (model bench write fit, fs), so the falling clock ends the code-4 pulse at 14.95 ns. That cut pulse is 1.70 times the shortest write of row 15 cut from the extracted array (8.80 ns, write_margin, fs), and row 15 of the whole extracted array gives 1.70 as well (write_margin, fs). The clock high time needed by a read runs from CLK at 50% to the fed-back node of the slowest output flip-flop's master at 50%, the point after which the master holds the word when CLK falls; it is CLK to RWL, the read access and the flip-flop's setup. Q changes after the falling edge, so CLK to Q runs from the falling CLK at 50% to the slowest rising Q at 50% (5 fF on each Q) and is the flip-flop's delay through the clock block. A Q that falls is slower and is not given. Both come from the model bench's transistor deck (a read of 0, then a read of 1 from the far row). The shortest phases in the table are composed from these measured figures; the march has run only the 15 ns high and 5 ns low phases. The low phase needs the RBL precharge, which is longer than CLK to Q at every corner. No clock shorter than 20 ns has been run through the march, so 20 ns is the shortest period that is shown to work at every corner.
 
 ## Write pulse and trim
 
@@ -83,7 +83,7 @@ The pulse law on the generator's own delay (pulse_law bench: the generator, the 
 | Least P(k+2)/P(k), process at 1.5 V, 27 C | 1.35 | 1.46 | 1.45 | 1.50 | 1.53 | 1.65 | pulse_law (CI run) |
 | Codes with a pulse, corner and trim point | 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | pulse_law (CI run) |
 | Tracking: pulse over the row's shortest write at the corner, over the same at its trim point, least over codes 2 to 7 not cut by the clock | 0.9 | 1.014 | 0.994 | 1.058 | 0.887 (codes 2 to 4, missed) | 0.924 | write_margin (CI run) |
-| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 1.76 | 2.78 | 2.02 | 1.70 | 2.30 | write_margin at the trimmed code, row 15 cut from the extracted array (CI run) |
+| Trimmed pulse over the shortest pulse that writes all four transitions | 1.2 | 1.76 | 2.78 | 2.02 | 1.70 | 2.30 | write_margin at the trimmed code, narrowest of write_margin's five consecutive writes, row 15 cut from the extracted array (CI run) |
 | Shortest write of the row, every word of write_margin (ns) | | 0.972 | 2.411 | 0.359 | 8.799 | 0.990 | write_margin, row 15 cut from the extracted array (CI run) |
 | Shortest write, 0 to 1, lone cell (ns) | | 0.757 | 2.037 | 0.273 | 6.809 | 0.793 | model bench write fit, cut extracted row (CI run) |
 | Shortest write, 0 to 1, far-end 1 of 0x8000 (ns) | | 0.985 | 2.433 | 0.339 | 8.814 | 0.989 | model bench write fit, cut extracted row (CI run) |
@@ -91,7 +91,7 @@ The pulse law on the generator's own delay (pulse_law bench: the generator, the 
 
 The tracking compares the pulse_law widths of each code at the corner and at its trim point with write_margin's shortest write at the corner and the trim fit's at the trim point (the largest of its lone, loaded and write-0 cases, which are the transitions of write_margin's words; at tt the two give 0.972 and 0.985 ns). At fs the row's shortest write grows 5.24 times from the trim point and the uncut pulses 4.65 to 4.68 times, so the tracking misses 0.9 there; the trimmed pulse at fs is cut by the clock and is 1.70 times the shortest write. The write fit reads each cell at the end of the cycle, where write_margin does, and its loaded write at fs (8.814 ns) agrees with write_margin's shortest write (8.799 ns). The model takes each code's width from the fit's own sweep, and the law P(k) = F + S / (a + 7 - k), which C(c + k) / I(a + 7 - k) is with F - S for F, is printed beside it with its worst error (1.89% at tt, trim bench).
 
-The pulse shortens over consecutive cycles: each pulse lifts the replica bias a little, and on a 20 ns clock code 3 at tt falls from 2.13 to 1.58 ns over eight cycles (generator alone) and the trimmed pulse on the cut row from 2.18 to 1.70 ns over write_margin's five writes (clean-clone run of commit 48da95d). The figures above were taken with it, and it stays open in `signoff/pending` (design failures).
+The pulse shortens over consecutive cycles: each pulse lifts the replica bias a little, and on a 20 ns clock code 3 at tt falls from 2.13 to 1.58 ns over eight cycles (generator alone) and the trimmed pulse on the cut row from 2.18 to 1.70 ns over write_margin's five writes (clean-clone run of commit 48da95d). The figures above include it over write_margin's five writes only. Longer runs of back-to-back writes shorten the pulse further, most at ss. It stays open in `signoff/pending` (design failures).
 
 The replica bias is always on and settles within 1% of its final level 98 ns after the supply ramp at tt, 229 ns at ss and 474 ns at fs (`python3 doc/wakeup.py tt fs ss` at commit 48da95d, schematic). The first write should therefore come at least 0.5 us after power-up. After a 1 us clock period or an idle cycle the pulse changes by 0.05% at tt, 1.05% at ss, 0.19% at ff, 7.82% at fs and 0.11% at sf (write_pulse_idle, schematic, CI run).
 
@@ -180,11 +180,11 @@ with V_RWL(t) the far-end RWL edge, and adds the sense delay. The read access ru
 | SENSE_DELAY_NS | RBL at the trip to the sense output at 50% | column: a read of 1 | 0.166 | 0.312 | 0.109 | 0.267 | 0.191 |
 | FF_SETUP_NS | sense output at 50% to the master's fed-back node at 50% | column: a read of 1 | 0.225 | 0.399 | 0.135 | 0.345 | 0.271 |
 | RWL_DELAY_NS | CLK at 50% to the far-end RWL at 50% | read_path: the macro's clock block, read decoder and 16 read columns from the CLK pin | 0.657 | 1.016 | 0.465 | 0.901 | 0.851 |
-| CLK_TO_Q_NS | falling CLK at 50% to the slowest Q at 50% | read_path | 0.407 | 0.633 | 0.279 | 0.551 | 0.491 |
+| CLK_TO_Q_NS | Q rising: falling CLK at 50% to the slowest rising Q at 50% | read_path | 0.407 | 0.633 | 0.279 | 0.551 | 0.491 |
 
 All from the model bench in the CI run of commit 424019b. The read table of each corner is a file that the fit writes (format in the model's load_read_table); model/namra_read_tt.txt is the one of tt, which the model reads by default (`make model-table` writes it from the model bench at tt; the committed one is the same to the byte as the CI run's at tt). The read path run drives CLK through the macro decks' kit buffer, RE high and RA on row 15, every RBL held by a source and pulled low in the timed read; the write drivers' data latches on CKWD are left out (0.3% on CLK to RWL at tt, design failures). The RBL's coupling to its neighbours is counted to ground, which fits a 1 read beside columns that stay high; the transistor deck reads 0xFFFF, so every RBL falls together.
 
-| Corner | Read access, model | Transistors | Error | Limit | Clock high of a read, model | Transistors | CLK to Q, model | Transistors |
+| Corner | Read access, model | Transistors | Error | Limit | Clock high of a read, model | Transistors | CLK to Q, Q rising, model | CLK to Q, Q rising, transistors |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.419 ns | 0.421 ns | 0.46% | 15% | 1.301 ns | 1.318 ns | 0.407 ns | 0.404 ns |
 | ss | 0.743 ns | 0.745 ns | 0.22% | 15% | 2.158 ns | 2.163 ns | 0.633 ns | 0.648 ns |
