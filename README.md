@@ -74,7 +74,7 @@ The project's own rows are met in the same run except two. The pulse tracking at
 
 The sign-off is budgeted at 9,000 s of CPU on the machine where it runs (the plan's Proof budget), so that a machine of the same kind 40% slower still lands within CI's 120 minutes on 2 cores. The CI run of commit 1c2d15c on 2 cores (`taskset -c 0,1`, empty HOME, nothing else on the machine) took 7,326 s and 14,503 s of CPU (`times` of `.ci/run`: 14,233 s user and 270 s system), 126 s past CI's 120 minutes and 5,503 s over the budget, so the cost stays open in `signoff/pending` (ci_time). That commit cuts the kit's binned transistor cards to those that each deck's devices select (design failures, Sign-off over the 9,000 s budget). The machine ran slower that day than in the run of commit 154222d before it (11,962 s of CPU and 6,118 s on 2 cores): the benches that the commit does not touch took 1,269 s against 737 s, and the march's transient 85 to 110 ms a time point against 61 to 68 ms. The same-day runs side by side with the commit before it give the cut's own share: 17% of the march bench at tt and 34% of the trim bench, with the same result files to the byte. The run of 154222d on 8 cores took 2,463 s and 12,606 s of CPU, and that of 2f7792e 2,346 s and 12,575 s. The last commit with code, 892f76f (the write pulse's operating-point deck reads the cut cards too, with the same node levels, and the deck writers no longer prepare the folder twice), took 2,493 s and 13,717 s of CPU on 8 cores (`times`: 13,490 s user and 228 s system) in a clean clone with an empty HOME, with the same row figures as the 2-core run of 1c2d15c wherever they were compared (those that the README and datasheet give, the word-line glitch, write-0 margin, keeper and droop); its march transient took 847 to 989 s a corner, 81 to 104 ms a time point.
 
-The CI run of commit 424019b on 8 cores (empty HOME, no taskset) took 2,645 s and 14,528 s of CPU (`times`: 14,297 s user and 231 s system). That commit gives the model its read path from physical quantities: the read fit runs three decks of 4, 5 and 7.6 s of CPU at tt (DC sweeps, the column's charge and read, and the macro's clock block with the read decoder and columns) where it ran two of 5 and 7 s, in the model bench at each corner and in every trim, and the model bench's transistor deck runs 1 ns longer, for Q. The model bench took 1,737 s over five corners (327 to 365 s a corner). The march's transient, which the commit does not touch, took 827 to 1,064 s a corner (80 to 102 ms a time point) against 847 to 989 s (81 to 104 ms) in the run of 892f76f on 8 cores. The whole run took 811 s of CPU more than that one; that run's per-bench figures were not kept, and latch_timing, which neither commit touches, took 808 s here against 630 s in the 2-core run of 1c2d15c, so the commit's own share (about 4.6 s a read fit and the model deck's extra nanosecond) is not separated from the run-to-run spread. The clean-clone run of f134329 (the same code, with these documents) on 8 cores an hour later took 2,897 s and 16,088 s of CPU (`times`: 15,851 s user and 237 s system), with the march's transient at 919 to 1,176 s a corner (89 to 112 ms a time point) and every row figure the same; that 1,560 s between two runs of the same code is the machine's spread. The clean-clone run of 10c8951 (the same code, documents only) on 8 cores the next morning took 4,212 s and 23,409 s of CPU (`times`: 23,071 s user and 337 s system), with the march's transient at 1,200 to 1,716 s a corner (116 to 164 ms a time point) and the march at tt 1,764 s of CPU in 3,263 s of wall time, and the same row figures (the two pending rows, the model's clock high of a read and CLK to Q, write_pulse_ratio and leakage compared).
+The CI run of commit 424019b on 8 cores (empty HOME, no taskset) took 2,645 s and 14,528 s of CPU (`times`: 14,297 s user and 231 s system). That commit gives the model its read path from physical quantities: the read fit runs three decks of 4, 5 and 7.6 s of CPU at tt (DC sweeps, the column's charge and read, and the macro's clock block with the read decoder and columns) where it ran two of 5 and 7 s, in the model bench at each corner and in every trim, and the model bench's transistor deck runs 1 ns longer, for Q. The model bench took 1,737 s over five corners (327 to 365 s a corner). The march's transient, which the commit does not touch, took 827 to 1,064 s a corner (80 to 102 ms a time point) against 847 to 989 s (81 to 104 ms) in the run of 892f76f on 8 cores. The whole run took 811 s of CPU more than that one; that run's per-bench figures were not kept, and latch_timing, which neither commit touches, took 808 s here against 630 s in the 2-core run of 1c2d15c, so the commit's own share (about 4.6 s a read fit and the model deck's extra nanosecond) is not separated from the run-to-run spread. The clean-clone run of f134329 (the same code, with these documents) on 8 cores an hour later took 2,897 s and 16,088 s of CPU (`times`: 15,851 s user and 237 s system), with the march's transient at 919 to 1,176 s a corner (89 to 112 ms a time point) and every row figure the same; that 1,560 s between two runs of the same code is the machine's spread. The clean-clone run of 10c8951 (the same code, documents only) on 8 cores the next morning took 4,212 s and 23,409 s of CPU (`times`: 23,071 s user and 337 s system), with the march's transient at 1,200 to 1,716 s a corner (116 to 164 ms a time point) and the march at tt 1,764 s of CPU in 3,263 s of wall time, and the same row figures (the two pending rows, the model's clock high of a read and CLK to Q, write_pulse_ratio and leakage compared). The run of 23f9534, which adds that sentence, took 3,997 s and 22,772 s of CPU (`times`: 22,429 s user and 342 s system) an hour later, at 106 to 156 ms a time point, with the same figures.
 
 The table gives each bench's CPU and wall time, summed over its corners, from `namra/cpu_log.py`, which `.ci/run` starts beside the sign-off. It samples every process every 0.5 s and charges it to the bench of its run folder, so it misses processes shorter than that, and its total falls 582 s (1c2d15c) and 327 s (154222d) short of `times`.
 
